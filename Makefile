@@ -1,0 +1,29 @@
+# Column preamplifier: build, main job, tests, sign-off and design sweeps
+
+PYTHON ?= python3
+BUILD = build
+SIGNOFF ?= signoff
+export TMPDIR ?= /tmp
+
+.PHONY: all build tt test signoff sweeps clean
+
+all: build
+
+build: sequencer
+
+# main job: the whole channel with the sequencer on transistors, at the typical corner
+tt: build
+	$(SIGNOFF) sim signoff/preamp.toml chain --corner tt
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run signoff/preamp.toml
+
+sweeps: sizing polarity
+
+clean:
+	rm -rf $(BUILD)
+
+include $(sort $(wildcard make/*.mk))

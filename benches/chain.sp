@@ -1,0 +1,59 @@
+* Chain bench: asleep, woken by the sequencer, one row reset, then a 100 mV pixel fall read at the output
+
+.include ../circuits/colpreamp.spice
+.include ../build/sequencer/wake_sequencer.spice
+
+.param tstep=5.5u tedge=20n tend=9.5u
+.param vpix={vdd - 0.7}
+
+* supplies; the bench drivers and the bias reference have their own
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref 0 {vref}
+vbench vbench 0 {vdd}
+vdrive vdrive 0 {vddd}
+
+* bias sink: the bench's own 10 uA reference, mirrored by a large, quiet nfet into ibias
+iref vbench nref 10u
+xsink_d nref nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xsink_o ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* 10 MHz clock, power-down and row reset through kit buffers; the row is reset until 4.5 us,
+* 1.7 us after ready
+vclk clk_in 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+vpd pd_in 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
+vrow row_in 0 pwl(0 {vddd} 4.5u {vddd} 4.502u 0)
+xdrive_clk clk_in 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
+xdrive_pd pd_in 0 0 vdrive vdrive pd sky130_fd_sc_hd__buf_2
+xdrive_row row_in 0 0 vdrive vdrive row_rst sky130_fd_sc_hd__buf_2
+
+* sequencer on kit cells, with kit buffers on its outputs
+xsequencer clk pd row_rst en_seq rst_seq clamp_seq ready vddd 0 wake_sequencer
+xbuf_en en_seq 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+xbuf_rst rst_seq 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+xbuf_clamp clamp_seq 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
+xbuf_ready ready 0 0 vddd vddd ready_out sky130_fd_sc_hd__buf_2
+cready ready_out 0 5f
+
+* pixel source follower, 100 mV fall
+vpixel pixel 0 pwl(0 {vpix} {tstep} {vpix} {tstep + tedge} {vpix - 0.1})
+rsource pixel vin 10k
+cline vin 0 2p
+
+xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
+xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+.tran 2n {tend}
+.meas tran en_rise when v(en)={vddd/2} rise=1
+.meas tran clamp_fall when v(clamp)={vddd/2} fall=1
+.meas tran ready_rise when v(ready)={vddd/2} rise=1
+.meas tran rst_fall when v(rst)={vddd/2} fall=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(en) v(clamp) v(rst) v(ready)
+run
+wrdata chain.txt v(vout)
+.endc
+.end

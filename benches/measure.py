@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Figures that the benches take from waveforms and spectra written by ngspice's wrdata."""
+
+import argparse
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as stream:
+            lines = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no table")
+    names, rows = lines[0], lines[1:]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(row)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number")
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path} line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    scale = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: the scale {names[0]} does not rise")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; there are {', '.join(table)}")
+    return table[name]
+
+
+def average(times, values, start, stop):
+    """Time average over [start, stop], by the trapezoid rule on the simulator's own points."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        low, high = max(t0, start), min(t1, stop)
+        if high > low:
+            slope = (v1 - v0) / (t1 - t0)
+            area += (high - low) * (v0 + slope * ((low + high) / 2 - t0))
+    return area / (stop - start)
+
+
+def settle_time(times, values, start, final, band):
+    """Time after start at which the signal enters the band around final for good (0 if it never leaves)."""
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    outside = [index for index, (time, value) in enumerate(zip(times, values)) if time >= start and abs(value - final) > band]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError(f"the signal is still outside the band of {band:g} at the end of the run")
+    (t0, v0), (t1, v1) = (times[last], values[last]), (times[last + 1], values[last + 1])
+    edge = final + math.copysign(band, v0 - final)
+    crossing = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
+    return max(crossing, start) - start
+
+
+def step_response(table, node, edge, before, after, tolerance):
+    """Step from the level just before the edge to the final level, and its settling time to tolerance of the step."""
+    times, values = column(table, column_name(table, 0)), column(table, node)
+    reset = average(times, values, edge - before, edge)
+    final = average(times, values, times[-1] - after, times[-1])
+    step = final - reset
+    if step == 0:
+        raise MeasureError("the output did not move")
+    return step, settle_time(times, values, edge, final, tolerance * abs(step))
+
+
+def wake_time(table, node, release, after, tolerance):
+    """Time from release until the node stays within tolerance of its final value."""
+    times, values = column(table, column_name(table, 0)), column(table, node)
+    final = average(times, values, times[-1] - after, times[-1])
+    return final, settle_time(times, values, release, final, tolerance * abs(final))
+
+
+def column_name(table, index):
+    return list(table)[index]
+
+
+def crossing_down(frequencies, ratio, level=1.0):
+    """Lowest frequency at which ratio falls through level, interpolated on log scales."""
+    if len(frequencies) != len(ratio) or len(ratio) < 2:
+        raise MeasureError("a spectrum needs two or more points")
+    if any(value <= 0 for value in ratio) or any(value <= 0 for value in frequencies):
+        raise MeasureError("a spectrum's ratio and frequency must be positive")
+    for (f0, r0), (f1, r1) in zip(zip(frequencies, ratio), zip(frequencies[1:], ratio[1:])):
+        if r0 >= level > r1:
+            share = math.log(r0 / level) / math.log(r0 / r1)
+            return f0 * (f1 / f0) ** share
+    raise MeasureError(f"the ratio never falls through {level:g} between {frequencies[0]:g} and {frequencies[-1]:g} Hz")
+
+
+def phase_margins(frequencies, real, imag):
+    """Phase margin at each unity-gain crossing of the loop gain T (negative feedback, so T is near +A at low frequency)."""
+    gains = [math.hypot(re, im) for re, im in zip(real, imag)]
+    if gains[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    margins = []
+    for index in range(len(gains) - 1):
+        g0, g1 = gains[index], gains[index + 1]
+        if (g0 - 1) * (g1 - 1) < 0 or g0 == 1:
+            share = math.log(g0) / math.log(g0 / g1)
+            phases = [math.degrees(math.atan2(imag[i], real[i])) for i in (index, index + 1)]
+            if phases[1] - phases[0] > 180:
+                phases[1] -= 360
+            elif phases[0] - phases[1] > 180:
+                phases[1] += 360
+            phase = phases[0] + share * (phases[1] - phases[0])
+            margins.append((frequencies[index] * (frequencies[index + 1] / frequencies[index]) ** share, 180 + phase))
+    if not margins:
+        raise MeasureError("the loop gain never crosses 1")
+    return [(frequency, (margin + 180) % 360 - 180) for frequency, margin in margins]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    commands = parser.add_subparsers(dest="command", required=True)
+    read = commands.add_parser("read", help="step_v and settle_us of a read")
+    read.add_argument("file")
+    read.add_argument("--node", default="v(vout)")
+    read.add_argument("--edge", type=float, required=True)
+    read.add_argument("--prefix", default="")
+    wake = commands.add_parser("wake", help="wake_us from the release of pd")
+    wake.add_argument("file")
+    wake.add_argument("--node", default="v(vout)")
+    wake.add_argument("--release", type=float, required=True)
+    wake.add_argument("--name", default="wake_us")
+    corner = commands.add_parser("corner", help="corner_khz, where flicker noise falls to the white floor")
+    corner.add_argument("file")
+    margin = commands.add_parser("margin", help="the worst phase margin of a Tian-probe loop gain")
+    margin.add_argument("file")
+    margin.add_argument("--name", default="pm_deg")
+    args = parser.parse_args(argv)
+    table = read_table(os.path.join(args.folder, args.file))
+
+    if args.command == "read":
+        step, settle = step_response(table, args.node, args.edge, 100e-9, 200e-9, 1e-3)
+        print(f"{args.prefix}step_v = {step:.6g}")
+        print(f"{args.prefix}settle_us = {settle * 1e6:.6g}")
+    elif args.command == "wake":
+        final, settle = wake_time(table, args.node, args.release, 200e-9, 1e-3)
+        print(f"final_v = {final:.6g}")
+        print(f"{args.name} = {settle * 1e6:.6g}")
+    elif args.command == "corner":
+        frequencies = column(table, column_name(table, 0))
+        flicker, white = column(table, "flicker2"), column(table, "white2")
+        if min(white) <= 0:
+            raise MeasureError("the white noise floor is not positive")
+        print(f"corner_khz = {crossing_down(frequencies, [f / w for f, w in zip(flicker, white)]) / 1e3:.6g}")
+    elif args.command == "margin":
+        frequencies = column(table, column_name(table, 0))
+        found = phase_margins(frequencies, column(table, "loop_re"), column(table, "loop_im"))
+        frequency, worst = min(found, key=lambda pair: pair[1])
+        print(f"{args.name.replace('_deg', '_crossover_mhz')} = {frequency / 1e6:.6g}")
+        print(f"{args.name} = {worst:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"Error: {error}")

@@ -1,0 +1,46 @@
+* Read bench: reset, release, then a 100 mV pixel fall, gain 8 and settling to 0.1 %
+
+.include ../circuits/colpreamp.spice
+
+.param tstep=2u tedge=20n tend=6u
+.param vpix={vdd - 0.7}
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref 0 {vref}
+
+* bias sink: the bench's own 10 uA reference, mirrored by a large, quiet nfet into ibias
+vbench vbench 0 {vdd}
+iref vbench nref 10u
+xsink_d nref nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xsink_o ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* controls through kit buffers: enabled, clamp off, reset released at 1 us
+ven en_in 0 {vddd}
+vclamp clamp_in 0 0
+vrst rst_in 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
+xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
+xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+
+* pixel source follower: 10 kOhm into a 2 pF column line, 100 mV fall
+vpixel pixel 0 pwl(0 {vpix} {tstep} {vpix} {tstep + tedge} {vpix - 0.1})
+rsource pixel vin 10k
+cline vin 0 2p
+
+xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
+
+* sampler load, 1 pF on MIM
+xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+.tran 2n {tend}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+run
+wrdata read.txt v(vout)
+.endc
+.end

@@ -1,0 +1,33 @@
+* Two-stage Miller op-amp of the column preamplifier
+
+.subckt preamp_opamp vdda vss inp inn out vbp sleep
+
+* tail, 15 x the bias diode (150 uA); L = 1 um for output resistance, wide so that Vsd stays above Vdsat with 0.25 V at slow
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+
+* input pair in its own n-well tied to the common source, sized against Cin = 4 pF for input-referred noise:
+* on the flat floor of the sizing sweep (0.66 pF at the summing node), short for headroom (0.23 V left to the tail
+* at slow), and no wider, because the bias noise on the tail couples into the summing node through the pair's gate
+* capacitance (a 1000 um pair gave 1 uV more in the channel at tt)
+xin_n d1 inn tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
+xin_p x1 inp tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
+
+* mirror load, 384 um2 a device for low flicker noise; L = 8 um and Vov near 0.3 V keep gm_n/gm_p at 0.36
+xload_d d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xload_o x1 d1 vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
+
+* second stage, 200 uA from the load below; L = 1 um keeps the x1 node light for the non-dominant pole
+xgain out x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+
+* Miller compensation, 3 pF on MIM, with a nulling resistor of about 1 kOhm (1/gm of the second stage)
+xcomp cz out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xnull x1 cz vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+
+* sleep pulls the first-stage output low, so the second stage is off
+xsleep x1 sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire load of the first-stage output
+cwire_x1 x1 vss 20f
+
+.ends preamp_opamp

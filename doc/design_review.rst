@@ -1,0 +1,60 @@
+Design review of the column preamplifier plan
+=============================================
+
+The plan was reviewed against the specification and the locked limits before any design work, by hand
+calculation from the kit's models and Liberty files. Each fault below was shown with a failing case, and the
+plan was changed to remove it. The last column names the bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Reset loop, every corner. A small, fast reset switch puts its Ron against the summing node's
+       capacitance inside the reset loop, which leaves 18 to 42 degrees of margin against the 45 degree row.
+     - High
+     - The reset switch is weak on purpose (nfet_01v8, W 0.42 um, L 8 um, 117 kOhm at fast and 172 kOhm at
+       slow), so Cf carries the feedback at the crossover in reset as in amplify. Row resets last at least
+       1.5 us. The larger pedestal is removed by correlated double sampling and kept out of the read step.
+     - ``loop.pm_reset_deg`` (row phase_margin_reset) at every corner, with the real switch, source network
+       and sampler.
+   * - Asleep at the fast corner with the clock running. Each kit flop draws about 0.25 uA from its clock pin,
+       so seven or more clocked flops exceed the 200 nA sleep limit, and a sequencer modelled in d_cosim
+       would draw nothing at all.
+     - High
+     - The clock is stopped at the sequencer's input by one static kit gate (clk and not pd), and every flop is
+       held in asynchronous reset or set while pd is high. No latch clock gate is used. The sequencer is
+       simulated on the kit's transistor netlists in the sleep, active, wake and chain benches.
+     - ``sleep.sleep_na`` (row sleep) at every corner, clock running, sequencer on transistors.
+   * - Amplify phase at the fast corner. The nfet_01v8 mirror has more flicker noise than the pfet pair, and a
+       mirror sized only for offset gives 31 to 48 uV at the input.
+     - High
+     - The mirror is sized for noise (100 um2 a device, L 4 um, Vov near 0.3 V), it has its own line in the
+       noise budget, and the sizing sweep includes it.
+     - ``noise.noise_uvrms`` (row noise) at every corner. The noise bench prints the shares of the source,
+       the pair, the mirror and the rest.
+   * - Slow corner (ss, 1.62 V, -20 C), active. With both gates at 0.45 V, a long pfet_01v8 pair needs a Vsg
+       near 1.2 V and pushes the tail into triode, so gain, bandwidth and noise all fall.
+     - High
+     - The pair is short and very wide (L 0.25 um, W 600 um), in weak to moderate inversion, and the slow
+       corner binds the sizing sweep. The tail keeps about 0.2 V at slow.
+     - The noise and loop benches print the tail's Vsd at every corner. Rows read_step, read_settle and noise
+       at slow.
+   * - Noise and loop decks with reset open, every corner. The summing node's only DC path is the switch's
+       off conductance, far below ngspice's gmin, so the operating point puts the output at a false level
+       and .noise and the loop probe measure a circuit that does not exist.
+     - High
+     - ``inn`` is a port of the core. The amplify-phase decks build the channel from the core, the bias
+       mirror and the clamp, tie ``inn`` to the output through 1 TOhm (a 0.3 Hz high-pass), lower the
+       junction gmin to 1e-15 S, print the operating point and fail when the output is more than 10 mV from
+       the summing node.
+     - The operating-point check in the noise, loop and gain decks, which voids a run with a false point.
+   * - Wake at any corner. The wide tail and second-stage source put several pF on ``vbp``, which the 10 uA
+       reference needs about 1 us to pull down, later than a clamp release at clock 8.
+     - Medium
+     - The clamp is released at clock 12.
+     - ``wake.wake_us`` (row wake) at every corner. The wake bench prints the settling time of ``vbp``
+       (``vbp_us``).

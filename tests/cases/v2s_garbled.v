@@ -1,0 +1,8 @@
+// Converter test netlist: a truncated instance
+module garbled (a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_1 u_inv (
+    .A(a),
+    .Y(y
+endmodule

@@ -1,0 +1,162 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def exponential_step(tau, step, edge=2e-6, end=6e-6, points=6000, base=0.47):
+    times = [end * index / points for index in range(points + 1)]
+    values = [base + (step * (1 - math.exp(-(time - edge) / tau)) if time > edge else 0) for time in times]
+    return times, values
+
+
+def test_settle_of_an_exponential_step():
+    tau = 80e-9
+    times, values = exponential_step(tau, 0.8)
+    table = {"time": times, "v(vout)": values}
+    step, settle = measure.step_response(table, "v(vout)", 2e-6, 100e-9, 200e-9, 1e-3)
+    assert step == pytest.approx(0.8, rel=1e-4)
+    assert settle == pytest.approx(tau * math.log(1000), rel=0.01)
+
+
+def test_settle_of_a_falling_step_is_the_same():
+    tau = 80e-9
+    times, values = exponential_step(tau, -0.8, base=1.3)
+    step, settle = measure.step_response({"time": times, "v": values}, "v", 2e-6, 100e-9, 200e-9, 1e-3)
+    assert step == pytest.approx(-0.8, rel=1e-4)
+    assert settle == pytest.approx(tau * math.log(1000), rel=0.01)
+
+
+def test_settle_takes_the_last_excursion():
+    times = [index * 1e-8 for index in range(401)]
+    values = [1.0] * 401
+    values[50] = 1.1
+    values[250] = 0.9
+    assert measure.settle_time(times, values, 0.0, 1.0, 0.01) == pytest.approx(2.509e-6, rel=1e-4)
+    values[250], values[50] = 1.0, 1.0
+    values[100] = 1.1
+    assert measure.settle_time(times, values, 0.0, 1.0, 0.01) == pytest.approx(1.009e-6, rel=1e-4)
+
+
+def test_settle_is_zero_inside_the_band():
+    assert measure.settle_time([0, 1, 2], [1.0, 1.0005, 1.0], 0, 1.0, 0.001) == 0.0
+
+
+def test_not_settled_at_the_end_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0, 1, 2], [0.0, 0.5, 0.9], 0, 1.0, 0.001)
+
+
+def test_average_of_a_ramp():
+    times = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 1.0, 2.0, 4.0]
+    assert measure.average(times, values, 0.5, 3.0) == pytest.approx(1.75)
+
+
+def test_average_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+def test_wake_from_the_release():
+    times = [index * 1e-8 for index in range(1001)]
+    values = [0.45 if time < 3e-6 else 0.45 + 0.01 * math.exp(-(time - 3e-6) / 1e-7) for time in times]
+    final, settle = measure.wake_time({"time": times, "v(vout)": values}, "v(vout)", 1e-6, 200e-9, 1e-3)
+    assert final == pytest.approx(0.45, abs=1e-6)
+    assert settle == pytest.approx(2e-6 + 1e-7 * math.log(0.01 / 0.45e-3), rel=0.01)
+
+
+def test_corner_of_a_one_over_f_spectrum():
+    frequencies = [100 * 10 ** (index / 20) for index in range(101)]
+    ratio = [20e3 / frequency for frequency in frequencies]
+    assert measure.crossing_down(frequencies, ratio) == pytest.approx(20e3, rel=1e-6)
+    ratio = [40e3 / frequency for frequency in frequencies]
+    assert measure.crossing_down(frequencies, ratio) == pytest.approx(40e3, rel=1e-6)
+
+
+def test_corner_outside_the_band_fails():
+    frequencies = [1e3, 1e4, 1e5]
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_down(frequencies, [0.5, 0.1, 0.01])
+
+
+def single_pole_loop(gain, pole, second):
+    frequencies = [10 ** (3 + index / 40) for index in range(241)]
+    loop = [gain / ((1 + 1j * f / pole) * (1 + 1j * f / second)) for f in frequencies]
+    return frequencies, [value.real for value in loop], [value.imag for value in loop]
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # T = 1000 / ((1 + s/p1)(1 + s/p2)) with p2 at the crossover gives close to 45 degrees
+    frequencies, real, imag = single_pole_loop(1000, 1e4, 1e7)
+    crossover, margin = measure.phase_margins(frequencies, real, imag)[0]
+    expected = 180 - math.degrees(math.atan(crossover / 1e4)) - math.degrees(math.atan(crossover / 1e7))
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 40 < margin < 55
+
+
+def polar(points):
+    return [gain * math.cos(math.radians(phase)) for gain, phase in points], [gain * math.sin(math.radians(phase)) for gain, phase in points]
+
+
+def test_phase_margin_picks_the_worst_crossing_in_both_orders(tmp_path):
+    frequencies = [1e3, 2e3, 4e3, 8e3]
+    for points, worst_at in (([(2, 0), (0.5, -30), (2, -100), (0.5, -150)], 4e3 * 2 ** 0.5),
+                             ([(2, 0), (0.5, -150), (2, -100), (0.5, -30)], 2e3 * 2 ** 0.5)):
+        real, imag = polar(points)
+        found = measure.phase_margins(frequencies, real, imag)
+        assert len(found) == 3
+        path = write_table(tmp_path / "loop.txt", ["frequency", "loop_re", "loop_im"], zip(frequencies, real, imag))
+        figures = run_cli("margin", str(path))
+        assert figures["pm_deg"] == pytest.approx(55, abs=1e-3)
+        assert figures["pm_crossover_mhz"] == pytest.approx(worst_at / 1e6, rel=1e-4)
+
+
+def test_unstable_loop_gives_a_negative_margin():
+    frequencies = [1e3, 1e4]
+    real = [2.0, -0.5]
+    imag = [-0.1, 0.1]
+    _, margin = measure.phase_margins(frequencies, real, imag)[0]
+    assert margin < 0
+
+
+def run_cli(*args):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "--folder", "/", *args],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in done.stdout.splitlines())}
+
+
+def test_read_from_a_wrdata_file(tmp_path):
+    times, values = exponential_step(100e-9, 0.8)
+    path = write_table(tmp_path / "read.txt", ["time", "v(vout)"], zip(times, values))
+    figures = run_cli("read", str(path), "--edge", "2e-6")
+    assert figures["step_v"] == pytest.approx(0.8, rel=1e-4)
+    assert figures["settle_us"] == pytest.approx(0.1 * math.log(1000), rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["garbled_table.txt", "short_row.txt", "missing.txt"])
+def test_bad_input_fails(case):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "--folder", str(CASES), "read", case, "--edge", "1e-6"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "Error:" in done.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_table(tmp_path / "spectrum.txt", ["frequency", "flicker2"], [(1e3, 1.0), (1e4, 0.1)])
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "corner", str(path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "white2" in done.stderr

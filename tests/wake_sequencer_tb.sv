@@ -1,0 +1,195 @@
+// Self-checking testbench of wake_sequencer
+`timescale 1ns / 1ps
+
+module wake_sequencer_tb;
+
+    localparam time Period = 100ns;
+    localparam int ClampClocks = 12;
+    localparam int ResetClocks = 16;
+
+    logic clk = 1'b0;
+    logic clk_run = 1'b1;
+    logic pd = 1'b0;
+    logic row_rst = 1'b0;
+    logic en, rst, clamp, ready;
+
+    int passed = 0;
+    int failed = 0;
+    int unknown = 0;
+
+    wake_sequencer dut (
+        .clk(clk),
+        .pd(pd),
+        .row_rst(row_rst),
+        .en(en),
+        .rst(rst),
+        .clamp(clamp),
+        .ready(ready)
+    );
+
+    // Clock, which can be parked at either level
+    always #(Period / 2) if (clk_run) clk = ~clk;
+
+    // Edge log
+    time en_rise, clamp_fall, ready_rise;
+    int gated_edges = 0;
+
+    always @(posedge en) en_rise = $time;
+    always @(negedge clamp) clamp_fall = $time;
+    always @(posedge ready) ready_rise = $time;
+    always @(posedge dut.clk_gated) gated_edges++;
+
+    // No X once pd has been asserted
+    // The sample waits 10 ps so that the rst gate has settled. The reduction
+    // XOR stands in for $isunknown, which Icarus 13 gets wrong on a concatenation.
+    logic armed = 1'b0;
+
+    always @(clk or en or rst or clamp or ready) begin
+        #10ps;
+        if (armed && (^{en, rst, clamp, ready}) === 1'bx) begin
+            if (unknown == 0)
+                $display("FAIL %0t: unknown output en=%b rst=%b clamp=%b ready=%b",
+                         $time, en, rst, clamp, ready);
+            unknown++;
+        end
+    end
+
+    task automatic check(input string name, input logic condition);
+        if (condition === 1'b1)
+            passed++;
+        else begin
+            failed++;
+            $display("FAIL %0t: %s (en=%b clamp=%b rst=%b ready=%b)",
+                     $time, name, en, clamp, rst, ready);
+        end
+    endtask
+
+    task automatic expect_outputs(input string name, input logic en_want, input logic clamp_want,
+                                  input logic rst_want, input logic ready_want);
+        check(name, en === en_want && clamp === clamp_want && rst === rst_want
+                    && ready === ready_want);
+    endtask
+
+    task automatic expect_asleep(input string name);
+        expect_outputs(name, 1'b0, 1'b1, 1'b1, 1'b0);
+    endtask
+
+    // Expected outputs n rising edges after the release, en rising on edge first
+    task automatic expect_step(input string name, input int n, input int first);
+        int k;
+        k = n - first;
+        if (k < 0)
+            expect_outputs(name, 1'b0, 1'b1, 1'b1, 1'b0);
+        else if (k < ClampClocks)
+            expect_outputs(name, 1'b1, 1'b1, 1'b1, 1'b0);
+        else if (k < ResetClocks)
+            expect_outputs(name, 1'b1, 1'b0, 1'b1, 1'b0);
+        else
+            expect_outputs(name, 1'b1, 1'b0, row_rst, 1'b1);
+    endtask
+
+    task automatic park_clock(input logic level);
+        @(posedge clk or negedge clk);
+        while (clk !== level) @(clk);
+        clk_run = 1'b0;
+    endtask
+
+    task automatic run_clock;
+        clk_run = 1'b1;
+    endtask
+
+    // Release pd 20 ns into a low clock phase and follow the sequence for a
+    // number of edges, checking after every edge and in every low phase.
+    // Returns the edge on which en rose.
+    task automatic wake(input int edges, input int first_expected, output int first_seen);
+        @(negedge clk);
+        #20ns pd = 1'b0;
+        first_seen = -1;
+        for (int n = 1; n <= edges; n++) begin
+            @(posedge clk);
+            #1ns;
+            if (first_seen < 0 && en === 1'b1)
+                first_seen = n;
+            expect_step($sformatf("edge %0d after release", n), n, first_expected);
+            @(negedge clk);
+            expect_step($sformatf("low phase after edge %0d", n), n, first_expected);
+        end
+    endtask
+
+    int first;
+
+    initial begin
+        // Asleep
+        #5ns pd = 1'b1;
+        armed = 1'b1;
+        #1ns expect_asleep("asleep at once, before any clock edge");
+        gated_edges = 0;
+        repeat (10) begin
+            @(posedge clk) #1ns expect_asleep("asleep, clock rising");
+            @(negedge clk) #1ns expect_asleep("asleep, clock falling");
+        end
+        check("no edge on the gated clock in sleep", gated_edges == 0);
+
+        // Wake, then follow row_rst
+        wake(ResetClocks + 6, 2, first);
+        check("en rises on the second edge after release", first == 2);
+        check("clamp released 12 clocks after en", clamp_fall - en_rise == ClampClocks * Period);
+        check("ready 16 clocks after en", ready_rise - en_rise == ResetClocks * Period);
+        for (int i = 0; i < 6; i++) begin
+            #37ns row_rst = ~row_rst;
+            #1ns check("rst follows row_rst once ready", rst === row_rst);
+            expect_outputs("ready state", 1'b1, 1'b0, row_rst, 1'b1);
+        end
+        row_rst = 1'b0;
+
+        // pd mid-sequence, clock parked low
+        pd = 1'b1;
+        #1ns expect_asleep("back asleep from ready");
+        wake(ClampClocks + 3, 2, first);
+        park_clock(1'b0);
+        #30ns pd = 1'b1;
+        #1ns expect_asleep("pd while clamp released, clock parked low");
+        #200ns expect_asleep("stays asleep with the clock parked");
+
+        // pd mid-sequence, clock parked high
+        run_clock();
+        wake(5, 2, first);
+        park_clock(1'b1);
+        #30ns pd = 1'b1;
+        #1ns expect_asleep("pd while waking, clock parked high");
+        #200ns expect_asleep("stays asleep with the clock parked high");
+        run_clock();
+
+        // Full sequence again after the early pd
+        wake(ResetClocks + 3, 2, first);
+        check("second wake, en on the second edge", first == 2);
+        check("second wake, clamp 12 clocks after en", clamp_fall - en_rise == ClampClocks * Period);
+        check("second wake, ready 16 clocks after en", ready_rise - en_rise == ResetClocks * Period);
+        pd = 1'b1;
+        #1ns expect_asleep("asleep after second wake");
+
+        // Release while clk is high. The synchroniser may then take one edge
+        // less, but the clamp and reset counts from en must not change.
+        @(posedge clk) #20ns pd = 1'b0;
+        repeat (ResetClocks + 4) @(posedge clk);
+        #1ns expect_outputs("ready after release in the high phase", 1'b1, 1'b0, row_rst, 1'b1);
+        check("high-phase release, clamp 12 clocks after en",
+              clamp_fall - en_rise == ClampClocks * Period);
+        check("high-phase release, ready 16 clocks after en",
+              ready_rise - en_rise == ResetClocks * Period);
+
+        check("no unknown output after reset", unknown == 0);
+        $display("unknown outputs: %0d", unknown);
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "wake_sequencer_tb: %0d checks failed", failed);
+        $finish;
+    end
+
+    initial begin
+        #1ms;
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $fatal(1, "wake_sequencer_tb: timed out");
+    end
+
+endmodule

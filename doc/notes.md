@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a failure met while designing the channel, with its cause and the fix. Figures come from
+`signoff sim signoff/preamp.toml BENCH --corner NAME` on the schematic unless an entry says otherwise.
+
+## False operating point in the amplify phase
+
+The first noise run put `vout` at 0.895 V with the summing node at 0.447 V, so .noise measured a circuit with
+the output at twice its real level. The summing node's only DC paths were the 1 TOhm bench tie to the output and
+ngspice's junction gmin (1e-12 S) to the substrate, which formed a divider of one half. We set `gmin=1e-15` in the
+amplify-phase decks. At the fast corner (85 C) the reset switch's junction then leaked about 0.3 pA through the
+tie and moved the node by 285 mV, which the decks' own check caught. The tie is now 10 GOhm (a 3 Hz high-pass).
+Its noise is left in the figure and adds about 0.1 uV at tt.
+
+## Bias reference noise
+
+With a small bench sink (nfet W 4 um, L 2 um) the noise was 20.2 uV at tt and the 1/f corner 390 kHz. The flicker
+noise of the 10 uA reference reaches `vbp` and from there the second-stage source and the tail. The tail's share
+reaches the summing node through the pair's gate capacitance, because the pair's n-well is tied to its source.
+The bench sink is now W 20 um, L 10 um, which gives 17 uV at tt and a 1/f corner near 75 kHz. A chip that uses
+the macro must feed `ibias` from a similarly quiet source.
+
+## Wider pair gave more noise in the channel
+
+The sizing sweep (ideal tail) finds its minimum at W 1000 um, L 0.25 um, 15.9 uV, against 15.9 uV for W 600 um.
+In the channel the wider pair gave 18.1 uV at tt against 17.0 uV, because the tail noise coupling above grows with
+the pair's gate capacitance. The pair stays at W 600 um, L 0.25 um.
+
+## Mirror flicker noise
+
+With the mirror at W 25 um, L 4 um (100 um2) its share was 10.6 uV of 20.2 uV at tt. At W 48 um, L 8 um
+(384 um2, gm_n/gm_p of 0.36) it is 7.4 uV, and the phase margin fell from 98 to 90 degrees at tt.
+
+## Output dip at wake-up
+
+When `en` rises the first stage is not yet in control, the second-stage nfet sinks more than the clamp can
+supply from `vref`, and `vout` dips to 0.22 V for about 0.3 us at tt while the clamp is still on. It is back at
+`vref` well before the clamp is released at clock 12, so the wake row is met (1.4 us at tt). The clamp is not
+made stronger for it, since the output is not sampled during wake-up.
