@@ -5,7 +5,7 @@ BUILD = build
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all build tt test signoff sweeps clean
+.PHONY: all build tt test deps signoff sweeps clean
 
 all: build
 
@@ -15,7 +15,11 @@ build: sequencer
 tt: build
 	$(SIGNOFF) sim signoff/preamp.toml chain --corner tt
 
-test: build
+# Python packages the tests and sweeps import
+deps:
+	$(PYTHON) -m pip install -q pytest==9.2.0 matplotlib==3.11.2
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -43,17 +43,30 @@ cline vin 0 2p
 xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
+* clock edge or miss one at this time step, and the sequencer miscounts.
+.option method=gear trtol=1
 .tran 2n {tend}
-.meas tran en_rise when v(en)={vddd/2} rise=1
-.meas tran clamp_fall when v(clamp)={vddd/2} fall=1
-.meas tran ready_rise when v(ready)={vddd/2} rise=1
-.meas tran rst_fall when v(rst)={vddd/2} fall=1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(clamp) v(rst) v(ready)
+save v(vout) v(en) v(clamp) v(rst) v(ready) v(vddd)
 run
+* sequence on transistors: en, then the clamp released 12 clocks and reset 16 clocks later
+let half = v(vddd)[0] / 2
+meas tran en_rise when v(en)=$&half rise=1
+meas tran clamp_fall when v(clamp)=$&half fall=1
+meas tran ready_rise when v(ready)=$&half rise=1
+let clamp_clocks = (clamp_fall - en_rise) / 100n
+let reset_clocks = (ready_rise - en_rise) / 100n
+print clamp_clocks reset_clocks
+if abs(clamp_clocks - 12) > 0.1
+  echo Error: the clamp was released $&clamp_clocks clocks after en, not 12
+end
+if abs(reset_clocks - 16) > 0.1
+  echo Error: ready rose $&reset_clocks clocks after en, not 16
+end
 wrdata chain.txt v(vout)
 .endc
 .end

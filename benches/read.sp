@@ -34,6 +34,8 @@ xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 * sampler load, 1 pF on MIM
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* integration as in the benches that carry the sequencer
+.option method=gear trtol=1
 .tran 2n {tend}
 
 .control

@@ -42,6 +42,9 @@ xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * The operating point would hide the clock's share, so the current is averaged over a transient.
+* Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
+* clock edge or miss one at this time step, and the sequencer miscounts.
+.option method=gear trtol=1
 .tran 2n 3u
 .meas tran vdda_a avg i(vdda) from=1u to=3u
 .meas tran vddd_a avg i(vddd) from=1u to=3u

@@ -48,9 +48,9 @@ plan was changed to remove it. The last column names the bench or run that now c
        and .noise and the loop probe measure a circuit that does not exist.
      - High
      - ``inn`` is a port of the core. The amplify-phase decks build the channel from the core, the bias
-       mirror and the clamp, tie ``inn`` to the output through 1 TOhm (a 0.3 Hz high-pass), lower the
-       junction gmin to 1e-15 S, print the operating point and fail when the output is more than 10 mV from
-       the summing node.
+       mirror and the clamp, tie ``inn`` to the output through 10 GOhm (a 3 Hz high-pass, since 1 TOhm
+       let the switch's junction leakage at 85 C move the node by 285 mV), lower the junction gmin to
+       1e-15 S, print the operating point and fail when the output is more than 10 mV from the summing node.
      - The operating-point check in the noise, loop and gain decks, which voids a run with a false point.
    * - Wake at any corner. The wide tail and second-stage source put several pF on ``vbp``, which the 10 uA
        reference needs about 1 us to pull down, later than a clamp release at clock 8.

@@ -37,3 +37,13 @@ When `en` rises the first stage is not yet in control, the second-stage nfet sin
 supply from `vref`, and `vout` dips to 0.22 V for about 0.3 us at tt while the clamp is still on. It is back at
 `vref` well before the clamp is released at clock 12, so the wake row is met (1.4 us at tt). The clamp is not
 made stronger for it, since the output is not sampled during wake-up.
+
+## Sequencer miscounts on transistors
+
+On the kit's cell netlists the sequencer raised `ready` 32 clocks after `en` at tt instead of 16, and at the
+fast corner it released the clamp after 5.5 clocks, with the counter stepping on falling clock edges. Its RTL and
+its gate-level netlist in Icarus were right. The cause is numerical. With the trapezoidal rule and ngspice's
+default truncation-error factor, the 2 ns step lets a flop's internal nodes (a few fF) settle wrongly around a
+clock edge. The transient decks that carry the sequencer now use `.option method=gear trtol=1`, and the wake and
+chain decks check that the clamp is released 12 clocks and `ready` raised 16 clocks after `en`, and fail
+otherwise. A 0.05 ns maximum step also gave the right counts, at about ten times the run time.
