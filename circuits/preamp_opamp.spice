@@ -2,11 +2,12 @@
 
 .subckt preamp_opamp vdda vss inp inn out vbp sleep
 
-* tail, 15 x the bias diode (150 uA); L = 1 um for output resistance, wide so that Vsd stays above Vdsat with 0.25 V at slow
+* tail, 15 x the bias diode (150 uA); L = 1 um for output resistance, wide so that it stays saturated with the
+* 0.22 V that the pair leaves it at slow
 xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * input pair in its own n-well tied to the common source, sized against Cin = 4 pF for input-referred noise:
-* on the flat floor of the sizing sweep (0.66 pF at the summing node), short for headroom (0.23 V left to the tail
+* on the flat floor of the sizing sweep (0.55 pF at the summing node), short for headroom (0.23 V left to the tail
 * at slow), and no wider, because the bias noise on the tail couples into the summing node through the pair's gate
 * capacitance (a 1000 um pair gave 1 uV more in the channel at tt)
 xin_n d1 inn tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18

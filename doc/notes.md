@@ -34,8 +34,8 @@ With the mirror at W 25 um, L 4 um (100 um2) its share was 10.6 uV of 20.2 uV at
 ## Output dip at wake-up
 
 When `en` rises the first stage is not yet in control, the second-stage nfet sinks more than the clamp can
-supply from `vref`, and `vout` dips to 0.22 V for about 0.3 us at tt while the clamp is still on. It is back at
-`vref` well before the clamp is released at clock 12, so the wake row is met (1.4 us at tt). The clamp is not
+supply from `vref`, and `vout` dips to 0.22 V at tt (0.16 V at slow) for about 0.3 us while the clamp is still on. It is back at
+`vref` well before the clamp is released at clock 12, so the wake row is met (1.37 to 1.43 us over the corners). The clamp is not
 made stronger for it, since the output is not sampled during wake-up.
 
 ## Sequencer miscounts on transistors
