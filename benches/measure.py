@@ -92,6 +92,24 @@ def wake_time(table, node, release, after, tolerance):
     return final, settle_time(times, values, release, final, tolerance * abs(final))
 
 
+def first_crossing(times, values, level, rising):
+    """Time of the first crossing of level in the given direction, interpolated."""
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def sequence_clocks(table, period):
+    """Clocks from the rise of en to the fall of clamp and to the rise of ready, at half the digital supply."""
+    times = column(table, column_name(table, 0))
+    half = column(table, "v(vddd)")[0] / 2
+    enable = first_crossing(times, column(table, "v(en)"), half, True)
+    clamp = first_crossing(times, column(table, "v(clamp)"), half, False)
+    ready = first_crossing(times, column(table, "v(ready)"), half, True)
+    return (clamp - enable) / period, (ready - enable) / period
+
+
 def column_name(table, index):
     return list(table)[index]
 
@@ -147,6 +165,9 @@ def main(argv=None):
     wake.add_argument("--name", default="wake_us")
     corner = commands.add_parser("corner", help="corner_khz, where flicker noise falls to the white floor")
     corner.add_argument("file")
+    sequence = commands.add_parser("sequence", help="clamp_clocks and reset_clocks of the sequencer, which must be 12 and 16")
+    sequence.add_argument("file")
+    sequence.add_argument("--period", type=float, default=100e-9)
     margin = commands.add_parser("margin", help="the worst phase margin of a Tian-probe loop gain")
     margin.add_argument("file")
     margin.add_argument("--name", default="pm_deg")
@@ -167,6 +188,13 @@ def main(argv=None):
         if min(white) <= 0:
             raise MeasureError("the white noise floor is not positive")
         print(f"corner_khz = {crossing_down(frequencies, [f / w for f, w in zip(flicker, white)]) / 1e3:.6g}")
+    elif args.command == "sequence":
+        clamp, reset = sequence_clocks(table, args.period)
+        print(f"clamp_clocks = {clamp:.4g}")
+        print(f"reset_clocks = {reset:.4g}")
+        for name, found, wanted in (("the clamp was released", clamp, 12), ("ready rose", reset, 16)):
+            if abs(found - wanted) > 0.1:
+                raise MeasureError(f"{name} {found:.3g} clocks after en, not {wanted}")
     elif args.command == "margin":
         frequencies = column(table, column_name(table, 0))
         found = phase_margins(frequencies, column(table, "loop_re"), column(table, "loop_im"))

@@ -41,7 +41,9 @@ cline vin 0 2p
 xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* The operating point would hide the clock's share, so the current is averaged over a transient.
+* The operating point would hide the clock's share, so the current is averaged over a transient. Each clock edge
+* draws a spike of about 20 uA from vddd, and the spikes cancel only over whole periods, so the window spans
+* exactly 20 clock periods.
 * Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
 * clock edge or miss one at this time step, and the sequencer miscounts.
 .option method=gear trtol=1

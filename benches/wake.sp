@@ -52,20 +52,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.vbp) v(en) v(clamp) v(rst) v(ready) v(vddd)
 run
-* sequence on transistors: en, then the clamp released 12 clocks and reset 16 clocks later
-let half = v(vddd)[0] / 2
-meas tran en_rise when v(en)=$&half rise=1
-meas tran clamp_fall when v(clamp)=$&half fall=1
-meas tran ready_rise when v(ready)=$&half rise=1
-let clamp_clocks = (clamp_fall - en_rise) / 100n
-let reset_clocks = (ready_rise - en_rise) / 100n
-print clamp_clocks reset_clocks
-if abs(clamp_clocks - 12) > 0.1
-  echo Error: the clamp was released $&clamp_clocks clocks after en, not 12
-end
-if abs(reset_clocks - 16) > 0.1
-  echo Error: ready rose $&reset_clocks clocks after en, not 16
-end
 wrdata wake.txt v(vout) v(xdut.vbp)
+wrdata sequence.txt v(vddd) v(en) v(clamp) v(ready)
 .endc
 .end

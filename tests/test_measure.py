@@ -160,3 +160,39 @@ def test_missing_column_fails(tmp_path):
     path = write_table(tmp_path / "spectrum.txt", ["frequency", "flicker2"], [(1e3, 1.0), (1e4, 0.1)])
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "corner", str(path)], capture_output=True, text=True)
     assert done.returncode != 0 and "white2" in done.stderr
+
+
+def sequence_table(path, enable_at, clamp_at, ready_at, clamp_falls=True):
+    times = [index * 1e-9 for index in range(4001)]
+
+    def edge(at, rising):
+        return [(1.8 if (time >= at) == rising else 0.0) for time in times]
+
+    columns = [[1.8] * len(times), edge(enable_at, True), edge(clamp_at, not clamp_falls), edge(ready_at, True)]
+    return write_table(path, ["time", "v(vddd)", "v(en)", "v(clamp)", "v(ready)"], zip(times, *columns))
+
+
+def test_sequence_counts_clocks_from_en(tmp_path):
+    path = sequence_table(tmp_path / "sequence.txt", 0.15e-6, 1.35e-6, 1.75e-6)
+    figures = run_cli("sequence", str(path))
+    assert figures["clamp_clocks"] == pytest.approx(12, abs=0.02)
+    assert figures["reset_clocks"] == pytest.approx(16, abs=0.02)
+
+
+@pytest.mark.parametrize("times", [(0.15e-6, 0.75e-6, 1.75e-6), (0.15e-6, 1.35e-6, 3.35e-6)])
+def test_sequence_with_a_wrong_count_fails(tmp_path, times):
+    path = sequence_table(tmp_path / "sequence.txt", *times)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", str(path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "not 1" in done.stderr
+
+
+def test_sequence_with_a_rising_clamp_fails(tmp_path):
+    path = sequence_table(tmp_path / "sequence.txt", 0.15e-6, 1.35e-6, 1.75e-6, clamp_falls=False)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", str(path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "falling" in done.stderr
+
+
+def test_sequence_without_ready_fails(tmp_path):
+    path = write_table(tmp_path / "sequence.txt", ["time", "v(vddd)", "v(en)", "v(clamp)"], [(0, 1.8, 0, 1.8), (1e-6, 1.8, 1.8, 0)])
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", str(path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "v(ready)" in done.stderr

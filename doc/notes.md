@@ -45,5 +45,5 @@ fast corner it released the clamp after 5.5 clocks, with the counter stepping on
 its gate-level netlist in Icarus were right. The cause is numerical. With the trapezoidal rule and ngspice's
 default truncation-error factor, the 2 ns step lets a flop's internal nodes (a few fF) settle wrongly around a
 clock edge. The transient decks that carry the sequencer now use `.option method=gear trtol=1`, and the wake and
-chain decks check that the clamp is released 12 clocks and `ready` raised 16 clocks after `en`, and fail
-otherwise. A 0.05 ns maximum step also gave the right counts, at about ten times the run time.
+chain benches check (`measure.py sequence`) that the clamp is released 12 clocks and `ready` raised 16 clocks
+after `en`, and fail otherwise. A 0.05 ns maximum step also gave the right counts, at about ten times the run time.
