@@ -1,7 +1,6 @@
 * Loop bench: phase margin of the gain-of-8 loop (reset open) and of the reset loop, by Middlebrook's double injection
 
-.include ../circuits/preamp_opamp.spice
-.include ../circuits/preamp_feedback.spice
+.include ../circuits/preamp_core.spice
 .include ../circuits/preamp_bias.spice
 .include ../circuits/preamp_clamp.spice
 
@@ -23,8 +22,8 @@ xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 xbuf_rst_open rst_open_in 0 0 vddd vddd rst_a sky130_fd_sc_hd__buf_2
 xbuf_rst_closed rst_closed_in 0 0 vddd vddd rst_r sky130_fd_sc_hd__buf_2
 
-* The core is built here from its two blocks so that the probe can sit between the op-amp output (amp_*)
-* and everything it drives (out_*). Its wire loads are those of preamp_core.
+* The probe sits between the core's two output pins, the op-amp output (amp_*) and the feedback node (out_*)
+* with everything it drives, which colpreamp joins.
 
 * amplify copy
 iref_a vbench nref_a 10u
@@ -35,11 +34,7 @@ rsource_a pixel_a vin_a 10k
 cline_a vin_a 0 2p
 xbias_a vdda 0 ibias_a en vbp_a sleep_a preamp_bias
 cwire_vbp_a vbp_a 0 50f
-xopamp_a vdda 0 vref inn_a amp_a vbp_a sleep_a preamp_opamp
-xfeedback_a vin_a inn_a out_a rst_a 0 preamp_feedback
-cwire_inn_a inn_a 0 30f
-cwire_out_a out_a 0 40f
-cwire_vin_a vin_a 0 40f
+xcore_a vdda 0 vin_a vref inn_a amp_a out_a vbp_a sleep_a rst_a preamp_core
 xclamp_a out_a vref clamp 0 preamp_clamp
 xsampler_a out_a 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * The summing node has no DC path with reset open, so 10 GOhm ties it to the output.
@@ -56,11 +51,7 @@ rsource_r pixel_r vin_r 10k
 cline_r vin_r 0 2p
 xbias_r vdda 0 ibias_r en vbp_r sleep_r preamp_bias
 cwire_vbp_r vbp_r 0 50f
-xopamp_r vdda 0 vref inn_r amp_r vbp_r sleep_r preamp_opamp
-xfeedback_r vin_r inn_r out_r rst_r 0 preamp_feedback
-cwire_inn_r inn_r 0 30f
-cwire_out_r out_r 0 40f
-cwire_vin_r vin_r 0 40f
+xcore_r vdda 0 vin_r vref inn_r amp_r out_r vbp_r sleep_r rst_r preamp_core
 xclamp_r out_r vref clamp 0 preamp_clamp
 xsampler_r out_r 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vz_r out_r amp_r dc 0 ac 1
@@ -72,7 +63,7 @@ iz_r 0 out_r dc 0 ac 0
 .control
 op
 let op_error_mv = abs(v(out_a) - v(inn_a)) * 1e3
-let tail_vsd = v(vdda) - v(xopamp_a.tail)
+let tail_vsd = v(vdda) - v(xcore_a.xopamp.tail)
 let out_reset_v = v(out_r)
 print op_error_mv tail_vsd out_reset_v
 if op_error_mv > 10

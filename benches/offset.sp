@@ -32,7 +32,7 @@ cline vin 0 2p
 
 * channel from its blocks, so that the summing node is reachable
 xbias vdda 0 ibias en vbp sleep preamp_bias
-xcore vdda 0 vin vref inn vout vbp sleep rst preamp_core
+xcore vdda 0 vin vref inn vout vout vbp sleep rst preamp_core
 xclamp vout vref clamp 0 preamp_clamp
 cwire_vbp vbp 0 50f
 

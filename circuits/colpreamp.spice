@@ -6,7 +6,7 @@
 
 .subckt colpreamp vdda vss vin vout vref ibias en rst clamp
 xbias vdda vss ibias en vbp sleep preamp_bias
-xcore vdda vss vin vref inn vout vbp sleep rst preamp_core
+xcore vdda vss vin vref inn vout vout vbp sleep rst preamp_core
 xclamp vout vref clamp vss preamp_clamp
 
 * estimated wire load of the bias line from the mirror to the core

@@ -3,8 +3,10 @@
 .include preamp_opamp.spice
 .include preamp_feedback.spice
 
-.subckt preamp_core vdda vss vin vref inn out vbp sleep rst
-xopamp vdda vss vref inn out vbp sleep preamp_opamp
+* The op-amp's output (amp) and the feedback node (out) are separate pins, joined one level up, so that the loop
+* bench can break the loop between them on the extracted core.
+.subckt preamp_core vdda vss vin vref inn amp out vbp sleep rst
+xopamp vdda vss vref inn amp vbp sleep preamp_opamp
 xfeedback vin inn out rst vss preamp_feedback
 
 * estimated wire loads, to be replaced by the extracted layout
