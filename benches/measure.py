@@ -127,6 +127,18 @@ def crossing_down(frequencies, ratio, level=1.0):
     raise MeasureError(f"the ratio never falls through {level:g} between {frequencies[0]:g} and {frequencies[-1]:g} Hz")
 
 
+def flicker_corner(frequencies, density):
+    """Lowest frequency at which a noise density (V^2/Hz) falls to twice its floor, the minimum over the band.
+
+    Where flicker noise and a white floor add, that is where the flicker part equals the floor. The floor is taken
+    as the minimum because the input-referred density rises again above the closed-loop bandwidth.
+    """
+    floor = min(density)
+    if floor <= 0:
+        raise MeasureError("the noise density is not positive over the band")
+    return crossing_down(frequencies, [value / floor for value in density], 2.0)
+
+
 def phase_margins(frequencies, real, imag):
     """Phase margin at each unity-gain crossing of the loop gain T (negative feedback, so T is near +A at low frequency)."""
     gains = [math.hypot(re, im) for re, im in zip(real, imag)]
@@ -163,7 +175,7 @@ def main(argv=None):
     wake.add_argument("--node", default="v(vout)")
     wake.add_argument("--release", type=float, required=True)
     wake.add_argument("--name", default="wake_us")
-    corner = commands.add_parser("corner", help="corner_khz, where flicker noise falls to the white floor")
+    corner = commands.add_parser("corner", help="corner_khz, where the own noise density falls to twice its floor")
     corner.add_argument("file")
     sequence = commands.add_parser("sequence", help="clamp_clocks and reset_clocks of the sequencer, which must be 12 and 16")
     sequence.add_argument("file")
@@ -184,10 +196,7 @@ def main(argv=None):
         print(f"{args.name} = {settle * 1e6:.6g}")
     elif args.command == "corner":
         frequencies = column(table, column_name(table, 0))
-        flicker, white = column(table, "flicker2"), column(table, "white2")
-        if min(white) <= 0:
-            raise MeasureError("the white noise floor is not positive")
-        print(f"corner_khz = {crossing_down(frequencies, [f / w for f, w in zip(flicker, white)]) / 1e3:.6g}")
+        print(f"corner_khz = {flicker_corner(frequencies, column(table, 'own2')) / 1e3:.6g}")
     elif args.command == "sequence":
         clamp, reset = sequence_clocks(table, args.period)
         print(f"clamp_clocks = {clamp:.4g}")

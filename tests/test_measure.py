@@ -87,6 +87,31 @@ def test_corner_of_a_one_over_f_spectrum():
     assert measure.crossing_down(frequencies, ratio) == pytest.approx(40e3, rel=1e-6)
 
 
+def own_spectrum(corner, floor=1e-16, rise=0.0):
+    frequencies = [100 * 10 ** (index / 20) for index in range(101)]
+    return frequencies, [floor * (1 + corner / f + (f / rise) ** 2 if rise else 1 + corner / f) for f in frequencies]
+
+
+def test_flicker_corner_of_an_own_spectrum():
+    frequencies, density = own_spectrum(20e3)
+    assert measure.flicker_corner(frequencies, density) == pytest.approx(20e3, rel=0.01)
+    frequencies, density = own_spectrum(75e3, floor=3e-16)
+    assert measure.flicker_corner(frequencies, density) == pytest.approx(75e3, rel=0.02)
+
+
+def test_flicker_corner_floor_is_the_minimum_when_the_density_rises_again():
+    frequencies, density = own_spectrum(20e3, rise=30e6)
+    assert min(density) > density[-1] / 2
+    assert measure.flicker_corner(frequencies, density) == pytest.approx(20e3, rel=0.04)
+
+
+def test_flicker_corner_of_a_negative_density_fails():
+    frequencies, density = own_spectrum(20e3)
+    density[50] = -1e-18
+    with pytest.raises(measure.MeasureError):
+        measure.flicker_corner(frequencies, density)
+
+
 def test_corner_outside_the_band_fails():
     frequencies = [1e3, 1e4, 1e5]
     with pytest.raises(measure.MeasureError):
@@ -157,9 +182,9 @@ def test_bad_input_fails(case):
 
 
 def test_missing_column_fails(tmp_path):
-    path = write_table(tmp_path / "spectrum.txt", ["frequency", "flicker2"], [(1e3, 1.0), (1e4, 0.1)])
+    path = write_table(tmp_path / "spectrum.txt", ["frequency", "white2"], [(1e3, 1.0), (1e4, 0.1)])
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "corner", str(path)], capture_output=True, text=True)
-    assert done.returncode != 0 and "white2" in done.stderr
+    assert done.returncode != 0 and "own2" in done.stderr
 
 
 def sequence_table(path, enable_at, clamp_at, ready_at, clamp_falls=True):
