@@ -13,9 +13,10 @@ xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=43.5 as=46.4
 xin_n d1 inn tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
 xin_p x1 inp tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.25 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18
 
-* mirror load, 384 um2 a device for low flicker noise; L = 8 um and Vov near 0.3 V keep gm_n/gm_p at 0.36
-xload_d d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
-xload_o x1 d1 vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
+* mirror load, 1536 um2 a device for low flicker noise (the 1/f corner); W/L of 6 keeps Vov near 0.3 V and
+* gm_n/gm_p at 0.36, and the systematic offset where a shorter, narrower mirror put it
+xload_d d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=16 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.32
+xload_o x1 d1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=16 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.32
 
 * second stage, 200 uA from the load below; L = 1 um keeps the x1 node light for the non-dominant pole
 xgain out x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9

@@ -47,3 +47,25 @@ default truncation-error factor, the 2 ns step lets a flop's internal nodes (a f
 clock edge. The transient decks that carry the sequencer now use `.option method=gear trtol=1`, and the wake and
 chain benches check (`measure.py sequence`) that the clamp is released 12 clocks and `ready` raised 16 clocks
 after `en`, and fail otherwise. A 0.05 ns maximum step also gave the right counts, at about ten times the run time.
+
+## Flicker corner, second and third attempts
+
+The 1/f corner is now read from the channel's own spectrum (the total less the source and the tie), as the
+frequency at which that density is twice its floor. For the circuit of the first attempt this gives 54.7, 67.5
+and 41.2 kHz at tt, slow and fast, against the stretch row's 20 kHz.
+
+Second attempt, kept. The mirror went from W 48 um, L 8 um (384 um2 a device) to W 96 um, L 16 um (1536 um2) at
+the same W/L. The corner fell to 31.0, 36.8 and 24.9 kHz and the noise moved from 17.0 to 16.9 uV at tt. The
+phase margin fell from 89.6 to 83.5 degrees at tt (67.6 in reset, 61.1 at fast), and settling stayed at 0.49 to
+0.57 us. A first try at W 48 um, L 16 um gave 35.8 kHz at tt but moved the systematic offset from -2.3 to
+-7.8 mV, because the mirror's Vgs no longer matched the second stage's.
+
+Third attempt, reverted. A pair of L 0.35 um in place of 0.25 um gave 29.3, 34.3 and 23.9 kHz, a 6 % gain, but
+left the tail 0.16 V at slow (0.22 V before) and raised the noise slightly at tt. A bias diode of W 80 um, L 4 um
+(16 times the area at the same W/L) was tried at tt alone and reverted at once: its threshold differs from the
+tail's at L 1 um, and the active current rose from 369 to 517 uA against the 500 uA row.
+
+What is left is shared about equally by the pair (6.3 uV at tt), the mirror (6.3 uV) and the reference path
+through `vbp` (6.1 uV, mostly the bench's sink and the bias diode), by `make noise-shares`. A further step needs
+a filter on `vbp` with a bypass for the wake-up, or a larger pair with less coupling from the tail, so the row
+stays open with 31 kHz at tt as its best figure.
