@@ -32,10 +32,10 @@ plan was changed to remove it. The last column names the bench or run that now c
    * - Amplify phase at the fast corner. The nfet_01v8 mirror has more flicker noise than the pfet pair, and a
        mirror sized only for offset gives 31 to 48 uV at the input.
      - High
-     - The mirror is sized for noise (100 um2 a device, L 4 um, Vov near 0.3 V), it has its own line in the
-       noise budget, and the sizing sweep includes it.
-     - ``noise.noise_uvrms`` (row noise) at every corner. The noise bench prints the shares of the source,
-       the pair, the mirror and the rest.
+     - The mirror is sized for noise (1536 um2 a device, W 96 um, L 16 um, Vov near 0.3 V), it has its own
+       line in the noise budget, and the sizing sweep includes it.
+     - ``noise.noise_uvrms`` (row noise) at every corner. ``make noise-shares`` prints the shares of the
+       source, the pair, the mirror, the tail, the reference path and the rest on the schematic.
    * - Slow corner (ss, 1.62 V, -20 C), active. With both gates at 0.45 V, a long pfet_01v8 pair needs a Vsg
        near 1.2 V and pushes the tail into triode, so gain, bandwidth and noise all fall.
      - High
@@ -58,3 +58,19 @@ plan was changed to remove it. The last column names the bench or run that now c
      - The clamp is released at clock 12.
      - ``wake.wake_us`` (row wake) at every corner. The wake bench prints the settling time of ``vbp``
        (``vbp_us``).
+   * - Noise bench on the drawn core, every corner. The extracted netlist is flat and renumbers the devices,
+       so a deck that names one inside the core (a device's noise term for the shares or the flicker split)
+       stops ngspice, and the noise row and the 1/f corner lose their figures.
+     - High
+     - Decks that simulate the core name nets and bench elements only. The noise bench prints the total and
+       takes the 1/f corner from the channel's own spectrum, the total less the source and tie resistors.
+       The shares moved to ``make noise-shares``, which runs the schematic.
+     - Rows noise and flicker_corner on the extracted core at every corner; ``make noise-shares`` on the
+       schematic.
+   * - Loop bench once the core is drawn. The core's schematics lose their wire loads, so a loop bench built
+       from the schematic op-amp and feedback network would miss the second stage's input node load, which
+       sets the non-dominant pole, and never see the layout.
+     - Minor
+     - The op-amp's output ``amp`` and the feedback node ``out`` are two pins of the core, joined in
+       ``colpreamp``. The loop bench instantiates the core and puts its probe between them.
+     - Rows phase_margin and phase_margin_reset on the extracted core at every corner.
