@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 all: build
 
-build: sequencer
+build: sequencer layout
 
 # main job: the whole channel with the sequencer on transistors, at the typical corner
 tt: build

@@ -28,7 +28,4 @@ xnull x1 cz vss sky130_fd_pr__res_high_po w=1.41 l=3.1
 * sleep pulls the first-stage output low, so the second stage is off
 xsleep x1 sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load of the first-stage output
-cwire_x1 x1 vss 20f
-
 .ends preamp_opamp

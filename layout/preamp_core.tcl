@@ -1,0 +1,518 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/preamp_core.tcl
+
+# device sizes, total W a device as in the schematics (um)
+set tail_w 300;    set tail_l 1;     set tail_nf 15
+set source_w 400;  set source_l 1;   set source_nf 20
+set pair_w 600;    set pair_l 0.25;  set pair_nf 20
+set mirror_w 48;   set mirror_l 8;   set mirror_nf 2
+set gain_w 40;     set gain_l 1;     set gain_nf 4
+set sleep_w 1;     set sleep_l 0.15
+set reset_w 0.42;  set reset_l 8
+set unit_c 15.66
+set miller_c 38.6
+set null_w 1.41;   set null_l 3.1
+
+set gds_out build/layout/preamp_core.gds
+if {[info exists env(LAYOUT_GDS)]} {set gds_out $env(LAYOUT_GDS)}
+
+set width 64.0
+
+# helpers, all in um on the 5 nm grid
+proc q {v} {return [expr {round($v * 200) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    set x1 [q [expr $x1]]; set y1 [q [expr $y1]]
+    set x2 [q [expr $x2]]; set y2 [q [expr $y2]]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+    rect m2 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+    rect via1 $x-0.13 $y-0.13 $x+0.13 $y+0.13
+}
+
+proc via2 {x y} {
+    rect m2 $x-0.185 $y-0.185 $x+0.185 $y+0.185
+    rect m3 $x-0.25 $y-0.25 $x+0.25 $y+0.25
+    rect via2 $x-0.14 $y-0.14 $x+0.14 $y+0.14
+}
+
+proc via3 {x y} {
+    rect m3 $x-0.25 $y-0.25 $x+0.25 $y+0.25
+    rect m4 $x-0.25 $y-0.25 $x+0.25 $y+0.25
+    rect via3 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+}
+
+# substrate or well tap strip with its contacts up to metal1
+proc tap {kind x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} {set $v [q [expr [set $v]]]}
+    rect ${kind}subdiff $x1 $y1 $x2 $y2
+    set horizontal [expr {($x2 - $x1) > ($y2 - $y1)}]
+    foreach {layer along across} {${kind}subdiffcont 0.2 0.085 li 0.12 0.17 mcon 0.25 0.085 m1 0.19 0.145} {
+        set layer [subst $layer]
+        if {$horizontal} {
+            set middle [expr {($y1 + $y2) / 2.0}]
+            rect $layer $x1+$along $middle-$across $x2-$along $middle+$across
+        } else {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            rect $layer $middle-$across $y1+$along $middle+$across $y2-$along
+        }
+    }
+}
+
+proc ring {kind x1 y1 x2 y2 t} {
+    tap $kind $x1 $y1 $x2 $y1+$t
+    tap $kind $x1 $y2-$t $x2 $y2
+    tap $kind $x1 $y1 $x1+$t $y2
+    tap $kind $x2-$t $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+proc note {name layer x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} {set $v [q [expr [set $v]]]}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+# place a kit device with its lower left corner at (x, y); returns its centre
+proc device {name generator x y args} {
+    set x [q [expr $x]]; set y [q [expr $y]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+}
+
+# finger pitch, and the x of source/drain strip k of a centred device
+proc pitch {l nf} {
+    if {$nf > 1 && $l < 0.185} {set l 0.185}
+    return [expr {$l + 0.29}]
+}
+proc strip {cx l nf k} {
+    return [q [expr {$cx + ($k - $nf / 2.0) * [pitch $l $nf]}]]
+}
+proc finger {cx l nf j} {
+    return [q [expr {$cx + ($j + 0.5 - $nf / 2.0) * [pitch $l $nf]}]]
+}
+proc mos_width {type l nf} {
+    set extra [expr {$type eq "pfet" ? 0.94 : 0.58}]
+    return [expr {($nf - 1) * [pitch $l $nf] + $l + $extra}]
+}
+
+load preamp_core
+snap internal
+drc off
+
+# ---------------------------------------------------------------------------
+# floorplan, bottom up
+set rail 1.6
+set array_y 3.5
+set array_x 2.0
+set miller_y 56.5
+set nmos_y 96.5
+set lane_rst   {0.3 0.7}
+set lane_sleep {1.1 1.5}
+set lane_d1    {1.9 2.5}
+set trunk_inn  {3.2 4.2}
+set lane_x1    {56.5 57.1}
+set lane_vref  {57.6 58.2}
+set lane_amp   {59.0 60.2}
+set strap_vss  {62.0 63.6}
+proc mid {pair} {return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}]}
+
+# ---------------------------------------------------------------------------
+# vss rail along the bottom
+tap p 0.5 0.5 [expr {$width - 0.5}] 1.1
+rect m1 0 0 $width $rail
+
+# ---------------------------------------------------------------------------
+# feedback capacitors: 3 by 3 array of equal units, Cf in the centre
+set cap_pitch_x [expr {$unit_c + 1.86 + 1.2}]
+set cap_pitch_y [expr {$unit_c + 0.4 + 1.5}]
+for {set row 0} {$row < 3} {incr row} {
+    for {set col 0} {$col < 3} {incr col} {
+        set name xcin_${row}_${col}
+        if {$row == 1 && $col == 1} {set name xcf}
+        set x [expr {$array_x + $col * $cap_pitch_x}]
+        set y [expr {$array_y + (2 - $row) * $cap_pitch_y}]
+        lassign [device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $unit_c l $unit_c] cx cy
+        # the plate sits left of the cell centre, since the bottom plate contact is on the right
+        set ucx($row,$col) [expr {$x + 0.2 + $unit_c / 2.0}]
+        set ucy($row,$col) $cy
+        set ux1($row,$col) $x
+        set ux2($row,$col) [expr {$x + $unit_c + 1.86}]
+        set uy1($row,$col) $y
+        set uy2($row,$col) [expr {$y + $unit_c + 0.4}]
+    }
+}
+set top_inset [expr {0.2 + 0.195}]
+
+# bottom plates of Cin joined around Cf on metal3
+foreach {row col} {0 0  0 1  2 0  2 1} {
+    set next [expr {$col + 1}]
+    rect m3 $ux2($row,$col) $ucy($row,$col)-3 $ux1($row,$next) $ucy($row,$col)+3
+}
+foreach {row col} {0 0  1 0  0 2  1 2} {
+    set next [expr {$row + 1}]
+    rect m3 $ucx($row,$col)-3 $uy2($next,$col) $ucx($row,$col)+3 $uy1($row,$col)
+}
+
+# top plates joined on inn by one tree: three columns and one bar between the upper rows
+for {set col 0} {$col < 3} {incr col} {
+    foreach row {0 1} {
+        set next [expr {$row + 1}]
+        rect m4 $ucx($row,$col)-0.5 $uy2($next,$col)-$top_inset $ucx($row,$col)+0.5 $uy1($row,$col)+$top_inset
+    }
+}
+set bar_y [expr {($uy1(0,0) + $uy2(1,0)) / 2.0}]
+rect m4 $ucx(0,0)-0.5 $bar_y-0.3 $ucx(0,2)+0.5 $bar_y+0.3
+
+# inn pin below the bottom centre unit
+pin inn m4 $ucx(2,1)-0.3 0 $ucx(2,1)+0.3 $uy1(2,1)+$top_inset+0.5 5
+
+# vin pin from the bottom left unit
+pin vin m3 $ucx(2,0)-1 0 $ucx(2,0)+1 $uy1(2,0)+0.5 3
+
+# out: Cf bottom plate down to the pin and up to the reset switch, on metal2 under the Cin plates
+set out_x [expr {$ux2(1,1) - 1.24}]
+foreach dy {-5 0 5} {via2 $out_x $ucy(1,1)+$dy}
+pin out m2 $out_x-0.25 0 $out_x+0.25 $ucy(0,1)+0.25 7
+
+# ---------------------------------------------------------------------------
+# Miller capacitor, nulling resistor and reset switch
+# The kit's generator stops at 30 um a side, while the deck allows 40 um, so its limits are raised.
+set miller_x1 17.0
+set miller_x2 [expr {$miller_x1 + $miller_c + 1.86}]
+device xcomp sky130_fd_pr__cap_mim_m3_1 $miller_x1 $miller_y w $miller_c l $miller_c wmax 40 lmax 40
+
+# bottom plate to the amp lane
+rect m3 $miller_x2-0.5 $miller_y+15 [lindex $lane_amp 1] $miller_y+25
+
+# reset switch between inn and out, just above the array
+set reset_x 5.0
+set reset_y [expr {$miller_y + 0.4}]
+lassign [device xreset sky130_fd_pr__nfet_01v8 $reset_x $reset_y w $reset_w l $reset_l nf 1 guard 0] rcx rcy
+set reset_inn [strip $rcx $reset_l 1 0]
+set reset_out [strip $rcx $reset_l 1 1]
+set reset_gate [expr {$rcy + $reset_w / 2.0 + 0.275}]
+tap p $reset_x $reset_y-1.1 $reset_x+[mos_width nfet $reset_l 1] $reset_y-0.5
+via1 $reset_inn $rcy
+rect m2 [mid $trunk_inn] $rcy-0.16 $reset_inn $rcy+0.16
+via2 [mid $trunk_inn] $rcy
+via3 [mid $trunk_inn] $rcy
+via1 $reset_out $rcy
+rect m2 $reset_out-0.25 $rcy $reset_out+0.25 $ucy(0,0)-0.25
+rect m2 $reset_out-0.25 $ucy(0,0)-0.25 $out_x+0.25 $ucy(0,0)+0.25
+rect m1 $reset_x+0.45 $reset_gate-0.115 $reset_x+0.77 $reset_gate+0.5
+via1 $reset_x+0.61 $reset_gate+0.34
+rect m2 [mid $lane_rst] $reset_gate+0.18 $reset_x+0.61 $reset_gate+0.5
+via2 [mid $lane_rst] $reset_gate+0.34
+
+# nulling resistor from x1 to the Miller top plate (cz)
+lassign [device xnull sky130_fd_pr__res_high_po_1p41 8.2 $miller_y+4 w $null_w l $null_l guard 0] ncx ncy
+set null_top [expr {$ncy + 2.5}]
+set null_bottom [expr {$ncy - 2.5}]
+set x1_left 9.1
+via1 $ncx $null_top
+via2 $ncx $null_top
+via1 $ncx $null_bottom
+rect m2 $ncx $null_bottom-0.16 14.0 $null_bottom+0.16
+via2 14.0 $null_bottom
+via3 14.0 $null_bottom
+rect m4 14.0 $null_bottom-0.4 $miller_x1+1.0 $null_bottom+0.4
+note cz m4 14.0 $null_bottom-0.4 15.0 $null_bottom+0.4
+
+# ---------------------------------------------------------------------------
+# nfet mirror (ABAB with end dummies), second stage and sleep switch in a ring of substrate taps
+set gain_fw [expr {double($gain_w) / $gain_nf}]
+set gain_x 52.5
+set gain_y [expr {$nmos_y + 1.0}]
+lassign [device xgain sky130_fd_pr__nfet_01v8 $gain_x $gain_y w $gain_fw l $gain_l nf $gain_nf guard 0] gcx gcy
+set gain_top [expr {$gain_y + $gain_fw + 0.88}]
+set gain_gate [expr {$gcy + $gain_fw / 2.0 + 0.275}]
+rect m2 [strip $gcx $gain_l $gain_nf 0]-0.3 $gcy+2.2 [lindex $lane_amp 1] $gcy+2.8
+rect m2 [strip $gcx $gain_l $gain_nf 0]-0.3 $gcy-2.8 60.2 $gcy-2.2
+for {set k 0} {$k <= $gain_nf} {incr k} {
+    set x [strip $gcx $gain_l $gain_nf $k]
+    if {$k % 2} {via1 $x $gcy+2.5} else {via1 $x $gcy-2.5}
+}
+via2 [mid $lane_amp] $gcy+2.5
+via1 60.2 $gcy-2.5
+rect m1 [finger $gcx $gain_l $gain_nf 0]-0.48 $gain_gate-0.115 [mid $lane_x1]+0.16 $gain_gate+0.115
+via1 [mid $lane_x1] $gain_gate+0.045
+via2 [mid $lane_x1] $gain_gate+0.045
+
+# sleep switch pulls x1 low
+set sleep_cx 9.3
+set sleep_y [expr {$nmos_y + 3.0}]
+lassign [device xsleep sky130_fd_pr__nfet_01v8 [expr {$sleep_cx - [mos_width nfet $sleep_l 1] / 2.0}] $sleep_y w $sleep_w l $sleep_l nf 1 guard 0] scx scy
+set sleep_drain [strip $scx $sleep_l 1 0]
+set sleep_source [strip $scx $sleep_l 1 1]
+set sleep_gate [expr {$scy + $sleep_w / 2.0 + 0.275}]
+via1 $sleep_drain $scy+0.25
+via2 $sleep_drain $scy+0.25
+via1 $sleep_source $scy-0.25
+rect m2 $sleep_source-0.16 $nmos_y+0.3 $sleep_source+0.16 $scy-0.25
+via1 $sleep_source $nmos_y+0.3
+rect m1 $scx-0.16 $sleep_gate-0.115 $scx+0.16 $sleep_gate+0.5
+rect m1 $scx-0.16 $scy-$sleep_w/2.0-0.39 $scx+0.16 $scy-$sleep_w/2.0-0.7
+via1 $scx $sleep_gate+0.34
+rect m2 [mid $lane_sleep] $sleep_gate+0.18 $scx $sleep_gate+0.5
+via2 [mid $lane_sleep] $sleep_gate+0.34
+
+# mirror rows: units of one finger, ABAB between dummies, wrapped into more rows if the core is too narrow
+set mirror_fw [expr {double($mirror_w) / $mirror_nf}]
+set mirror_wd [mos_width nfet $mirror_l 1]
+set mirror_x 5.5
+set mirror_pitch [expr {$mirror_wd + 0.5}]
+set mirror_fit [expr {int((60.0 - $mirror_x + 0.5) / $mirror_pitch) - 2}]
+set mirror_fit [expr {$mirror_fit - $mirror_fit % 2}]
+if {$mirror_fit < 2 || $mirror_fw < 4.0} {error "mirror units do not fit the core"}
+set mirror_active [expr {2 * $mirror_nf}]
+set mirror_rows [expr {($mirror_active + $mirror_fit - 1) / $mirror_fit}]
+set mirror_row_height [expr {$mirror_fw + 0.88}]
+set mirror_y [expr {$gain_top + 1.5}]
+set placed 0
+for {set row 0} {$row < $mirror_rows} {incr row} {
+    set y [expr {$mirror_y + $row * ($mirror_row_height + 1.5)}]
+    set active [expr {min($mirror_fit, $mirror_active - $placed)}]
+    set units [expr {$active + 2}]
+    set cy [expr {$y + $mirror_row_height / 2.0}]
+    set track_d1 [expr {$cy + 0.375 * $mirror_fw}]
+    set track_x1 [expr {$cy + 0.125 * $mirror_fw}]
+    set track_vss [list [expr {$cy - 0.125 * $mirror_fw}] [expr {$cy - 0.375 * $mirror_fw}]]
+    set gate [expr {$cy + $mirror_fw / 2.0 + 0.275}]
+    for {set i 0} {$i < $units} {incr i} {
+        set x [expr {$mirror_x + $i * $mirror_pitch}]
+        lassign [device xmirror_${row}_$i sky130_fd_pr__nfet_01v8 $x $y w $mirror_fw l $mirror_l nf 1 guard 0] cx cy
+        set left [strip $cx $mirror_l 1 0]
+        set right [strip $cx $mirror_l 1 1]
+        set unit_x($i) $cx
+        if {$i == 0 || $i == $units - 1} {
+            # dummy: gate, drain and source on vss
+            foreach side {1 -1} {
+                set edge [expr {$cy + $side * $mirror_fw / 2.0}]
+                set pad [expr {$cy + $side * ($mirror_fw / 2.0 + 0.39)}]
+                rect m1 $left-0.115 $edge-$side*0.3 $right+0.115 $pad
+            }
+            foreach vss_y $track_vss {via1 $left $vss_y; via1 $right $vss_y}
+        } else {
+            # diode side (A) and output side (B) alternate, starting with the other one on the next row
+            set diode [expr {($i + $row) % 2}]
+            via1 $left [expr {$diode ? $track_d1 : $track_x1}]
+            foreach vss_y $track_vss {via1 $right $vss_y}
+        }
+    }
+    incr placed $active
+
+    # gates of the row joined on metal1, tied to d1 between the first two units
+    rect m1 $unit_x(1)-$mirror_l/2.0+0.02 $gate-0.115 $unit_x([expr {$units - 2}])+$mirror_l/2.0-0.02 $gate+0.115
+    set diode_x [expr {($unit_x(1) + $unit_x(2)) / 2.0}]
+    rect m1 $diode_x-0.16 $gate-0.115 $diode_x+0.16 $gate+0.205
+    via1 $diode_x $gate+0.045
+    rect m2 $diode_x-0.16 $track_d1 $diode_x+0.16 $gate+0.045
+
+    rect m2 [lindex $lane_d1 0] $track_d1-0.3 [strip $unit_x([expr {$units - 2}]) $mirror_l 1 0]+0.3 $track_d1+0.3
+    rect m2 $x1_left-0.3 $track_x1-0.3 [lindex $lane_x1 1] $track_x1+0.3
+    foreach vss_y $track_vss {
+        rect m2 $mirror_x $vss_y-0.3 60.2 $vss_y+0.3
+        via1 60.2 $vss_y
+    }
+    via2 [mid $lane_d1] $track_d1
+    via2 [mid $lane_x1] $track_x1
+    via2 $x1_left $track_x1
+    if {$row == 0} {set mirror_d1_low $track_d1}
+    set mirror_top [expr {$y + $mirror_row_height}]
+    if {$row < $mirror_rows - 1} {tap p 4.4 $mirror_top+0.45 60.5 $mirror_top+1.05}
+}
+set track_d1 $mirror_d1_low
+rect m3 $x1_left-0.3 $null_top $x1_left+0.3 $track_x1
+
+# substrate ring, tied to the vss strap
+set ring_top [expr {$mirror_top + 1.1}]
+ring p 4.4 $nmos_y 60.5 $ring_top 0.6
+tap p 4.4 $gain_top+0.3 60.5 $gain_top+0.9
+rect m1 59.9 $nmos_y+0.05 [lindex $strap_vss 1] $nmos_y+0.55
+via1 [mid $strap_vss] $nmos_y+0.3
+rect m2 [lindex $strap_vss 0] 0 [lindex $strap_vss 1] $nmos_y+0.55
+via1 [mid $strap_vss] 0.8
+
+# ---------------------------------------------------------------------------
+# input pair: two rows, ABBA over BAAB, a dummy finger at each row end, in its own n-well on tail
+set pair_fw [expr {double($pair_w) / 4 / $pair_nf}]
+set pair_hw [expr {$pair_fw / 2.0}]
+set pair_unit [mos_width pfet $pair_l $pair_nf]
+set pair_dummy [mos_width pfet $pair_l 1]
+set pair_gap 0.4
+set pair_x 5.5
+set pair_well_y [expr {$ring_top + 0.5}]
+set pair_tap_y [expr {$pair_well_y + 0.7}]
+set row_height [expr {$pair_fw + 1.01}]
+set row_cy(2) [expr {$pair_tap_y + 1.8 + $row_height / 2.0}]
+set row_cy(1) [expr {$row_cy(2) + $pair_fw + 3.2}]
+set tail_x {12.0 24.0 36.0 48.0}
+set pair_end 0
+foreach row {1 2} pattern {{D A B B A D} {D B A A B D}} {
+    set cy $row_cy($row)
+    set track(DA) [expr {$cy - 2.5}]
+    set track(S) $cy
+    set track(DB) [expr {$cy + 2.5}]
+    set track(GA) [expr {$cy + $pair_hw + 1.2}]
+    set track(GB) [expr {$cy + $pair_hw + 2.0}]
+    set x $pair_x
+    set first(A) {}; set first(B) {}
+    set last(A) 0; set last(B) 0
+    foreach kind $pattern i {0 1 2 3 4 5} {
+        set nf [expr {$kind eq "D" ? 1 : $pair_nf}]
+        set wd [expr {$kind eq "D" ? $pair_dummy : $pair_unit}]
+        lassign [device xpair_${row}_$i sky130_fd_pr__pfet_01v8 $x [expr {$cy - $row_height / 2.0}] w $pair_fw l $pair_l nf $nf guard 0] cx unit_cy
+        set x [expr {$x + $wd + $pair_gap}]
+        set top_pad [expr {$cy + $pair_hw + 0.32}]
+        set bottom_pad [expr {$cy - $pair_hw - 0.32}]
+        if {$kind eq "D"} {
+            set left [strip $cx $pair_l 1 0]
+            set right [strip $cx $pair_l 1 1]
+            rect m1 $left-0.115 $cy+$pair_hw-0.3 $right+0.115 $top_pad+0.115
+            rect m1 $left-0.115 $cy-$pair_hw+0.3 $right+0.115 $bottom_pad-0.115
+            via1 $left $track(S)
+            via1 $right $track(S)
+            continue
+        }
+        if {$first($kind) eq ""} {set first($kind) [strip $cx $pair_l $nf 1]}
+        set last($kind) [strip $cx $pair_l $nf [expr {$nf - 1}]]
+        # every finger's gate joined by poly above the diffusion; top and bottom pads on metal1
+        set poly_x1 [expr {[finger $cx $pair_l $nf 0] - $pair_l / 2.0}]
+        set poly_x2 [expr {[finger $cx $pair_l $nf [expr {$nf - 1}]] + $pair_l / 2.0}]
+        rect poly $poly_x1 $cy+$pair_hw+0.1 $poly_x2 $cy+$pair_hw+0.485
+        rect m1 [finger $cx $pair_l $nf 1]-0.145 $top_pad-0.115 [finger $cx $pair_l $nf [expr {$nf - 1}]]+0.145 $top_pad+0.115
+        rect m1 [finger $cx $pair_l $nf 0]-0.145 $bottom_pad-0.115 [finger $cx $pair_l $nf [expr {$nf - 2}]]+0.145 $bottom_pad+0.115
+        set gate_track $track(G$kind)
+        rect m1 $cx-0.16 $top_pad-0.115 $cx+0.16 $gate_track
+        via1 $cx $gate_track
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [strip $cx $pair_l $nf $k]
+            if {$k % 2} {via1 $sx $track(D$kind)} else {via1 $sx $track(S)}
+        }
+    }
+    set pair_end $x
+    rect m2 [lindex $lane_d1 0] $track(DA)-0.25 $last(A)+0.16 $track(DA)+0.25
+    rect m2 $first(B)-0.16 $track(DB)-0.25 [lindex $lane_x1 1] $track(DB)+0.25
+    rect m2 $pair_x $track(S)-0.3 $x-$pair_gap $track(S)+0.3
+    rect m2 [mid $trunk_inn] $track(GA)-0.2 $last(A) $track(GA)+0.2
+    rect m2 $first(B) $track(GB)-0.2 [lindex $lane_vref 1] $track(GB)+0.2
+    via2 [mid $lane_d1] $track(DA)
+    via2 [mid $lane_x1] $track(DB)
+    via2 [mid $lane_vref] $track(GB)
+    via2 [mid $trunk_inn] $track(GA)
+    via3 [mid $trunk_inn] $track(GA)
+    foreach tx $tail_x {via2 $tx $track(S)}
+    if {$row == 2} {set row2_db $track(DB); set row2_gb $track(GB)}
+    if {$row == 1} {set row1_ga $track(GA); set row1_db $track(DB); set pair_top_track [expr {$track(GB) + 0.2}]}
+}
+set pair_top_tap [expr {$pair_top_track + 0.5}]
+set pair_well_top [expr {$pair_top_tap + 1.1}]
+rect nwell 4.6 $pair_well_y [expr {$pair_end + 0.3}] $pair_well_top
+foreach y [list $pair_tap_y $pair_top_tap] {
+    tap n 5.0 $y [expr {$pair_end - 0.3}] $y+0.6
+    foreach tx $tail_x {
+        via1 $tx $y+0.3
+        via2 $tx $y+0.3
+    }
+}
+
+# lanes from the pair down to the mirror and the second stage
+rect m3 [lindex $lane_d1 0] $track_d1 [lindex $lane_d1 1] $row_cy(1)-2.5
+rect m3 [lindex $lane_x1 0] $gain_gate [lindex $lane_x1 1] $row1_db
+rect m4 [lindex $trunk_inn 0] $uy2(0,0)-$top_inset-0.5 [lindex $trunk_inn 1] $row1_ga+0.25
+
+# ---------------------------------------------------------------------------
+# tail and second-stage source pfets in one n-well on vdda
+set pmos_well_y [expr {$pair_well_top + 1.4}]
+set pmos_y [expr {$pmos_well_y + 1.7}]
+set tail_fw [expr {double($tail_w) / $tail_nf}]
+set source_fw [expr {double($source_w) / $source_nf}]
+if {$tail_fw != $source_fw} {error "tail and source pfets share one row and need equal finger widths"}
+set tail_wd [mos_width pfet $tail_l $tail_nf]
+set source_wd [mos_width pfet $source_l $source_nf]
+set pmos_x 5.5
+lassign [device xtail sky130_fd_pr__pfet_01v8 $pmos_x $pmos_y w $tail_fw l $tail_l nf $tail_nf guard 0] tcx pcy
+set source_x [expr {$pmos_x + $tail_wd + 0.6}]
+lassign [device xsource sky130_fd_pr__pfet_01v8 $source_x $pmos_y w $source_fw l $source_l nf $source_nf guard 0] scx2 pcy
+set pmos_end [expr {$source_x + $source_wd}]
+set pmos_hw [expr {$tail_fw / 2.0}]
+set pmos_gate [expr {$pcy + $pmos_hw + 0.32}]
+set track_vdda [list [expr {$pcy + $pmos_hw - 3.0}] [expr {$pcy - $pmos_hw + 3.0}]]
+set track_tail [expr {$pcy + 2.0}]
+set track_amp [expr {$pcy - 2.0}]
+foreach {cx l nf net} [list $tcx $tail_l $tail_nf tail $scx2 $source_l $source_nf amp] {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [strip $cx $l $nf $k]
+        if {$k % 2 == 0} {
+            foreach y $track_vdda {via1 $x $y}
+        } elseif {$net eq "tail"} {
+            via1 $x $track_tail
+        } else {
+            via1 $x $track_amp
+        }
+    }
+}
+rect m1 [finger $tcx $tail_l $tail_nf 0]-0.48 $pmos_gate-0.115 [finger $scx2 $source_l $source_nf [expr {$source_nf - 1}]]+0.48 $pmos_gate+0.115
+foreach y $track_vdda {rect m2 4.3 $y-1.0 $pmos_end-0.3 $y+1.0}
+rect m2 $pmos_x+0.3 $track_tail-0.4 $pmos_end-0.3 $track_tail+0.4
+rect m2 $source_x+0.3 $track_amp-0.4 [lindex $lane_amp 1] $track_amp+0.4
+foreach tx $tail_x {
+    via2 $tx $track_tail
+    rect m3 $tx-0.3 $pair_tap_y+0.3 $tx+0.3 $track_tail
+}
+note tail m3 [lindex $tail_x 0]-0.3 $track_tail-1 [lindex $tail_x 0]+0.3 $track_tail
+via2 [mid $lane_amp] $track_amp
+
+# vdda rail and well tap along the top
+set height [expr {$pmos_y + $tail_fw + 1.01 + 2.4}]
+set well_tap_y [expr {$height - 1.4}]
+rect nwell 4.0 $pmos_well_y $pmos_end+0.6 $height-0.4
+tap n 4.6 $well_tap_y $pmos_end $well_tap_y+0.6
+rect m1 0 $height-1.7 $width $height
+tap n 4.2 $pmos_well_y+0.5 $pmos_end $pmos_well_y+1.1
+rect m2 4.3 $pmos_well_y+0.5 4.9 $height-0.4
+via1 4.6 $height-0.85
+via1 4.6 $pmos_well_y+0.8
+foreach x {15.0 40.0} {
+    rect m2 $x-0.3 [lindex $track_vdda 0] $x+0.3 $height-0.4
+    via1 $x $height-0.85
+}
+
+# vbp from the gate bar up to the top edge
+set vbp_x [expr {$source_x - 0.3}]
+via1 $vbp_x $pmos_gate+0.045
+pin vbp m2 $vbp_x-0.2 $pmos_gate $vbp_x+0.2 $height 8
+
+# amp lane from the source drains down to the bottom edge
+pin amp m3 [lindex $lane_amp 0] 0 [lindex $lane_amp 1] $track_amp 6
+
+# lanes from the top edge
+pin vref m3 [lindex $lane_vref 0] $row2_gb [lindex $lane_vref 1] $height 4
+pin sleep m3 [lindex $lane_sleep 0] $sleep_gate+0.34 [lindex $lane_sleep 1] $height 9
+pin rst m3 [lindex $lane_rst 0] $reset_gate+0.34 [lindex $lane_rst 1] $height 10
+note d1 m3 [lindex $lane_d1 0] $track_d1 [lindex $lane_d1 1] $track_d1+1
+note x1 m3 [lindex $lane_x1 0] $track_x1 [lindex $lane_x1 1] $track_x1+1
+
+# supply pins
+pin vdda m1 0 $height-1.7 $width $height 1
+pin vss m1 0 0 $width $rail 2
+
+puts "core: $width x [q $height] um"
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+quit -noprompt

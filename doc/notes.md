@@ -47,3 +47,34 @@ default truncation-error factor, the 2 ns step lets a flop's internal nodes (a f
 clock edge. The transient decks that carry the sequencer now use `.option method=gear trtol=1`, and the wake and
 chain benches check (`measure.py sequence`) that the clamp is released 12 clocks and `ready` raised 16 clocks
 after `en`, and fail otherwise. A 0.05 ns maximum step also gave the right counts, at about ten times the run time.
+
+## Latch-up tap distance in the core layout
+
+The first drawn core failed Magic's LU.2 and LU.3 rules (`signoff run signoff/preamp_core.toml --only drc`):
+125 markers on p-diffusion of the lower pair row and the lower half of the 20 um pfet fingers, and 8 on the
+mirror's 24 um fingers and the reset switch. Every diffusion must lie within 15 um of a tap of its well, and the
+first cut had one n-tap a well and the substrate ring alone around the mirror. Each n-well now has a tap strip
+along its top and its bottom edge (the pair's both on `tail`), a row of substrate taps runs between the second
+stage and the mirror (and between mirror rows, if the mirror wraps), and a short substrate tap sits under the
+reset switch.
+
+## Metal1 area on the sleep switch's gate pad
+
+The kit's generator draws the poly contact of a 0.15 um gate with a metal1 pad of 0.29 by 0.23 um
+(0.067 um2), under the 0.083 um2 minimum, and the pad that carries no wire failed met1.6 in both decks. The layout
+script extends that pad. The pads of the 0.25 um pair fingers are joined by metal1 bars for the same reason.
+
+## Coupling across Cf in the extracted core
+
+The extraction (`signoff run signoff/preamp_core.toml --only pex`) lists 23.8 fF between `inn` and `out`, far
+over the 2 fF that moves the gain by 0.4 %. It is the fringe of the MIM unit itself, top plate to the bottom
+plate's rim, which Magic adds beside each device: `inn` to `vin` carries 188 fF, 23.5 fF for each of the eight
+Cin units. The ratio keeps, and the excess across Cf over one unit's share is 0.26 fF (0.05 %). On the
+extracted core at tt the read step is 0.797 V (0.797 V on the schematic), settling 0.59 us (0.55 us), the phase
+margin 89.5 and 78.1 degrees (89.6 and 78.2), and the noise 17.2 uV (17.0 uV), from the read, loop and noise
+decks with the core's layout in place of its schematic and, for noise, without the device shares.
+
+## Stale layout after a script error
+
+Magic exits 0 when the layout script stops on an error, so `make layout` once kept the previous GDS and the
+sign-off judged it. The make rule now removes the GDS before Magic runs and fails when none is written.
