@@ -4,7 +4,7 @@
 set tail_w 300;    set tail_l 1;     set tail_nf 15
 set source_w 400;  set source_l 1;   set source_nf 20
 set pair_w 600;    set pair_l 0.25;  set pair_nf 20
-set mirror_w 48;   set mirror_l 8;   set mirror_nf 2
+set mirror_w 96;   set mirror_l 16;  set mirror_units 12
 set gain_w 40;     set gain_l 1;     set gain_nf 4
 set sleep_w 1;     set sleep_l 0.15
 set reset_w 0.42;  set reset_l 8
@@ -94,6 +94,18 @@ proc device {name generator x y args} {
     return [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
 }
 
+# the same, turned a quarter turn so that the channel length runs vertically; returns its lower left corner
+proc turned {name generator x y args} {
+    set x [q [expr $x]]; set y [q [expr $y]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    rotate 90
+    lassign [box values] x1 y1
+    select clear
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+}
+
 # finger pitch, and the x of source/drain strip k of a centred device
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.185} {set l 0.185}
@@ -121,6 +133,8 @@ set array_y 3.5
 set array_x 2.0
 set miller_y 56.5
 set nmos_y 96.5
+set ring_x1 0.8
+set ring_x2 60.5
 set lane_rst   {0.3 0.7}
 set lane_sleep {1.1 1.5}
 set lane_d1    {1.9 2.5}
@@ -242,13 +256,13 @@ lassign [device xgain sky130_fd_pr__nfet_01v8 $gain_x $gain_y w $gain_fw l $gain
 set gain_top [expr {$gain_y + $gain_fw + 0.88}]
 set gain_gate [expr {$gcy + $gain_fw / 2.0 + 0.275}]
 rect m2 [strip $gcx $gain_l $gain_nf 0]-0.3 $gcy+2.2 [lindex $lane_amp 1] $gcy+2.8
-rect m2 [strip $gcx $gain_l $gain_nf 0]-0.3 $gcy-2.8 60.2 $gcy-2.2
+rect m2 [strip $gcx $gain_l $gain_nf 0]-0.3 $gcy-2.8 $ring_x2-0.3 $gcy-2.2
 for {set k 0} {$k <= $gain_nf} {incr k} {
     set x [strip $gcx $gain_l $gain_nf $k]
     if {$k % 2} {via1 $x $gcy+2.5} else {via1 $x $gcy-2.5}
 }
 via2 [mid $lane_amp] $gcy+2.5
-via1 60.2 $gcy-2.5
+via1 $ring_x2-0.3 $gcy-2.5
 rect m1 [finger $gcx $gain_l $gain_nf 0]-0.48 $gain_gate-0.115 [mid $lane_x1]+0.16 $gain_gate+0.115
 via1 [mid $lane_x1] $gain_gate+0.045
 via2 [mid $lane_x1] $gain_gate+0.045
@@ -271,79 +285,80 @@ via1 $scx $sleep_gate+0.34
 rect m2 [mid $lane_sleep] $sleep_gate+0.18 $scx $sleep_gate+0.5
 via2 [mid $lane_sleep] $sleep_gate+0.34
 
-# mirror rows: units of one finger, ABAB between dummies, wrapped into more rows if the core is too narrow
-set mirror_fw [expr {double($mirror_w) / $mirror_nf}]
-set mirror_wd [mos_width nfet $mirror_l 1]
-set mirror_x 5.5
-set mirror_pitch [expr {$mirror_wd + 0.5}]
-set mirror_fit [expr {int((60.0 - $mirror_x + 0.5) / $mirror_pitch) - 2}]
-set mirror_fit [expr {$mirror_fit - $mirror_fit % 2}]
-if {$mirror_fit < 2 || $mirror_fw < 4.0} {error "mirror units do not fit the core"}
-set mirror_active [expr {2 * $mirror_nf}]
-set mirror_rows [expr {($mirror_active + $mirror_fit - 1) / $mirror_fit}]
-set mirror_row_height [expr {$mirror_fw + 0.88}]
-set mirror_y [expr {$gain_top + 1.5}]
-set placed 0
+# mirror rows: single-finger units turned so that L runs vertically, ABAB between dummies
+# The units are 8 um wide so that they stay in the schematic fingers' model bin (W 7 to 100 um at L 16 um),
+# which narrower units would leave. The dummies only have to give the end units their neighbours, so they are narrow.
+set mirror_fw [expr {double($mirror_w) / $mirror_units}]
+set mirror_dummy_w 1.5
+set mirror_gap 0.3
+set mirror_per_row 6
+set mirror_rows [expr {2 * $mirror_units / $mirror_per_row}]
+set mirror_span [expr {$mirror_per_row * ($mirror_fw + 0.57) + 2 * ($mirror_dummy_w + 0.57) + ($mirror_per_row + 1) * $mirror_gap}]
+set ring_left [expr {$ring_x1 + 0.3}]
+set ring_right [expr {$ring_x2 - 0.3}]
+if {$mirror_per_row % 2 || $mirror_rows * $mirror_per_row != 2 * $mirror_units
+    || $mirror_span > $ring_x2 - $ring_x1 - 1.8} {
+    error "mirror units do not fit the core"
+}
+set mirror_x [expr {($ring_x1 + $ring_x2 - $mirror_span) / 2.0}]
+set mirror_y [expr {$gain_top + 1.25}]
 for {set row 0} {$row < $mirror_rows} {incr row} {
-    set y [expr {$mirror_y + $row * ($mirror_row_height + 1.5)}]
-    set active [expr {min($mirror_fit, $mirror_active - $placed)}]
-    set units [expr {$active + 2}]
-    set cy [expr {$y + $mirror_row_height / 2.0}]
-    set track_d1 [expr {$cy + 0.375 * $mirror_fw}]
-    set track_x1 [expr {$cy + 0.125 * $mirror_fw}]
-    set track_vss [list [expr {$cy - 0.125 * $mirror_fw}] [expr {$cy - 0.375 * $mirror_fw}]]
-    set gate [expr {$cy + $mirror_fw / 2.0 + 0.275}]
-    for {set i 0} {$i < $units} {incr i} {
-        set x [expr {$mirror_x + $i * $mirror_pitch}]
-        lassign [device xmirror_${row}_$i sky130_fd_pr__nfet_01v8 $x $y w $mirror_fw l $mirror_l nf 1 guard 0] cx cy
-        set left [strip $cx $mirror_l 1 0]
-        set right [strip $cx $mirror_l 1 1]
-        set unit_x($i) $cx
-        if {$i == 0 || $i == $units - 1} {
-            # dummy: gate, drain and source on vss
-            foreach side {1 -1} {
-                set edge [expr {$cy + $side * $mirror_fw / 2.0}]
-                set pad [expr {$cy + $side * ($mirror_fw / 2.0 + 0.39)}]
-                rect m1 $left-0.115 $edge-$side*0.3 $right+0.115 $pad
-            }
-            foreach vss_y $track_vss {via1 $left $vss_y; via1 $right $vss_y}
+    set y [expr {$mirror_y + $row * ($mirror_l + 2.285)}]
+    set source [expr {$y + 0.145}]
+    set drain [expr {$y + $mirror_l + 0.435}]
+    set gate [expr {$y + 0.29 + $mirror_l / 2.0}]
+
+    # d1 and x1 tracks swap sides of the drains from row to row, so both nets see the same
+    if {$row % 2} {lassign {x1 d1} above below} else {lassign {d1 x1} above below}
+    set track($above) [expr {$drain + 0.7}]
+    set track($below) [expr {$drain - 0.7}]
+
+    set x $mirror_x
+    for {set i 0} {$i < $mirror_per_row + 2} {incr i} {
+        set dummy [expr {$i == 0 || $i == $mirror_per_row + 1}]
+        set fw [expr {$dummy ? $mirror_dummy_w : $mirror_fw}]
+        set x [lindex [turned xmirror_${row}_$i sky130_fd_pr__nfet_01v8 $x $y w $fw l $mirror_l nf 1 guard 0 topc 0] 0]
+        set centre [expr {$x + 0.44 + $fw / 2.0}]
+        via1 $centre $source
+        if {$dummy} {
+            # gate and drain tied to the source
+            rect m1 $x+0.05 $y+0.03 $x+0.6 $y+0.31
+            rect m1 $x+0.05 $drain-0.165 $x+0.6 $drain+0.115
         } else {
             # diode side (A) and output side (B) alternate, starting with the other one on the next row
-            set diode [expr {($i + $row) % 2}]
-            via1 $left [expr {$diode ? $track_d1 : $track_x1}]
-            foreach vss_y $track_vss {via1 $right $vss_y}
+            set net [expr {($i + $row) % 2 ? "d1" : "x1"}]
+            rect m1 $centre-0.16 $drain $centre+0.16 $track($net)
+            via1 $centre $track($net)
+            via1 $x+0.165 $gate
         }
+        set x [expr {$x + $fw + 0.57 + $mirror_gap}]
     }
-    incr placed $active
 
-    # gates of the row joined on metal1, tied to d1 between the first two units
-    rect m1 $unit_x(1)-$mirror_l/2.0+0.02 $gate-0.115 $unit_x([expr {$units - 2}])+$mirror_l/2.0-0.02 $gate+0.115
-    set diode_x [expr {($unit_x(1) + $unit_x(2)) / 2.0}]
-    rect m1 $diode_x-0.16 $gate-0.115 $diode_x+0.16 $gate+0.205
-    via1 $diode_x $gate+0.045
-    rect m2 $diode_x-0.16 $track_d1 $diode_x+0.16 $gate+0.045
-
-    rect m2 [lindex $lane_d1 0] $track_d1-0.3 [strip $unit_x([expr {$units - 2}]) $mirror_l 1 0]+0.3 $track_d1+0.3
-    rect m2 $x1_left-0.3 $track_x1-0.3 [lindex $lane_x1 1] $track_x1+0.3
-    foreach vss_y $track_vss {
-        rect m2 $mirror_x $vss_y-0.3 60.2 $vss_y+0.3
-        via1 60.2 $vss_y
+    # gates on one bar, d1 and x1 out to their lanes, sources to the ring on both sides
+    set row_end [expr {$x - $mirror_gap}]
+    foreach track_y [list $gate $track(d1) $track(x1)] {
+        rect m2 $mirror_x $track_y-0.3 $row_end $track_y+0.3
     }
-    via2 [mid $lane_d1] $track_d1
-    via2 [mid $lane_x1] $track_x1
-    via2 $x1_left $track_x1
-    if {$row == 0} {set mirror_d1_low $track_d1}
-    set mirror_top [expr {$y + $mirror_row_height}]
-    if {$row < $mirror_rows - 1} {tap p 4.4 $mirror_top+0.45 60.5 $mirror_top+1.05}
+    via2 [mid $lane_d1] $gate
+    via2 [mid $lane_d1] $track(d1)
+    via2 [mid $lane_x1] $track(x1)
+    rect m2 $ring_left $source-0.3 $ring_right $source+0.3
+    via1 $ring_left $source
+    via1 $ring_right $source
+    if {$row == 0} {
+        set track_d1 $gate
+        set track_x1 $track(x1)
+        via2 $x1_left $track_x1
+    }
+    set ring_top [expr {$drain + 1.5}]
+    if {$row < $mirror_rows - 1} {tap p $ring_x1 $ring_top-0.6 $ring_x2 $ring_top}
 }
-set track_d1 $mirror_d1_low
 rect m3 $x1_left-0.3 $null_top $x1_left+0.3 $track_x1
 
 # substrate ring, tied to the vss strap
-set ring_top [expr {$mirror_top + 1.1}]
-ring p 4.4 $nmos_y 60.5 $ring_top 0.6
-tap p 4.4 $gain_top+0.3 60.5 $gain_top+0.9
-rect m1 59.9 $nmos_y+0.05 [lindex $strap_vss 1] $nmos_y+0.55
+ring p $ring_x1 $nmos_y $ring_x2 $ring_top 0.6
+tap p $ring_x1 $gain_top+0.3 $ring_x2 $gain_top+0.9
+rect m1 $ring_x2-0.6 $nmos_y+0.05 [lindex $strap_vss 1] $nmos_y+0.55
 via1 [mid $strap_vss] $nmos_y+0.3
 rect m2 [lindex $strap_vss 0] 0 [lindex $strap_vss 1] $nmos_y+0.55
 via1 [mid $strap_vss] 0.8

@@ -99,3 +99,17 @@ decks with the core's layout in place of its schematic and, for noise, without t
 
 Magic exits 0 when the layout script stops on an error, so `make layout` once kept the previous GDS and the
 sign-off judged it. The make rule now removes the GDS before Magic runs and fails when none is written.
+
+## Mirror of L 16 um in the core layout
+
+With the mirror at W 96 um, L 16 um a device, `make layout` stopped with "mirror units do not fit the core". The
+units were drawn with the channel length across the core, and at L 16 um a unit is 16.6 um wide, so no more than
+one fitted a row between its dummies in the 64 um width. The units are now turned a quarter turn, so that L runs
+up the core. Each device is 12 units of W 8 um, and four rows of ABABAB (the next row starting with B) lie between
+narrow dummies, with a row of substrate taps between rows. Units narrower than 7 um would leave the model bin of
+the schematic's 16 um fingers (W 7 to 100 um at L 16 um) and move the extracted mirror away from the schematic. The substrate ring was widened to the left to make room for the rows.
+
+The core grew from 64 by 187.9 um to 64 by 234.4 um (`make layout`), and its wiring from 1343 to 1512 fF
+(`signoff run signoff/preamp_core.toml --only pex`). On the extracted core the noise is 17.2, 15.1 and 19.9 uV at
+tt, slow and fast, and the 1/f corner 30.1 kHz at tt against 31.0 kHz on the schematic
+(`signoff run signoff/preamp_core.toml`).
