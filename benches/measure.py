@@ -74,15 +74,65 @@ def settle_time(times, values, start, final, band):
     return max(crossing, start) - start
 
 
-def step_response(table, node, edge, before, after, tolerance):
-    """Step from the level just before the edge to the final level, and its settling time to tolerance of the step."""
+def step_response(table, node, edge, before, after, tolerance, end=None):
+    """Step from the level just before the edge to the final level, taken over the time after that ends at end
+    (the end of the run by default), and its settling time to tolerance of the step, up to end."""
     times, values = column(table, column_name(table, 0)), column(table, node)
+    end = times[-1] if end is None else end
+    if not edge < end <= times[-1]:
+        raise MeasureError(f"the final level's window must end after the edge and within the run, not at {end:g} s")
     reset = average(times, values, edge - before, edge)
-    final = average(times, values, times[-1] - after, times[-1])
+    final = average(times, values, end - after, end)
     step = final - reset
     if step == 0:
         raise MeasureError("the output did not move")
-    return step, settle_time(times, values, edge, final, tolerance * abs(step))
+    kept = sum(1 for time in times if time <= end)
+    return step, settle_time(times[:kept], values[:kept], edge, final, tolerance * abs(step))
+
+
+def window_bounds(times, start, stop):
+    stop = times[-1] if stop is None else stop
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    return start, stop
+
+
+def edges(times, values):
+    """Times at which a logic signal crosses halfway between its lowest and highest values, interpolated."""
+    low, high = min(values), max(values)
+    if high - low <= 0:
+        return []
+    half = (low + high) / 2
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 - half) * (v1 - half) < 0 or (v1 == half and v0 != half):
+            found.append(t0 + (t1 - t0) * (half - v0) / (v1 - v0))
+    return found
+
+
+def charge_event(times, current, start, stop=None):
+    """Peak magnitude and charge of a current over [start, stop] (stop defaults to the end of the run).
+
+    The charge is the integral of |i| over the window, so that current drawn from the reference and current
+    pushed back into it both count. Each segment is taken as linear between the simulator's points and split where
+    it changes sign. The wake bench's window runs from the release of pd, and the chain bench's from its
+    assertion, to the end of the run.
+    """
+    start, stop = window_bounds(times, start, stop)
+    peak, charge = 0.0, 0.0
+    for (t0, i0), (t1, i1) in zip(zip(times, current), zip(times[1:], current[1:])):
+        low, high = max(t0, start), min(t1, stop)
+        if high <= low:
+            continue
+        slope = (i1 - i0) / (t1 - t0)
+        a, b = i0 + slope * (low - t0), i0 + slope * (high - t0)
+        peak = max(peak, abs(a), abs(b))
+        if a * b < 0:
+            zero = low + (high - low) * a / (a - b)
+            charge += (abs(a) * (zero - low) + abs(b) * (high - zero)) / 2
+        else:
+            charge += abs(a + b) * (high - low) / 2
+    return peak, charge
 
 
 def wake_time(table, node, release, after, tolerance):
@@ -158,11 +208,18 @@ def main(argv=None):
     read.add_argument("--node", default="v(vout)")
     read.add_argument("--edge", type=float, required=True)
     read.add_argument("--prefix", default="")
+    read.add_argument("--end", type=float, help="end of the final level's window (default: the end of the run)")
     wake = commands.add_parser("wake", help="wake_us from the release of pd")
     wake.add_argument("file")
     wake.add_argument("--node", default="v(vout)")
     wake.add_argument("--release", type=float, required=True)
     wake.add_argument("--name", default="wake_us")
+    reference = commands.add_parser("reference", help="vref_peak_ua and vref_charge_pc of one event on the reference")
+    reference.add_argument("file")
+    reference.add_argument("--current", default="i(vref)")
+    reference.add_argument("--start", type=float, required=True)
+    reference.add_argument("--stop", type=float, help="end of the window (default: the end of the run)")
+    reference.add_argument("--event", required=True, help="logic signal that must switch inside the window")
     corner = commands.add_parser("corner", help="corner_khz, where flicker noise falls to the white floor")
     corner.add_argument("file")
     sequence = commands.add_parser("sequence", help="clamp_clocks and reset_clocks of the sequencer, which must be 12 and 16")
@@ -175,13 +232,21 @@ def main(argv=None):
     table = read_table(os.path.join(args.folder, args.file))
 
     if args.command == "read":
-        step, settle = step_response(table, args.node, args.edge, 100e-9, 200e-9, 1e-3)
+        step, settle = step_response(table, args.node, args.edge, 100e-9, 200e-9, 1e-3, args.end)
         print(f"{args.prefix}step_v = {step:.6g}")
         print(f"{args.prefix}settle_us = {settle * 1e6:.6g}")
     elif args.command == "wake":
         final, settle = wake_time(table, args.node, args.release, 200e-9, 1e-3)
         print(f"final_v = {final:.6g}")
         print(f"{args.name} = {settle * 1e6:.6g}")
+    elif args.command == "reference":
+        times = column(table, column_name(table, 0))
+        start, stop = window_bounds(times, args.start, args.stop)
+        if not any(start <= time <= stop for time in edges(times, column(table, args.event))):
+            raise MeasureError(f"{args.event} does not switch between {start:g} and {stop:g} s, so the window misses the event")
+        peak, charge = charge_event(times, column(table, args.current), start, stop)
+        print(f"vref_peak_ua = {peak * 1e6:.6g}")
+        print(f"vref_charge_pc = {charge * 1e12:.6g}")
     elif args.command == "corner":
         frequencies = column(table, column_name(table, 0))
         flicker, white = column(table, "flicker2"), column(table, "white2")

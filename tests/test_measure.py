@@ -196,3 +196,99 @@ def test_sequence_without_ready_fails(tmp_path):
     path = write_table(tmp_path / "sequence.txt", ["time", "v(vddd)", "v(en)", "v(clamp)"], [(0, 1.8, 0, 1.8), (1e-6, 1.8, 1.8, 0)])
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", str(path)], capture_output=True, text=True)
     assert done.returncode != 0 and "v(ready)" in done.stderr
+
+
+def triangle(peak, start, width, step=1e-9, end=1e-6):
+    """A current pulse rising linearly to peak over half its width and back, zero elsewhere."""
+    times = [index * step for index in range(round(end / step) + 1)]
+    middle = start + width / 2
+    return times, [peak * max(0.0, 1 - abs(time - middle) / (width / 2)) for time in times]
+
+
+def reference_table(path, times, current, enable_at):
+    enable = [1.8 if time >= enable_at else 0.0 for time in times]
+    return write_table(path, ["time", "i(vref)", "v(en)"], zip(times, current, enable))
+
+
+def test_charge_of_a_triangular_pulse():
+    times, current = triangle(-30e-6, 200e-9, 100e-9)
+    peak, charge = measure.charge_event(times, current, 100e-9)
+    assert peak == pytest.approx(30e-6, rel=1e-6)
+    assert charge == pytest.approx(1.5e-12, rel=1e-6)
+
+
+def test_charge_counts_both_signs_in_either_order():
+    for first, second in ((20e-6, -40e-6), (-40e-6, 20e-6)):
+        times, one = triangle(first, 200e-9, 100e-9)
+        _, two = triangle(second, 400e-9, 50e-9)
+        peak, charge = measure.charge_event(times, [a + b for a, b in zip(one, two)], 0.0)
+        assert peak == pytest.approx(40e-6, rel=1e-6)
+        assert charge == pytest.approx(1.0e-12 + 1.0e-12, rel=1e-6)
+
+
+def test_charge_splits_a_segment_at_its_zero():
+    # +1 A to -1 A over 2 s: two triangles of 0.5 C each, where a plain trapezoid would give 0
+    peak, charge = measure.charge_event([0.0, 2.0], [1.0, -1.0], 0.0)
+    assert (peak, charge) == (1.0, pytest.approx(1.0))
+
+
+def test_charge_in_a_window_that_cuts_the_pulse():
+    times, current = triangle(30e-6, 200e-9, 100e-9)
+    peak, charge = measure.charge_event(times, current, 100e-9, 250e-9)
+    assert peak == pytest.approx(30e-6, rel=1e-6)
+    assert charge == pytest.approx(0.75e-12, rel=1e-6)
+    peak, charge = measure.charge_event(times, current, 225e-9, 300e-9)
+    assert peak == pytest.approx(30e-6, rel=1e-6)
+    assert charge == pytest.approx(0.75e-12 - 0.5 * 15e-6 * 25e-9, rel=1e-6)
+
+
+def test_charge_window_outside_the_run_fails():
+    times, current = triangle(30e-6, 200e-9, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_event(times, current, 500e-9, 2e-6)
+
+
+def test_reference_from_a_wrdata_file(tmp_path):
+    times, current = triangle(-30e-6, 200e-9, 100e-9)
+    path = reference_table(tmp_path / "reference.txt", times, current, 150e-9)
+    figures = run_cli("reference", str(path), "--start", "100e-9", "--event", "v(en)")
+    assert figures["vref_peak_ua"] == pytest.approx(30, rel=1e-6)
+    assert figures["vref_charge_pc"] == pytest.approx(1.5, rel=1e-6)
+    path = reference_table(tmp_path / "reference.txt", times, [-value for value in current], 150e-9)
+    assert run_cli("reference", str(path), "--start", "100e-9", "--event", "v(en)") == figures
+
+
+def test_reference_window_that_misses_the_event_fails(tmp_path):
+    times, current = triangle(-30e-6, 200e-9, 100e-9)
+    path = reference_table(tmp_path / "reference.txt", times, current, 150e-9)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "reference", str(path),
+                           "--start", "400e-9", "--event", "v(en)"], capture_output=True, text=True)
+    assert done.returncode != 0 and "misses the event" in done.stderr
+
+
+@pytest.mark.parametrize("case", ["reference_no_current.txt", "reference_time_backwards.txt", "garbled_table.txt", "missing.txt"])
+def test_reference_bad_input_fails(case):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "--folder", str(CASES), "reference", case,
+                           "--start", "0", "--event", "v(en)"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "Error:" in done.stderr
+
+
+def test_read_ends_its_final_window_before_a_power_down(tmp_path):
+    times, values = exponential_step(100e-9, 0.8, end=6e-6)
+    values = [value if time <= 4.01e-6 else 0.47 for time, value in zip(times, values)]
+    path = write_table(tmp_path / "read.txt", ["time", "v(vout)"], zip(times, values))
+    figures = run_cli("read", str(path), "--edge", "2e-6", "--end", "4e-6")
+    assert figures["step_v"] == pytest.approx(0.8, rel=1e-4)
+    assert figures["settle_us"] == pytest.approx(0.1 * math.log(1000), rel=0.01)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "read", str(path), "--edge", "2e-6"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_read_with_its_window_end_before_the_edge_fails(tmp_path):
+    times, values = exponential_step(100e-9, 0.8)
+    path = write_table(tmp_path / "read.txt", ["time", "v(vout)"], zip(times, values))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "read", str(path), "--edge", "2e-6", "--end", "1.5e-6"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "Error:" in done.stderr
