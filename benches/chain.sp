@@ -1,9 +1,9 @@
-* Chain bench: asleep, woken by the sequencer, one row reset, then a 100 mV pixel fall read at the output
+* Chain bench: asleep, woken by the sequencer, one row reset, a 100 mV pixel fall read at the output, then powered down
 
 .include ../circuits/colpreamp.spice
 .include ../build/sequencer/wake_sequencer.spice
 
-.param tstep=5.5u tedge=20n tend=9.5u
+.param tstep=5.5u tedge=20n tdown=8u tend=9.5u
 .param vpix={vdd - 0.7}
 
 * supplies; the bench drivers and the bias reference have their own
@@ -19,9 +19,9 @@ xsink_d nref nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20
 xsink_o ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * 10 MHz clock, power-down and row reset through kit buffers; the row is reset until 4.5 us,
-* 1.7 us after ready
+* 1.7 us after ready, and the channel is powered down again with the read's level on the output
 vclk clk_in 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
-vpd pd_in 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
+vpd pd_in 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 {tdown} 0 {tdown + 1n} {vddd})
 vrow row_in 0 pwl(0 {vddd} 4.5u {vddd} 4.502u 0)
 xdrive_clk clk_in 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 xdrive_pd pd_in 0 0 vdrive vdrive pd sky130_fd_sc_hd__buf_2
@@ -51,9 +51,10 @@ xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(clamp) v(rst) v(ready) v(vddd)
+save v(vout) v(en) v(clamp) v(rst) v(ready) v(vddd) i(vref)
 run
 wrdata chain.txt v(vout)
 wrdata sequence.txt v(vddd) v(en) v(clamp) v(ready)
+wrdata reference.txt i(vref) v(clamp)
 .endc
 .end

@@ -1,4 +1,4 @@
-* Wake bench: asleep with the clock running, pd released at 2 us, output to 0.1 % of its final value
+* Wake bench: asleep with the clock running, pd released at 2 us, output to 0.1 % of its final value, and the reference current meanwhile
 
 .include ../circuits/colpreamp.spice
 .include ../build/sequencer/wake_sequencer.spice
@@ -50,9 +50,10 @@ xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.vbp) v(en) v(clamp) v(rst) v(ready) v(vddd)
+save v(vout) v(xdut.vbp) v(en) v(clamp) v(rst) v(ready) v(vddd) i(vref)
 run
 wrdata wake.txt v(vout) v(xdut.vbp)
+wrdata reference.txt i(vref) v(en)
 wrdata sequence.txt v(vddd) v(en) v(clamp) v(ready)
 .endc
 .end

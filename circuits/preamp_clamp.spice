@@ -2,8 +2,13 @@
 
 .subckt preamp_clamp out vref clamp vss
 
-* a few hundred ohms, so that out, Cf and the sampler sit at vref in nanoseconds while asleep; kept small because
-* it loads out and leaks into it in amplify
-xclamp out clamp vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* minimum switch on the output side, so that the node between switch and resistor rests at vref and dumps no
+* charge into it when the clamp closes; above vref its source rides up on the resistor, which limits the current
+* to 4 uA at slow and 17 uA at fast for a full swing
+xclamp out clamp hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* 36 kOhm with the switch at fast (47 kOhm at slow), so that a column never draws more than 50 uA from the vref
+* line that the whole array shares, and the op-amp can pull the output away and bring it back at wake-up
+xlimit hold vref vss sky130_fd_pr__res_high_po w=0.35 l=36
 
 .ends preamp_clamp

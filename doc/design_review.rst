@@ -58,3 +58,21 @@ plan was changed to remove it. The last column names the bench or run that now c
      - The clamp is released at clock 12.
      - ``wake.wake_us`` (row wake) at every corner. The wake bench prints the settling time of ``vbp``
        (``vbp_us``).
+   * - Wake-up at every corner. The second stage comes up ahead of the first, and a clamp of a few hundred
+       ohms feeds the difference from ``vref``: 0.87 mA peak and 163 pC a column at tt (0.78 to 0.80 mA and up
+       to 198 pC at slow and fast). Every column hangs on one ``vref`` line, so a few hundred columns ask
+       amperes of the chip's reference.
+     - High
+     - The clamp is a minimum switch in series with 36 kOhm or more of high-resistance poly, so a full swing
+       across it draws well under 50 uA. The op-amp may pull the output away for about 0.2 us after ``en``,
+       and brings it back in reset long before the clamp is released at clock 12.
+     - ``wake.vref_peak_ua`` and ``wake.vref_charge_pc`` (rows vref_wake_peak and vref_wake_charge) at every
+       corner, from the release of ``pd`` to the end of the wake bench.
+   * - Power-down during a read, every corner, with ``vout`` at 1.27 V. The clamp dumps the output into
+       ``vref`` (0.70 mA at tt, 1.06 mA at fast), and the first-stage output and the tail node fall within a
+       few nanoseconds and reach ``vref`` through the input pair's gate capacitance. No bench covered the event.
+     - High
+     - The same clamp. The bias mirror's pull-up on ``vbp`` and the pull-up of its sleep inverter are weak, so
+       the tail node and the first-stage output fall over tens of nanoseconds.
+     - ``chain.vref_peak_ua`` and ``chain.vref_charge_pc`` (rows vref_down_peak and vref_down_charge) at
+       every corner. The chain bench powers down at 8 us, after its read, whose step is taken before then.
