@@ -70,6 +70,7 @@ What is left is shared about equally by the pair (6.3 uV at tt), the mirror (6.3
 through `vbp` (6.1 uV, mostly the bench's sink and the bias diode), by `make noise-shares`. A further step needs
 a filter on `vbp` with a bypass for the wake-up, or a larger pair with less coupling from the tail, so the row
 stays open with 31 kHz at tt as its best figure.
+
 ## Latch-up tap distance in the core layout
 
 The first drawn core failed Magic's LU.2 and LU.3 rules (`signoff run signoff/preamp_core.toml --only drc`):
