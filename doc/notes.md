@@ -87,5 +87,5 @@ commands now give:
 
 The plan expected the clamp to settle about 1.5 pF on the output in about 50 ns at power-down. In sleep the
 first-stage output is held at vss, so the 3 pF Miller capacitor also hangs on the output, about 4.5 pF in all.
-After a power-down from 1.27 V the output reaches `vref` within 1 % of the swing in 0.43 us at fast, 0.55 us at tt
+After its power-down from 1.27 V, the chain bench's output reaches `vref` within 1 % of the swing in 0.43 us at fast, 0.55 us at tt
 and 0.84 us at slow. No row depends on it, since the wake-up holds the clamp for 1.2 us before it is released.
