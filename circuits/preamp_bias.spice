@@ -18,4 +18,8 @@ xpullup vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xinv_p sleep en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_n sleep en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* about 80 fF on sleep, so that the edges of en and rst, coupled through the inverter's long pull-up and 12 fF
+* of the core's wiring, move it by 0.2 V at most and forward-bias no junction
+xsleep_hold sleep vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
 .ends preamp_bias

@@ -156,3 +156,14 @@ The plan expected the clamp to settle about 1.5 pF on the output in about 50 ns 
 first-stage output is held at vss, so the 3 pF Miller capacitor also hangs on the output, about 4.5 pF in all.
 After its power-down from 1.27 V, the chain bench's output reaches `vref` within 1 % of the swing in 0.43 us at fast, 0.55 us at tt
 and 0.84 us at slow. No row depends on it, since the wake-up holds the clamp for 1.2 us before it is released.
+
+## Kicks on the sleep line
+
+With the long pull-up in the sleep inverter, the chain bench on the extracted core at fast showed `sleep` at
+2.33 V (0.35 V above vdda) when `en` rose, and at -0.47 V when `rst` fell at the end of the row reset. The first
+is the rising edge of `en` through the pull-up's gate capacitance, and the second is 12 fF between the `rst` and
+`sleep` wires, which run side by side down the core. The node had only a few femtofarads of its own, so both
+edges forward-biased a junction for a few nanoseconds. A MIM capacitor of about 80 fF from `sleep` to vss in the
+bias mirror brings them to 2.11 V and -0.20 V (`signoff sim signoff/preamp.toml chain --corner fast`, with
+`v(xdut.sleep)` saved in the run's deck). The reference rows and the wake row did not move by more than 1.5 uA,
+0.05 pC and 0.01 us.
