@@ -6,9 +6,11 @@ of each pixel column and amplifies the column line by a gain of 8 with a capacit
 itself, powers down between frames, and wakes into a settled reset state under a small SystemVerilog sequencer.
 Correlated double sampling downstream removes the reset kT/C and the amplifier's offset.
 
-The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Yosys and Icarus. Only a run
-whose last line is SIGNOFF PASS is signed off. The channel is not signed off yet: `signoff run
-signoff/preamp.toml` ends SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not built.
+The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Magic, Netgen, KLayout, Yosys
+and Icarus. Only a run whose last line is SIGNOFF PASS is signed off. The drawn core is signed off: `signoff run
+signoff/preamp_core.toml` ends SIGNOFF PASS. The channel is not signed off yet: `signoff run signoff/preamp.toml`
+ends SIGNOFF OPEN, because the model, the sequencer's benches and its flow, listed in `signoff/pending`, are not
+built.
 
 ```
                     10 uA sink   en                               vdda
@@ -32,32 +34,45 @@ signoff/preamp.toml` ends SIGNOFF OPEN, because the rows and parts listed in `si
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/preamp.toml` on the schematic netlists (SKY130
-transistors, junction areas and estimated wire loads, no layout yet), at the three corners of the locked limits:
-tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V) and fast (ff, 85 C, 1.98 V). No figure comes from the model or from an
-extracted layout yet.
+The figures below come from two runs at the three corners of the locked limits: tt (27 C, 1.8 V), slow (ss,
+-20 C, 1.62 V, high resistors and capacitors) and fast (ff, 85 C, 1.98 V, low resistors and capacitors). The
+extracted columns are `signoff run signoff/preamp.toml`, with the drawn core extracted (capacitance only) and the
+bias mirror, the clamp and the sequencer on their SKY130 transistor netlists. The sign-off labels these rows "on
+the schematic", because those three blocks have no layout. The schematic columns are `signoff sim
+signoff/preamp.toml read noise loop offset gain wake sleep active chain --corner tt,slow,fast --schematic`, with
+the core's schematic in its place. No figure comes from the model yet.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | met |
-| Read settling to 0.1 % (us) | 2.0 or less | 0.55 | 0.59 | 0.52 | met |
-| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.0 | 15.1 | 19.5 | met |
-| Input offset sigma, 30 samples (mV) | 1.5 or less | 0.75 | | | met |
-| Phase margin, gain of 8 (deg) | 60 or more | 89.6 | 91.2 | 88.3 | met |
-| Phase margin, reset (deg) | 45 or more | 78.2 | 84.6 | 72.3 | met |
-| Wake to 0.1 % from pd release (us) | 5.0 or less | 1.40 | 1.37 | 1.43 | met |
-| Sleep current, clock running (nA) | 200 or less | below 0.1 | below 0.1 | 3.2 | met |
-| Active current (uA) | 500 or less | 369 | | | met |
-| Whole channel with the sequencer, read step (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | met |
-| Gain mismatch sigma/mean, 30 samples (stretch) | 0.1 % or less | 0.027 % | | | met |
-| 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 75 | 97 | 53 | missed |
-| Model settling against transistors, logic bench, reset test, flow | | | | | not built |
+| Row | Limit | Extracted tt | slow | fast | Schematic tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | 0.797 | 0.798 | 0.796 |
+| Read settling to 0.1 % (us) | 2.0 or less | 0.57 | 0.61 | 0.53 | 0.53 | 0.57 | 0.49 |
+| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.2 | 15.1 | 19.9 | 16.9 | 14.9 | 19.5 |
+| Input offset sigma, 30 samples (mV) | 1.5 or less | 0.65 | | | 0.66 | | |
+| Phase margin, gain of 8 (deg) | 60 or more | 82.6 | 83.8 | 81.4 | 83.9 | 84.9 | 82.9 |
+| Phase margin, reset (deg) | 45 or more | 66.9 | 74.1 | 60.4 | 68.2 | 75.3 | 61.8 |
+| Wake to 0.1 % from pd release (us) | 5.0 or less | 1.01 | 1.21 | 0.88 | 0.91 | 1.11 | 0.79 |
+| Sleep current, clock running (nA) | 200 or less | below 0.1 | below 0.1 | 3.3 | below 0.1 | below 0.1 | 3.2 |
+| Active current (uA) | 500 or less | 356 | | | 369 | | |
+| Whole channel with the sequencer, read step (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | 0.797 | 0.798 | 0.796 |
+| Reference current at wake-up, peak (uA, own row) | 50 or less | 25.3 | 20.6 | 30.1 | 24.5 | 21.4 | 31.6 |
+| Reference charge at wake-up (pC, own row) | 5.0 or less | 3.14 | 3.08 | 3.30 | 2.45 | 2.19 | 2.94 |
+| Reference current at power-down, peak (uA, own row) | 50 or less | 18.5 | 8.3 | 28.4 | 21.1 | 10.8 | 35.8 |
+| Reference charge at power-down (pC, own row) | 5.0 or less | 1.09 | 1.29 | 0.99 | 1.01 | 1.20 | 0.92 |
+| Gain mismatch sigma/mean, 30 samples (stretch) | 0.1 % or less | 0.033 % | | | 0.025 % | | |
+| 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 30.1 | 35.7 | 24.3 | 31.0 | 36.8 | 24.9 |
+| Model settling against transistors, logic bench, reset test, flow | | not built | | | | | |
+
+Every binding row is met, extracted and on the schematic. The four reference rows are the project's own, outside
+the locked limits, because every column of the array hangs on one `vref` line. The 1/f corner misses its stretch
+row after three attempts (`doc/notes.md`). The model, the logic bench, the reset test and the flow are not built.
 
 The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise
 analysis. It includes the 10 kOhm source and excludes the reset kT/C. The source alone gives 12.9 uV at tt. The
-noise bench also prints the shares of the input pair (6.3 uV at tt), the mirror (7.4 uV) and the rest, mostly the
-bias path (5.5 uV). At tt and slow the sleep current is below the resolution of the transient average, which
-reads between -0.1 and 0.1 nA.
+1/f corner is where the channel's own noise density (the total less the source and the bench's tie resistor) is
+twice its floor. `make noise-shares` prints the shares of the device groups on the schematic: at tt the pair gives
+6.3 uV, the mirror 6.3 uV and the bias reference path 6.1 uV. At tt and slow the sleep current is below the
+resolution of the transient average, which reads between -0.1 and 0.1 nA. The same benches at five crossings of
+the specification's ranges (`make crossings`) are in `doc/crossings.md`, where every row is met.
 
 ## Pins
 
@@ -90,7 +105,13 @@ synchroniser. The clock is stopped at the sequencer's input by one static kit ga
 reset while `pd` is high, so nothing toggles in sleep. After `ready` the column controller resets each row with
 `row_rst` for at least 1.5 us, because the reset switch is weak on purpose (Ron of 117 kOhm or more). Releasing
 reset stores the pedestal (about 20 mV) and the offset on Cf, and a pixel's fall on `vin` then moves `vout`
-upward by 8 times the fall. The bias current on `ibias` must be quiet. Its flicker noise reaches the summing node,
+upward by 8 times the fall.
+
+The clamp is a minimum switch in series with 36 kOhm or more of high-resistance poly, so that a column moves at
+most a few tens of microamperes and a few picocoulombs through the shared `vref` line in any event. At wake-up
+the op-amp pulls the output away from `vref` for about 0.3 us and brings it back in reset, well before the clamp
+is released. At power-down the Miller capacitor hangs on the output too, and the output returns to within 1 % of
+`vref` in 0.4 to 0.8 us. The bias current on `ibias` must be quiet. Its flicker noise reaches the summing node,
 and the figures above assume a source as quiet as an nfet of W 20 um, L 10 um at 10 uA.
 
 ## Using the repository
@@ -107,25 +128,42 @@ make test
 the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A clean run of
 `.ci/run` on a fresh clone took 196 s on 8 cores, of which the sign-off run took 183 s. `make sizing` and
 `make polarity` run the input-pair sizing sweep and the comparison of the two pair polarities, which write
-`doc/plots/sizing.png` and `doc/plots/polarity.png`.
+`doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on
+the schematic, and `make crossings` runs the channel's benches at the crossings of the specification's ranges.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | hand-written SPICE subcircuits, one block a file |
 | `benches/` | ngspice decks of the sign-off rows, and `measure.py` for the figures taken from waveforms |
+| `layout/` | the Magic script of the core's layout |
 | `rtl/` | the wake sequencer |
 | `scripts/` | Yosys synthesis of the sequencer and its conversion to a SPICE subcircuit on kit cells |
-| `sweeps/` | the sizing and polarity studies |
+| `sweeps/` | the sizing and polarity studies, and the configurations of the crossings and the noise shares |
 | `signoff/` | configuration, locked limits and the list of open items |
 | `doc/` | design review, design notes and plots |
 | `tests/` | tests of the project's own scripts and of the sequencer RTL |
+
+## Layout of the core
+
+The core (op-amp, the nine 0.5 pF MIM units and the reset switch) is drawn by `layout/preamp_core.tcl`, a Magic
+script that places the kit's device generators and paints the wiring. It is 64.0 um wide and 234.4 um tall, so
+channels sit side by side at the column pitch. From the top, the tail and the second-stage source share an n-well
+on `vdda`, the input pair sits in its own n-well on the common source as a common centroid (ABBA over BAAB) with
+end dummies, the mirror's 24 units (W 8 um, L 16 um) are interdigitated in four rows between dummies in a ring of
+substrate taps with the second stage, and the Miller capacitor and the 3 by 3 MIM array close the stack, with Cf
+in the centre of the array. Every port is a labelled pin on metal, `vdda` along the top and `vss` along the
+bottom, and the op-amp's output `amp` and the feedback node `out` are separate pins that `colpreamp` joins.
+`make layout` writes `build/layout/preamp_core.gds` and `make layout-png` draws the picture below.
+
+![Core layout](doc/plots/preamp_core_layout.png)
 
 ## The input pair
 
 The input pair is sized against the 4 pF input capacitor for minimum referred noise. White noise falls as the
 inverse square root of drain current in weak inversion but only as the inverse fourth root in strong inversion,
 and flicker noise falls with gate area, while a larger pair raises the summing node's capacitance and with it the
-noise gain. The sizing sweep (`make sizing`) runs the first stage at 75 uA a side over W and L at tt and slow.
+noise gain. The sizing sweep (`make sizing`) runs the first stage at 75 uA a side over W and L at tt and slow, with the
+first cut's mirror (W 48 um, L 8 um), before the mirror grew for the 1/f corner.
 Its floor is flat from W 600 to 1000 um at L 0.25 um (15.9 uV at tt). We use W 600 um, L 0.25 um, which leaves
 0.23 V to the tail at slow, because in the channel a wider pair couples more of the bias noise into the summing
 node. At that size and current the pfet_01v8 pair gives 5.0 uVrms from 1 kHz to 1 MHz with a 1/f corner of
@@ -140,4 +178,5 @@ nfet pair also has no room for its tail below a 0.45 V input.
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/notes.md`: each design failure met so far, with its cause and fix.
+- `doc/crossings.md`: the channel's figures at the crossings of the specification's ranges.
 - `signoff/pending`: every row not yet met and every part not yet built.
