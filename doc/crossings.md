@@ -37,8 +37,8 @@ their SKY130 transistor netlists, as in the sign-off.
 | `wake.vref_charge_pc` (pC) | 5.0 or less | 2.89 | 3.64 | 3.61 | 2.72 | 3.73 |
 | `sleep.sleep_na` (nA) | 200 or less | 0.3 | 1.6 | 0.4 | -0.3 | 0.3 |
 | `chain.step_v` (V) | 0.784 to 0.816 | 0.798 | 0.795 | 0.797 | 0.796 | 0.797 |
-| `chain.vref_peak_ua` (uA) | 50 or less | 21.5 | 17.9 | 10.8 | 21.2 | 17.8 |
-| `chain.vref_charge_pc` (pC) | 5.0 or less | 1.09 | 1.18 | 1.42 | 1.16 | 1.13 |
+| `chain.vref_peak_ua` (uA) | 50 or less | 19.8 | 16.6 | 9.9 | 19.5 | 16.6 |
+| `chain.vref_charge_pc` (pC) | 5.0 or less | 1.02 | 1.15 | 1.39 | 1.10 | 1.09 |
 
 Every row is met at every crossing. The 1/f corner misses its stretch row here as at the locked corners. Sleep
 currents below about 0.5 nA in magnitude are at the resolution of the transient average.
