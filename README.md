@@ -126,7 +126,8 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source, runs
 the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A clean run of
-`.ci/run` on a fresh clone took 196 s on 8 cores, of which the sign-off run took 183 s. `make sizing` and
+`.ci/run` on a fresh clone took 203 s on 8 cores, nearly all of it in the two sign-off runs (the channel's
+rows took 112 s and its planted fault 70 s). `make sizing` and
 `make polarity` run the input-pair sizing sweep and the comparison of the two pair polarities, which write
 `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on
 the schematic, and `make crossings` runs the channel's benches at the crossings of the specification's ranges.
