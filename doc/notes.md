@@ -156,6 +156,9 @@ The plan expected the clamp to settle about 1.5 pF on the output in about 50 ns 
 first-stage output is held at vss, so the 3 pF Miller capacitor also hangs on the output, about 4.5 pF in all.
 After its power-down from 1.27 V, the chain bench's output reaches `vref` within 1 % of the swing in 0.43 us at fast, 0.55 us at tt
 and 0.84 us at slow. No row depends on it, since the wake-up holds the clamp for 1.2 us before it is released.
+The release of each row reset also moves about 18 uA through `vref` for a few nanoseconds at tt (the chain bench,
+at 4.5 us), because the pedestal step on the summing node reaches `vref` through the input pair. It is within the
+budget of 50 uA a column, and no row bounds it.
 
 ## Kicks on the sleep line
 
