@@ -47,8 +47,7 @@ def column(table, name):
 
 def average(times, values, start, stop):
     """Time average over [start, stop], by the trapezoid rule on the simulator's own points."""
-    if not times[0] <= start < stop <= times[-1]:
-        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    start, stop = window_bounds(times, start, stop)
     area = 0.0
     for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
         low, high = max(t0, start), min(t1, stop)
