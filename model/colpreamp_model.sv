@@ -23,10 +23,14 @@ module colpreamp_model #(
 
     localparam real Pi = 3.14159265358979;
     localparam int FlickerSections = 13;
+    localparam int ParameterCount = 18;
+    localparam int CurveLength = 64;
 
     // Parameters of the channel at one corner
     real cin_f, cf_f, cp_f, cvin_f;
-    real gbw_hz, dc_gain, slew_v_per_s, offset_v;
+    real gbw_hz, slew_v_per_s, offset_v;
+    real curve_level[CurveLength], curve_gain[CurveLength];
+    int curve_points;
     real ron_ohm, clamp_tau_s, out_low_v, out_high_v;
     real vbp_f, diode_s, diode_v, ibias_a;
     real white_v2_hz, flicker_v2, noise_uvrms;
@@ -42,9 +46,8 @@ module colpreamp_model #(
 
     // Parameter file
     // Every name must appear exactly once, so that a stale or truncated file stops the run.
-    localparam int ParameterCount = 19;
     string names[ParameterCount] = '{
-        "cin_f", "cf_f", "cp_f", "cvin_f", "gbw_hz", "dc_gain", "slew_v_per_s", "offset_v", "ron_ohm",
+        "cin_f", "cf_f", "cp_f", "cvin_f", "gbw_hz", "slew_v_per_s", "offset_v", "ron_ohm",
         "clamp_tau_s", "out_low_v", "out_high_v", "vbp_f", "diode_s", "diode_v", "ibias_a", "white_v2_hz",
         "flicker_v2", "noise_uvrms"};
 
@@ -53,6 +56,7 @@ module colpreamp_model #(
         string line, name;
         real value;
         real values[ParameterCount];
+        real level, gain;
         real fitted;
         bit [ParameterCount-1:0] seen;
 
@@ -60,11 +64,21 @@ module colpreamp_model #(
         if (fd == 0)
             $fatal(1, "colpreamp_model: cannot read the parameter file '%s'", path);
         seen = '0;
+        curve_points = 0;
         while ($fgets(line, fd) > 0) begin
             if (line.len() < 2 || line.substr(0, 0) == "#")
                 continue;
             if ($sscanf(line, "%s %f", name, value) != 2)
                 $fatal(1, "colpreamp_model: cannot parse '%s' in %s", line, path);
+            if (name == "output_gain") begin
+                if ($sscanf(line, "%s %f %f", name, level, gain) != 3 || curve_points == CurveLength || gain <= 0.0
+                    || (curve_points > 0 && level <= curve_level[curve_points - 1]))
+                    $fatal(1, "colpreamp_model: bad or unordered gain curve point '%s' in %s", line, path);
+                curve_level[curve_points] = level;
+                curve_gain[curve_points] = gain;
+                curve_points++;
+                continue;
+            end
             index = -1;
             foreach (names[k])
                 if (names[k] == name)
@@ -75,28 +89,27 @@ module colpreamp_model #(
             seen[index] = 1'b1;
         end
         $fclose(fd);
-        if (!(&seen))
-            $fatal(1, "colpreamp_model: %s lacks some of the %0d parameters", path, ParameterCount);
+        if (!(&seen) || curve_points < 3)
+            $fatal(1, "colpreamp_model: %s lacks some of the %0d parameters or the gain curve", path, ParameterCount);
 
         cin_f = values[0];
         cf_f = values[1];
         cp_f = values[2];
         cvin_f = values[3];
         gbw_hz = values[4];
-        dc_gain = values[5];
-        slew_v_per_s = values[6];
-        offset_v = values[7];
-        ron_ohm = values[8];
-        clamp_tau_s = values[9];
-        out_low_v = values[10];
-        out_high_v = values[11];
-        vbp_f = values[12];
-        diode_s = values[13];
-        diode_v = values[14];
-        ibias_a = values[15];
-        white_v2_hz = values[16];
-        flicker_v2 = values[17];
-        noise_uvrms = values[18];
+        slew_v_per_s = values[5];
+        offset_v = values[6];
+        ron_ohm = values[7];
+        clamp_tau_s = values[8];
+        out_low_v = values[9];
+        out_high_v = values[10];
+        vbp_f = values[11];
+        diode_s = values[12];
+        diode_v = values[13];
+        ibias_a = values[14];
+        white_v2_hz = values[15];
+        flicker_v2 = values[16];
+        noise_uvrms = values[17];
 
         // The fitted spectrum must give back the .noise integral over the specification's band
         fitted = 1.0e6 * $sqrt(white_v2_hz * 999.0e3 + flicker_v2 * $ln(1000.0));
@@ -113,17 +126,31 @@ module colpreamp_model #(
         return (v < diode_v) ? $exp((v - diode_v) * slope) : 1.0 + (v - diode_v) * slope;
     endfunction
 
+    // Open-loop DC gain at an output level, from the measured curve, linear in log gain between its points
+    function automatic real open_loop_gain(input real out);
+        int k;
+        real share;
+        if (out <= curve_level[0])
+            return curve_gain[0];
+        for (k = 1; k < curve_points; k++)
+            if (out <= curve_level[k]) begin
+                share = (out - curve_level[k - 1]) / (curve_level[k] - curve_level[k - 1]);
+                return curve_gain[k - 1] * (curve_gain[k] / curve_gain[k - 1]) ** share;
+            end
+        return curve_gain[curve_points - 1];
+    endfunction
+
     // Node equations
     // Line:         (Cline + Cvin + Cin) dVline/dt - Cin dVsum/dt = (Vsource - Vline) / Rs
     // Summing node: -Cin dVline/dt + (Cin + Cf + Cp) dVsum/dt = Cf dVout/dt + G_rst (Vout - Vsum)
-    // Output:       dVout/dt = bias * SR * tanh(w_u (Vref + Vos - Vsum - (Vout - Vref) / A0) / SR)
+    // Output:       dVout/dt = bias * SR * tanh(w_u (Vref + Vos - Vsum - (Vout - Vref) / A(Vout)) / SR)
     //               plus (Vref - Vout) / tau_clamp while the clamp is closed
     task automatic slopes(input real source, input real line, input real sum, input real out,
                           output real d_line, output real d_sum, output real d_out);
         real omega, drive, g_reset, a, b, d, det, r_line, r_sum;
 
         omega = 2.0 * Pi * gbw_hz;
-        drive = omega * (vref + offset_v - sum - (out - vref) / dc_gain);
+        drive = omega * (vref + offset_v - sum - (out - vref) / open_loop_gain(out));
         d_out = bias * slew_v_per_s * $tanh(drive / slew_v_per_s);
         if (clamp)
             d_out += (vref - out) / clamp_tau_s;

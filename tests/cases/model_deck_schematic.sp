@@ -1,0 +1,3 @@
+* Deck of a model bench test that reaches past the netlist to a block's own schematic
+.include ../../circuits/preamp_opamp.spice
+.end
