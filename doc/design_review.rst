@@ -92,3 +92,22 @@ plan was changed to remove it. The last column names the bench or run that now c
        the tail node and the first-stage output fall over tens of nanoseconds.
      - ``chain.vref_peak_ua`` and ``chain.vref_charge_pc`` (rows vref_down_peak and vref_down_charge) at
        every corner. The chain bench powers down at 8 us, after its read, whose step is taken before then.
+   * - Read step at tt, model against transistors. A model built as the input RC followed by the closed-loop
+       pole settles in about 0.46 us against 0.55 us, 16 % early, because the loop loads the summing node
+       near the input pole. With its noise generators on, the last exit from the 0.8 mV band also moves by
+       tens of nanoseconds.
+     - High
+     - The model integrates the node equations of the source resistor, the line, Cin, Cf, the summing-node
+       capacitance and the op-amp as a one-pole integrator that saturates at its slew rate, all together in
+       0.5 ns steps, with its parameters from .op, .ac, .noise and a slew run of the blocks. Its noise is off
+       for the comparison.
+     - ``model.settle_error_pct`` (row model_settle) at every corner: 3.4, 2.4 and 4.2 % at tt, slow and fast
+       (``signoff sim signoff/preamp.toml model --corner tt,slow,fast``, extracted core).
+   * - A circuit fault that must move the model. A slip that halves the op-amp's bandwidth slows the model and
+       the transistors alike, so ``settle_error_pct`` stays under 10 % and nothing fails. A slip in the drawn
+       core's schematic reaches only LVS, because every bench simulates the layout.
+     - High
+     - The planted fault is a bias diode a quarter as wide, in the bias mirror, which stays schematic. It moves
+       the model's op-amp bandwidth from 52 to 154 MHz at tt and the active current from 356 to 1114 uA, and the
+       model bench prints the bandwidth (``gbw_mhz``).
+     - The ``[[fault]]`` entry tests/faults/bias_diode_quarter_width.patch, which fails row active in CI.
