@@ -32,8 +32,9 @@ noise v(vout) vpixel dec 20 100 10meg 1
 setplot noise3
 let gain2 = (onoise_spectrum / inoise_spectrum)^2
 let own2 = inoise_spectrum^2 - (onoise_rsource^2 + onoise_rdc^2) / gain2
+let total2 = inoise_spectrum^2
 set wr_singlescale
 set wr_vecnames
-wrdata spectrum.txt own2
+wrdata spectrum.txt own2 total2
 .endc
 .end
