@@ -170,3 +170,18 @@ edges forward-biased a junction for a few nanoseconds. A MIM capacitor of about 
 bias mirror brings them to 2.11 V and -0.20 V (`signoff sim signoff/preamp.toml chain --corner fast`, with
 `v(xdut.sleep)` saved in the run's deck). The reference rows and the wake row did not move by more than 1.5 uA,
 0.05 pC and 0.01 us.
+
+## Slew rate read from the step's feedthrough
+
+The first model bench took the slew rate as the steepest slope of the output after a 600 mV step of the line,
+and read 125 V/us at tt. That slope was the step itself, coupled through Cin and Cf onto the output within the
+1 ns edge. The bench now takes the slope between 30 % and 70 % of the output's swing from rail to rail, 31 V/us
+at tt, 27 at slow and 35 at fast (`signoff sim signoff/preamp.toml model`, extracted core).
+
+## Open-loop gain depends on the output level
+
+The op-amp's DC gain is 1980 at the reset level (0.45 V) but 2930 near 0.95 V at tt, and falls to a tenth of its
+reset-level value at 0.19 V and 1.67 V, where the second stage's devices leave saturation. A model with one gain
+would read 0.1 % too high at the top of a read and show a flat gain over the whole output range. The model bench
+now sweeps the output level by a DC shift in the summing node's tie, takes the gain at 10 Hz at each level, and
+the model interpolates that curve. Its read step at tt is 0.799 V against 0.797 V on the transistors.
