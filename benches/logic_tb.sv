@@ -1,0 +1,416 @@
+// Wake sequencer driving the channel model, as the chip's column controller uses them
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    localparam time Period = 100ns;
+    localparam int ClampClocks = 12;
+    localparam int ReadyClocks = 16;
+    localparam time RowResetTime = 1600ns;
+    localparam time ShortestRowReset = 1500ns;
+    localparam time SimulationLimit = 200us;
+
+    // Levels, all relative to the inputs
+    localparam real Vref = 0.45;
+    localparam real PixelDark = 1.1;
+    localparam real PixelFall = 0.1;
+    localparam real Gain = 8.0;
+    localparam real StepTolerance = 0.02;
+    localparam real SettleBand = 1.0e-3;
+    localparam time SettleLimit = 2us;
+    localparam real SleepBand = 2.0e-3;
+    localparam real ResetBand = 0.5e-3;
+
+    logic clk = 1'b0;
+    bit clk_run = 1'b1;
+    logic pd;
+    logic row_rst = 1'b0;
+    logic en, rst, clamp, ready;
+
+    real vpixel = PixelDark;
+    real vref = Vref;
+    real vout;
+
+    int checks = 0;
+    int failures = 0;
+
+    wake_sequencer dut (
+        .clk(clk),
+        .pd(pd),
+        .row_rst(row_rst),
+        .en(en),
+        .rst(rst),
+        .clamp(clamp),
+        .ready(ready)
+    );
+
+    colpreamp_model model (
+        .vpixel(vpixel),
+        .vref(vref),
+        .en(en),
+        .rst(rst),
+        .clamp(clamp),
+        .vout(vout)
+    );
+
+    // Clock, which can be parked low
+    always #(Period / 2) if (clk_run) clk = ~clk;
+
+    // Edge and change log
+    // Every output change is stamped with its time and the number of rising clock edges before it, so that
+    // the wake's counts are taken from the outputs themselves and a change between edges shows.
+    int clock_edges = 0;
+    realtime pd_time;
+
+    always @(posedge clk) clock_edges++;
+    always @(pd) pd_time = $realtime;
+
+    int en_changes, rst_changes, clamp_changes, ready_changes;
+    int en_edge, clamp_edge, ready_edge;
+    realtime en_time, rst_time, clamp_time, ready_time, rst_rise_time, rst_first_time;
+    real vout_at_ready;
+
+    always @(en) begin
+        en_changes++;
+        en_time = $realtime;
+        en_edge = clock_edges;
+    end
+
+    always @(rst) begin
+        rst_changes++;
+        rst_time = $realtime;
+        if (rst_changes == 1)
+            rst_first_time = $realtime;
+        if (rst === 1'b1)
+            rst_rise_time = $realtime;
+    end
+
+    always @(clamp) begin
+        clamp_changes++;
+        clamp_time = $realtime;
+        clamp_edge = clock_edges;
+    end
+
+    always @(ready) begin
+        ready_changes++;
+        ready_time = $realtime;
+        ready_edge = clock_edges;
+        vout_at_ready = vout;
+    end
+
+    task automatic clear_log;
+        en_changes = 0;
+        rst_changes = 0;
+        clamp_changes = 0;
+        ready_changes = 0;
+    endtask
+
+    // Checks
+    task automatic check(input string name, input bit condition);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL %0t: %s (en=%b clamp=%b rst=%b ready=%b vout=%.4f)",
+                     $time, name, en, clamp, rst, ready, vout);
+        end
+    endtask
+
+    task automatic expect_outputs(input string name, input logic en_want, input logic clamp_want,
+                                  input logic rst_want, input logic ready_want);
+        check(name, en === en_want && clamp === clamp_want && rst === rst_want && ready === ready_want);
+    endtask
+
+    task automatic expect_asleep(input string name);
+        expect_outputs(name, 1'b0, 1'b1, 1'b1, 1'b0);
+    endtask
+
+    task automatic expect_ready(input string name);
+        expect_outputs(name, 1'b1, 1'b0, row_rst, 1'b1);
+    endtask
+
+    task automatic expect_near(input string name, input real value, input real target, input real band);
+        check($sformatf("%s: %.5f V against %.5f V within %.2g V", name, value, target, band),
+              value <= target + band && value >= target - band);
+    endtask
+
+    function automatic real reset_level();
+        return vref + model.offset_v;
+    endfunction
+
+    // Outputs k clock edges after the one that raised en
+    task automatic expect_wake_step(input string name, input int k);
+        if (k < 0)
+            expect_asleep(name);
+        else if (k < ClampClocks)
+            expect_outputs(name, 1'b1, 1'b1, 1'b1, 1'b0);
+        else if (k < ReadyClocks)
+            expect_outputs(name, 1'b1, 1'b0, 1'b1, 1'b0);
+        else
+            expect_ready(name);
+    endtask
+
+    // Stimulus timing
+    // pd and row_rst must move well away from the clock's edges, or the bench would test a race.
+    task automatic away_from_edges(input string name);
+        realtime phase;
+        phase = $realtime - Period * $floor($realtime / Period);
+        if (phase < 5.0 || (phase > 45.0 && phase < 55.0) || phase > 95.0)
+            $fatal(1, "logic_tb: %s at %0t lies on a clock edge", name, $time);
+    endtask
+
+    // Power-down
+    // pd acts at once, so every output must be asleep in the time step of its rise, with the clock
+    // running or parked.
+    task automatic power_down(input string name);
+        logic en_before, clamp_before, rst_before, ready_before;
+        away_from_edges(name);
+        en_before = en;
+        clamp_before = clamp;
+        rst_before = rst;
+        ready_before = ready;
+        pd = 1'b1;
+        #1ps;
+        expect_asleep({name, ": asleep in the time step of pd"});
+        check({name, ": en falls with pd"}, en_before !== 1'b1 || en_time == pd_time);
+        check({name, ": clamp rises with pd"}, clamp_before !== 1'b0 || clamp_time == pd_time);
+        check({name, ": rst rises with pd"}, rst_before !== 1'b0 || rst_time == pd_time);
+        check({name, ": ready falls with pd"}, ready_before !== 1'b1 || ready_time == pd_time);
+    endtask
+
+    // Wake
+    // pd is released now and the wake followed edge by edge. A release in the clock's high phase makes a
+    // rising edge on the gated clock, so en then comes one edge earlier. The clamp and ready counts run
+    // from en either way. With toggle set, row_rst toggles all through the wake and must change nothing.
+    bit toggling = 1'b0;
+
+    always begin
+        wait (toggling);
+        #73.37ns;
+        if (toggling)
+            row_rst = ~row_rst;
+    end
+
+    task automatic wake(input string name, input bit toggle);
+        int release_edges, first;
+        realtime release_time;
+
+        away_from_edges(name);
+        first = (clk === 1'b1) ? 1 : 2;
+        clear_log();
+        toggling = toggle;
+        pd = 1'b0;
+        release_time = $realtime;
+        release_edges = clock_edges;
+        #1ps expect_asleep({name, ": asleep just after the release"});
+
+        for (int n = 1; n <= first + ReadyClocks + 2; n++) begin
+            @(posedge clk);
+            #1ns expect_wake_step($sformatf("%s: edge %0d after the release", name, n), n - first);
+            if (n == first + ReadyClocks - 1)
+                expect_near({name, ": output at the reset level one clock before ready"}, vout, reset_level(),
+                            ResetBand);
+            #97ns expect_wake_step($sformatf("%s: late in the period after edge %0d", name, n), n - first);
+        end
+        toggling = 1'b0;
+
+        check({name, ": en changes once"}, en_changes == 1);
+        check($sformatf("%s: en on edge %0d after the release, seen on %0d", name, first,
+                        en_edge - release_edges), en_edge - release_edges == first);
+        check({name, ": clamp changes once"}, clamp_changes == 1);
+        check($sformatf("%s: clamp released %0d edges after en, seen %0d", name, ClampClocks,
+                        clamp_edge - en_edge), clamp_edge - en_edge == ClampClocks);
+        check({name, ": clamp released 12 periods after en"}, clamp_time - en_time == ClampClocks * Period);
+        check({name, ": ready changes once"}, ready_changes == 1);
+        check($sformatf("%s: ready %0d edges after en, seen %0d", name, ReadyClocks, ready_edge - en_edge),
+              ready_edge - en_edge == ReadyClocks);
+        check({name, ": ready 16 periods after en"}, ready_time - en_time == ReadyClocks * Period);
+        if (toggle)
+            check({name, ": rst held high until ready with row_rst toggling"},
+                  rst_changes == 0 || rst_first_time >= ready_time);
+        else
+            check({name, ": rst never moves with row_rst held"}, rst_changes == 0);
+        expect_near({name, ": output at the reset level at ready"}, vout_at_ready, reset_level(), ResetBand);
+    endtask
+
+    // Sleep with the clock running
+    task automatic sleep(input string name, input int clocks);
+        clear_log();
+        repeat (clocks) begin
+            @(posedge clk) #1ns expect_asleep({name, ": asleep, clock high"});
+            @(negedge clk) #1ns expect_asleep({name, ": asleep, clock low"});
+            expect_near({name, ": output held at vref"}, vout, vref, SleepBand);
+        end
+        check({name, ": no output moves in sleep"},
+              en_changes == 0 && rst_changes == 0 && clamp_changes == 0 && ready_changes == 0);
+    endtask
+
+    // Row reset
+    // rst must follow row_rst in the same time step on both edges, and the output must reach the reset
+    // level before the release.
+    task automatic set_row_rst(input string name, input logic level);
+        realtime set_time;
+        away_from_edges(name);
+        set_time = $realtime;
+        row_rst = level;
+        #1ps;
+        check({name, ": rst follows row_rst in its time step"}, rst === level && rst_time == set_time);
+        expect_ready(name);
+    endtask
+
+    task automatic row_reset(input string name, input bit restore_pixel = 1'b0);
+        set_row_rst({name, ", rise"}, 1'b1);
+        if (restore_pixel)
+            #100ns vpixel = PixelDark;
+        #(RowResetTime - 1ps - (restore_pixel ? 100ns : 0ns));
+        expect_near({name, ": output at the reset level before the release"}, vout, reset_level(), ResetBand);
+        set_row_rst({name, ", release"}, 1'b0);
+        check($sformatf("%s: rst high for %.3g us, at least 1.5 us", name, (rst_time - rst_rise_time) / 1000.0),
+              rst_time - rst_rise_time >= ShortestRowReset);
+    endtask
+
+    // Read
+    // The pixel falls by 100 mV in 20 ns. The step is taken from the 100 ns before the fall to the last
+    // 200 ns of a 4 us window, and it must settle to 0.1 % of itself within 2 us of the fall.
+    localparam int ReadSamples = 4000;
+    real read_step, read_settle_ns;
+
+    task automatic pixel_fall;
+        repeat (20) #1ns vpixel -= PixelFall / 20.0;
+    endtask
+
+    task automatic read(input string name);
+        real level_before, final_level, wanted;
+        real samples[ReadSamples];
+        int last_outside;
+
+        clear_log();
+        #400ns;
+        level_before = 0.0;
+        repeat (100) begin
+            level_before += vout / 100.0;
+            #1ns;
+        end
+
+        fork
+            pixel_fall();
+        join_none
+        for (int i = 0; i < ReadSamples; i++) begin
+            #1ns samples[i] = vout;
+        end
+
+        final_level = 0.0;
+        for (int i = ReadSamples - 200; i < ReadSamples; i++)
+            final_level += samples[i] / 200.0;
+        read_step = final_level - level_before;
+        wanted = Gain * PixelFall;
+        last_outside = -1;
+        for (int i = 0; i < ReadSamples; i++)
+            if (samples[i] > final_level + SettleBand * wanted || samples[i] < final_level - SettleBand * wanted)
+                last_outside = i;
+        read_settle_ns = last_outside + 1.0;
+
+        check($sformatf("%s: step %.4f V for a %.3f V fall, 8 times within 2 %%", name, read_step, PixelFall),
+              read_step <= wanted * (1.0 + StepTolerance) && read_step >= wanted * (1.0 - StepTolerance));
+        check($sformatf("%s: settled to 0.1 %% in %.0f ns, within 2 us", name, read_settle_ns),
+              read_settle_ns <= SettleLimit / 1ns);
+        check({name, ": no output moves during the read"},
+              en_changes == 0 && rst_changes == 0 && clamp_changes == 0 && ready_changes == 0);
+        expect_ready({name, ": ready after the read"});
+        $display("%s: step %.4f V, settled in %.0f ns", name, read_step, read_settle_ns);
+    endtask
+
+    // Parked clock
+    task automatic park_clock;
+        @(posedge clk);
+        @(negedge clk);
+        clk_run = 1'b0;
+    endtask
+
+    task automatic run_clock;
+        clk_run = 1'b1;
+    endtask
+
+    // Scenarios
+    real deviation;
+    realtime pd_rise;
+
+    initial begin
+        // Asleep from the start, clock running
+        #23ns power_down("power-up");
+        sleep("first sleep", 30);
+
+        // Wake with row_rst held, then row resets, then a read
+        row_rst = 1'b1;
+        @(negedge clk) #17ns wake("first wake", 1'b0);
+        #15ns set_row_rst("row_rst low once ready", 1'b0);
+        #29ns set_row_rst("row_rst high once ready", 1'b1);
+        #129ns set_row_rst("row_rst low again", 1'b0);
+        #61ns row_reset("first row reset");
+        read("first read");
+
+        // Power-down during a read, with the clock parked
+        #9ns row_reset("second row reset", 1'b1);
+        #400ns;
+        park_clock();
+        #20ns fork
+            pixel_fall();
+        join_none
+        #117ns;
+        deviation = vout - vref;
+        check($sformatf("power-down mid-read: output moving, %.3f V above vref", deviation), deviation > 0.1);
+        pd_rise = $realtime;
+        clear_log();
+        power_down("power-down mid-read");
+        #500ns expect_asleep("asleep with the clock parked");
+        check("no output moves with the clock parked",
+              en_changes == 1 && rst_changes == 1 && clamp_changes == 1 && ready_changes == 1);
+        check($sformatf("output returning toward vref, %.4f V from it after 0.5 us", vout - vref),
+              vout - vref < 0.5 * deviation && vout - vref > -SleepBand);
+        run_clock();
+        vpixel = PixelDark;
+        #2500ns expect_near("output at vref 3 us after the power-down", vout, vref, SleepBand);
+        sleep("sleep after the power-down", 10);
+
+        // A new wake works as the first
+        row_rst = 1'b1;
+        @(negedge clk) #31ns wake("wake after the power-down", 1'b0);
+        #43ns set_row_rst("row_rst low after the new wake", 1'b0);
+        #150ns row_reset("row reset after the new wake", 1'b1);
+        read("read after the new wake");
+
+        // Short pd pulses: in the low phase, across a rising edge, in the high phase
+        row_rst = 1'b1;
+        @(negedge clk) #11ns power_down("pulse in the low phase");
+        #30ns wake("wake after the low-phase pulse", 1'b0);
+        @(negedge clk) #30ns power_down("pulse across a rising edge");
+        @(posedge clk) expect_asleep("asleep across the rising edge");
+        #40ns wake("wake after the pulse across an edge", 1'b0);
+        @(posedge clk) #10ns power_down("pulse in the high phase");
+        #30ns wake("wake after the high-phase pulse", 1'b0);
+
+        // A pulse in mid-wake restarts the count
+        @(negedge clk) #10ns power_down("before the interrupted wake");
+        #30ns pd = 1'b0;
+        repeat (8) @(posedge clk);
+        #20ns check("interrupted wake: en up, clamp closed", en === 1'b1 && clamp === 1'b1 && ready === 1'b0);
+        #13ns power_down("pulse in mid-wake");
+        #25ns wake("wake after the mid-wake pulse", 1'b0);
+
+        // row_rst toggling all through a wake
+        @(negedge clk) #10ns power_down("before the toggled wake");
+        #200ns wake("wake with row_rst toggling", 1'b1);
+        #7ns row_rst = 1'b0;
+        #20ns row_reset("row reset after the toggled wake", 1'b1);
+        read("read after the toggled wake");
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #(SimulationLimit);
+        $fatal(1, "logic_tb: still running at %0t", $time);
+    end
+
+endmodule

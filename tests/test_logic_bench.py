@@ -1,0 +1,128 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import logic_bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RTL = ROOT / "rtl" / "wake_sequencer.sv"
+
+
+def tools_present():
+    for tool in ("iverilog", "vvp", "yosys"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+
+
+def figures(text):
+    return {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", text, re.M)}
+
+
+def run_runner(tmp_path, capsys, *options):
+    status = logic_bench.main(["--folder", str(tmp_path / "run"), *options])
+    captured = capsys.readouterr()
+    return status, figures(captured.out), captured.out, captured.err
+
+
+# Reading the figures
+
+def test_figures_from_a_bench_output():
+    checks, failures = logic_bench.logic_figures((CASES / "logic_output.txt").read_text())
+    assert (checks, failures) == (412, 2)
+
+
+def test_output_without_failures_fails():
+    with pytest.raises(logic_bench.BenchError, match="did not run to its end"):
+        logic_bench.logic_figures((CASES / "logic_output_stopped.txt").read_text())
+
+
+def test_count_that_disagrees_with_the_fail_lines_fails():
+    text = (CASES / "logic_output.txt").read_text().replace("failures = 2", "failures = 1")
+    with pytest.raises(logic_bench.BenchError, match="prints 2 FAIL lines"):
+        logic_bench.logic_figures(text)
+
+
+@pytest.mark.parametrize("line", ["failures = 2x", "failures = -2", "failures =", "failures = 2.0"])
+def test_garbled_figure_fails(line):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.figure(f"checks = 5\n{line}\n", "failures")
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(logic_bench.BenchError, match="2 times"):
+        logic_bench.figure("unknown_outputs = 0\nunknown_outputs = 3\n", "unknown_outputs")
+
+
+# Whole runs
+
+def test_clean_sequencer(tmp_path, capsys):
+    tools_present()
+    status, found, _, err = run_runner(tmp_path, capsys)
+    assert status == 0, err
+    assert found["failures"] == 0
+    assert found["checks"] > 500
+    assert found["unknown_outputs_rtl"] == 0
+    assert found["unknown_outputs_gates"] == 0
+    assert found["unknown_outputs"] == 0
+
+
+def test_planted_late_clamp_is_caught(tmp_path, capsys):
+    tools_present()
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl")
+    patch = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "late_clamp.patch")],
+                           capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    status, found, _, err = run_runner(tmp_path, capsys, "--rtl", str(copy / "rtl" / "wake_sequencer.sv"))
+    assert status == 0, err
+    assert found["failures"] > 0
+    assert "clamp released 12 edges after en, seen 13" in err
+    assert found["unknown_outputs"] == 0
+
+
+def test_reset_test_counts_unknown_outputs(tmp_path):
+    # The stand-in's clamp is unknown in both sleeps of 2 us: 40 clock edges each, the sample just after
+    # the first pd and the output change at the second.
+    tools_present()
+    output = logic_bench.simulate(tmp_path, "reset", "logic_reset_tb",
+                                  [CASES / "sequencer_unknown_clamp.sv", ROOT / "benches" / "logic_reset_tb.sv"])
+    assert logic_bench.figure(output, "unknown_outputs") == 82
+
+
+@pytest.mark.parametrize("bench", ["logic_tb_stops_early.sv", "logic_tb_fatal.sv", "logic_tb_garbled.sv"])
+def test_bench_that_stops_early_gives_no_figure(tmp_path, capsys, bench):
+    tools_present()
+    status, found, _, err = run_runner(tmp_path, capsys, "--bench", str(CASES / bench))
+    assert status != 0
+    assert "failures" not in found and "checks" not in found
+    assert "logic bench" in err
+
+
+def test_missing_parameter_file_fails(tmp_path, capsys):
+    tools_present()
+    status, found, _, err = run_runner(tmp_path, capsys, "--params", str(tmp_path / "none.txt"))
+    assert status != 0
+    assert "failures" not in found
+    assert "none.txt does not exist" in err
+
+
+def test_missing_sequencer_fails_everything(tmp_path, capsys):
+    tools_present()
+    status, found, _, err = run_runner(tmp_path, capsys, "--rtl", str(tmp_path / "none.sv"))
+    assert status != 0
+    assert found == {}
+    assert "none.sv" in err
+
+
+def test_command_line_exit_status(tmp_path):
+    tools_present()
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic_bench.py"), "--folder", str(tmp_path),
+                             "--bench", str(CASES / "logic_tb_fatal.sv")], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "failures" not in result.stdout

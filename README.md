@@ -9,8 +9,7 @@ Correlated double sampling downstream removes the reset kT/C and the amplifier's
 The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Magic, Netgen, KLayout, Yosys
 and Icarus. Only a run whose last line is SIGNOFF PASS is signed off. The drawn core is signed off: `signoff run
 signoff/preamp_core.toml` ends SIGNOFF PASS. The channel is not signed off yet: `signoff run signoff/preamp.toml`
-ends SIGNOFF OPEN, because the model, the sequencer's benches and its flow, listed in `signoff/pending`, are not
-built.
+ends SIGNOFF OPEN, because the model and the sequencer's flow, listed in `signoff/pending`, are not built.
 
 ```
                     10 uA sink   en                               vdda
@@ -60,11 +59,12 @@ the core's schematic in its place. No figure comes from the model yet.
 | Reference charge at power-down (pC, own row) | 5.0 or less | 1.09 | 1.29 | 0.99 | 1.01 | 1.20 | 0.92 |
 | Gain mismatch sigma/mean, 30 samples (stretch) | 0.1 % or less | 0.033 % | | | 0.025 % | | |
 | 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 30.1 | 35.7 | 24.3 | 31.0 | 36.8 | 24.9 |
-| Model settling against transistors, logic bench, reset test, flow | | not built | | | | | |
+| Model settling against transistors, flow | | not built | | | | | |
 
 Every binding row is met, extracted and on the schematic. The four reference rows are the project's own, outside
 the locked limits, because every column of the array hangs on one `vref` line. The 1/f corner misses its stretch
-row after three attempts (`doc/notes.md`). The model, the logic bench, the reset test and the flow are not built.
+row after three attempts (`doc/notes.md`). The model and the flow are not built. The sequencer's logic rows have no
+corner and are given under Logic bench below.
 
 The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise
 analysis. It includes the 10 kOhm source and excludes the reset kT/C. The source alone gives 12.9 uV at tt. The
@@ -114,6 +114,19 @@ is released. At power-down the Miller capacitor hangs on the output too, and the
 `vref` in 0.4 to 0.8 us. The bias current on `ibias` must be quiet. Its flicker noise reaches the summing node,
 and the figures above assume a source as quiet as an nfet of W 20 um, L 10 um at 10 uA.
 
+## Logic bench
+
+The logic bench (`benches/logic_tb.sv`) runs the sequencer's RTL in Icarus with the channel model on its outputs,
+as the chip's column controller would. It follows sleep with the clock running, the wake edge by edge, row resets,
+reads of a 100 mV pixel fall, a power-down in mid-read with the clock stopped, pd pulses shorter than a clock and
+`row_rst` toggling through a wake. Its levels come from the inputs and the model's own parameters, so the
+parameter file can be regenerated without touching it. The reset test (`benches/logic_reset_tb.sv`) starts the
+sequencer with every flop and input unknown, asserts pd once and counts the samples in which an output is X or Z
+through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
+the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out
+of 573 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's three reads a step of
+0.7997 V settled to 0.1 % in 568 ns.
+
 ## Using the repository
 
 On a fresh machine with the PDK at `$PDK_ROOT`, these two commands do all set-up and run the main job (the whole
@@ -135,7 +148,7 @@ the schematic, and `make crossings` runs the channel's benches at the crossings 
 | Folder | Contents |
 |---|---|
 | `circuits/` | hand-written SPICE subcircuits, one block a file |
-| `benches/` | ngspice decks of the sign-off rows, and `measure.py` for the figures taken from waveforms |
+| `benches/` | ngspice decks of the sign-off rows, `measure.py` for the figures taken from waveforms, and the Icarus logic bench and reset test with their runner `logic_bench.py` |
 | `layout/` | the Magic script of the core's layout |
 | `rtl/` | the wake sequencer |
 | `scripts/` | Yosys synthesis of the sequencer and its conversion to a SPICE subcircuit on kit cells |

@@ -170,3 +170,13 @@ edges forward-biased a junction for a few nanoseconds. A MIM capacitor of about 
 bias mirror brings them to 2.11 V and -0.20 V (`signoff sim signoff/preamp.toml chain --corner fast`, with
 `v(xdut.sleep)` saved in the run's deck). The reference rows and the wake row did not move by more than 1.5 uA,
 0.05 pC and 0.01 us.
+
+## Logic bench, first runs
+
+The logic bench did not compile at first, because one of its variables was named `before`, a reserved word in
+SystemVerilog. The first whole run (`signoff sim signoff/preamp.toml logic`, RTL with the model) then gave 4
+failed checks of 571, all of them "rst follows row_rst in its time step", and the sequencer was right in every
+one. Three compared the time stamped at the change of `rst` with `$realtime - 1ps` taken 1 ps later, and the
+real arithmetic in nanoseconds did not give back the same value. The bench now keeps the time at which it sets
+`row_rst`. The fourth was a row reset started while `row_rst` was still high from the wake, so `rst` had no edge
+to follow. That scenario now lowers `row_rst` first. The run then gave 0 failed checks of 573.
