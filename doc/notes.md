@@ -185,3 +185,12 @@ reset-level value at 0.19 V and 1.67 V, where the second stage's devices leave s
 would read 0.1 % too high at the top of a read and show a flat gain over the whole output range. The model bench
 now sweeps the output level by a DC shift in the summing node's tie, takes the gain at 10 Hz at each level, and
 the model interpolates that curve. Its read step at tt is 0.799 V against 0.797 V on the transistors.
+
+## Logic bench, first runs
+
+The first whole run (`signoff sim signoff/preamp.toml logic`, RTL with the model) then gave 4
+failed checks of 571, all of them "rst follows row_rst in its time step", and the sequencer was right in every
+one. Three compared the time stamped at the change of `rst` with `$realtime - 1ps` taken 1 ps later, and the
+real arithmetic in nanoseconds did not give back the same value. The bench now keeps the time at which it sets
+`row_rst`. The fourth was a row reset started while `row_rst` was still high from the wake, so `rst` had no edge
+to follow. That scenario now lowers `row_rst` first. The run then gave 0 failed checks of 573.
