@@ -67,15 +67,15 @@ def check_fails(tmp_path, netlist, message):
 
 
 def test_garbled_netlist_fails(tmp_path):
-    check_fails(tmp_path, CASES / "v2s_garbled.v", "line 8: expected ')'")
+    check_fails(tmp_path, CASES / "v2s_garbled.v", "v2s_garbled.v:8: ERROR: syntax error")
 
 
 def test_unknown_cell_fails(tmp_path):
-    check_fails(tmp_path, CASES / "v2s_unknown_cell.v", "unknown cell 'sky130_fd_sc_hd__nand7_1'")
+    check_fails(tmp_path, CASES / "v2s_unknown_cell.v", "sky130_fd_sc_hd__nand7_1' referenced in module")
 
 
 def test_cell_of_another_library_fails(tmp_path):
-    check_fails(tmp_path, CASES / "v2s_wrong_kit.v", "unknown cell 'nokit__inv_1'")
+    check_fails(tmp_path, CASES / "v2s_wrong_kit.v", "nokit__inv_1' referenced in module")
 
 
 def test_missing_pin_fails(tmp_path):
@@ -83,7 +83,7 @@ def test_missing_pin_fails(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    check_fails(tmp_path, tmp_path / "absent.v", "cannot read the netlist")
+    check_fails(tmp_path, tmp_path / "absent.v", "absent.v' not found")
 
 
 def test_wrong_cell_folder_fails(tmp_path):
@@ -94,7 +94,40 @@ def test_wrong_cell_folder_fails(tmp_path):
         capture_output=True, text=True,
     )
     assert result.returncode != 0
-    assert "does not exist" in result.stderr
+    assert "verilog_to_spice: error:" in result.stderr and "No such file" in result.stderr
+    assert not output.exists()
+
+
+def test_routed_netlist(tmp_path):
+    output = tmp_path / "routed.spice"
+    result = convert(CASES / "v2s_routed.v", output)
+    assert result.returncode == 0, result.stderr
+    assert spice_lines(output) == [
+        ".subckt routed clk d q tie vddd vss",
+        "xTAP_0 vss vddd sky130_fd_sc_hd__tapvpwrvgnd_1",
+        "xFILLER_0 vss vss vddd vddd sky130_fd_sc_hd__decap_3",
+        "xFILLER_1 vss vss vddd vddd sky130_fd_sc_hd__fill_1",
+        "xANTENNA_0 d vss vss vddd vddd sky130_fd_sc_hd__diode_2",
+        "xclkbuf_0 clk vss vss vddd vddd clk_buffered sky130_fd_sc_hd__clkbuf_1",
+        "xflop clk_buffered d vss vss vddd vddd q sky130_fd_sc_hd__dfxtp_1",
+        "xtie_cell vss vss vddd vddd tie tie_cell_LO_open sky130_fd_sc_hd__conb_1",
+        "xspare vss vss vss vddd vddd spare_Y_open sky130_fd_sc_hd__inv_1",
+        ".ends routed",
+    ]
+
+
+def test_port_order_can_be_chosen(tmp_path):
+    output = tmp_path / "routed.spice"
+    result = convert(CASES / "v2s_routed.v", output, "--ports", "tie q d clk")
+    assert result.returncode == 0, result.stderr
+    assert spice_lines(output)[0] == ".subckt routed tie q d clk vddd vss"
+
+
+def test_port_order_missing_a_port_fails(tmp_path):
+    output = tmp_path / "out.spice"
+    result = convert(CASES / "v2s_routed.v", output, "--ports", "clk d q")
+    assert result.returncode != 0
+    assert "the ports are clk d q tie, not clk d q" in result.stderr
     assert not output.exists()
 
 
