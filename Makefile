@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 all: build
 
-build: sequencer layout
+build: sequencer layout flow
 
 # main job: the whole channel with the sequencer on transistors, at the typical corner
 tt: build

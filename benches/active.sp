@@ -1,7 +1,7 @@
 * Active bench: supply current when awake, both supplies plus the bias reference
 
 .include ../circuits/colpreamp.spice
-.include ../build/sequencer/wake_sequencer.spice
+.include ../build/flow/wake_sequencer.spice
 
 .param vpix={vdd - 0.7}
 

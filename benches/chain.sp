@@ -1,7 +1,7 @@
 * Chain bench: asleep, woken by the sequencer, one row reset, a 100 mV pixel fall read at the output, then powered down
 
 .include ../circuits/colpreamp.spice
-.include ../build/sequencer/wake_sequencer.spice
+.include ../build/flow/wake_sequencer.spice
 
 .param tstep=5.5u tedge=20n tdown=8u tend=9.5u
 .param vpix={vdd - 0.7}

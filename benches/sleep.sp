@@ -1,7 +1,7 @@
 * Sleep bench: supply current of both supplies while powered down, clock running, at the bench's temperature
 
 .include ../circuits/colpreamp.spice
-.include ../build/sequencer/wake_sequencer.spice
+.include ../build/flow/wake_sequencer.spice
 
 .param vpix={vdd - 0.7}
 

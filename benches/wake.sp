@@ -1,7 +1,7 @@
 * Wake bench: asleep with the clock running, pd released at 2 us, output to 0.1 % of its final value, and the reference current meanwhile
 
 .include ../circuits/colpreamp.spice
-.include ../build/sequencer/wake_sequencer.spice
+.include ../build/flow/wake_sequencer.spice
 
 .param trelease=2u tend=9u
 .param vpix={vdd - 0.7}
