@@ -6,10 +6,10 @@ of each pixel column and amplifies the column line by a gain of 8 with a capacit
 itself, powers down between frames, and wakes into a settled reset state under a small SystemVerilog sequencer.
 Correlated double sampling downstream removes the reset kT/C and the amplifier's offset.
 
-The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Magic, Netgen, KLayout, Yosys
-and Icarus. Only a run whose last line is SIGNOFF PASS is signed off. The drawn core is signed off: `signoff run
+The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Magic, Netgen, KLayout, Yosys,
+OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, and Icarus. Only a run whose last line is SIGNOFF PASS is signed off. The drawn core is signed off: `signoff run
 signoff/preamp_core.toml` ends SIGNOFF PASS. The channel is not signed off yet: `signoff run signoff/preamp.toml`
-ends SIGNOFF OPEN, because the model, the sequencer's benches and its flow, listed in `signoff/pending`, are not
+ends SIGNOFF OPEN, because the model and the sequencer's logic benches, listed in `signoff/pending`, are not
 built.
 
 ```
@@ -60,11 +60,15 @@ the core's schematic in its place. No figure comes from the model yet.
 | Reference charge at power-down (pC, own row) | 5.0 or less | 1.09 | 1.29 | 0.99 | 1.01 | 1.20 | 0.92 |
 | Gain mismatch sigma/mean, 30 samples (stretch) | 0.1 % or less | 0.033 % | | | 0.025 % | | |
 | 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 30.1 | 35.7 | 24.3 | 31.0 | 36.8 | 24.9 |
-| Model settling against transistors, logic bench, reset test, flow | | not built | | | | | |
+| Sequencer after the stock flow, routing and DRC violations | 0 | 0 | | | | | |
+| Sequencer after the stock flow, worst setup or hold slack (ns) | 0 or more | | 0.67 | 0.20 | | | |
+| Model settling against transistors, logic bench, reset test | | not built | | | | | |
 
 Every binding row is met, extracted and on the schematic. The four reference rows are the project's own, outside
 the locked limits, because every column of the array hangs on one `vref` line. The 1/f corner misses its stretch
-row after three attempts (`doc/notes.md`). The model, the logic bench, the reset test and the flow are not built.
+row after three attempts (`doc/notes.md`). The model, the logic bench and the reset test are not built. The
+sequencer's figures in the table (wake, sleep, active, the whole channel and the reference rows) were taken with
+its Yosys netlist, before the benches moved to the routed one (next section).
 
 The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise
 analysis. It includes the 10 kOhm source and excludes the reset kT/C. The source alone gives 12.9 uV at tt. The
@@ -114,6 +118,27 @@ is released. At power-down the Miller capacitor hangs on the output too, and the
 `vref` in 0.4 to 0.8 us. The bias current on `ibias` must be quiet. Its flicker noise reaches the summing node,
 and the figures above assume a source as quiet as an nfet of W 20 um, L 10 um at 10 uA.
 
+## Sequencer flow
+
+`make flow`, part of `make build`, runs the stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, platform
+sky130hd) on `rtl/wake_sequencer.sv` with `flow/config.mk` and `flow/constraint.sdc`, and leaves its results,
+reports and logs in `build/flow`. The flow repairs timing at the kit's ss corner (-40 C, 1.60 V) and ff corner
+(-40 C, 1.95 V) once the clock tree is built, and it may not use nor2b or a latch clock gate, so the clock gate
+stays one static and2 with `clk` on a true input. After the flow, `flow/final_netlist.tcl` checks the routed
+database for exactly one gate between `clk` and the CLK pin of every flop, and fails otherwise. It then writes the
+netlist with every cell, taps and fill included, which `scripts/verilog_to_spice.py` turns into
+`build/flow/wake_sequencer.spice`. The wake, sleep, active and chain benches include that file. The Yosys-only
+netlist of `make sequencer` is kept for the tests.
+
+The routed block is 60 um square. It holds the 25 cells of synthesis, three clock buffers and a dummy clock load
+from the clock tree, six port buffers, 30 taps and 266 fill cells. `signoff sim signoff/preamp.toml flow` times
+it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF and a 5 % derate, and adds the
+router's violations to those of KLayout's DRC of the GDS. It prints 0 violations and a worst slack of 0.67 ns at
+slow and 0.20 ns at fast, both on hold paths. The flow took 60 to 73 s on 3 cores. With the routed netlist the
+sleep current at fast is 7.4 nA (3.3 nA with the Yosys netlist, the rest being the leakage of the buffers the
+flow adds), the wake-up at tt is 1.01 us, the whole channel's read step at tt is 0.797 V and the active
+current at tt is 358 uA (356 uA), all on the schematic.
+
 ## Using the repository
 
 On a fresh machine with the PDK at `$PDK_ROOT`, these two commands do all set-up and run the main job (the whole
@@ -127,7 +152,7 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source, runs
 the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A clean run of
 `.ci/run` on a fresh clone took 203 s on 8 cores, nearly all of it in the two sign-off runs (the channel's
-rows took 112 s and its planted fault 70 s). `make sizing` and
+rows took 112 s and its planted fault 70 s). The sequencer's flow, added to `make build` since, takes about a minute more. `make sizing` and
 `make polarity` run the input-pair sizing sweep and the comparison of the two pair polarities, which write
 `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on
 the schematic, and `make crossings` runs the channel's benches at the crossings of the specification's ranges.
@@ -139,6 +164,7 @@ the schematic, and `make crossings` runs the channel's benches at the crossings 
 | `layout/` | the Magic script of the core's layout |
 | `rtl/` | the wake sequencer |
 | `scripts/` | Yosys synthesis of the sequencer and its conversion to a SPICE subcircuit on kit cells |
+| `flow/` | configuration and constraints of the sequencer's stock OpenROAD flow, its final check and its bench |
 | `sweeps/` | the sizing and polarity studies, and the configurations of the crossings and the noise shares |
 | `signoff/` | configuration, locked limits and the list of open items |
 | `doc/` | design review, design notes and plots |

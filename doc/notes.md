@@ -170,3 +170,28 @@ edges forward-biased a junction for a few nanoseconds. A MIM capacitor of about 
 bias mirror brings them to 2.11 V and -0.20 V (`signoff sim signoff/preamp.toml chain --corner fast`, with
 `v(xdut.sleep)` saved in the run's deck). The reference rows and the wake row did not move by more than 1.5 uA,
 0.05 pC and 0.01 us.
+
+## Port order of the routed sequencer
+
+The netlist that OpenROAD writes from the routed database lists the ports by name (clamp, clk, en, pd, ready,
+row_rst, rst), while the benches instantiate `wake_sequencer` in the RTL's order (clk, pd, row_rst, en, rst,
+clamp, ready). Converted as it stood, the subcircuit would have put the bench's clock on `clamp`. The conversion
+in `make flow` now names the order with `--ports`, and fails if that list and the netlist's ports differ. With it,
+`signoff sim signoff/preamp.toml wake --corner tt` counts 12 and 16 clocks and gives 1.01 us, as with the Yosys
+netlist.
+
+## Physical cells left out of the routed netlist
+
+The flow's `6_final.v` drops every physical-only cell, here 30 taps and 266 fill cells, so its subcircuit would
+have differed from the layout. The kit's Liberty has no tap or fill cell either, so Yosys could not read them as
+blackboxes from it. `flow/final_netlist.tcl` now writes the netlist with every cell from `6_final.odb`, and the
+converter reads the kit's blackbox Verilog with power pins, which has all 437 cells of the kit's SPICE. ngspice
+runs them as empty subcircuits (taps and fill have no devices), and
+`signoff sim signoff/preamp.toml sleep --corner fast` gives 7.4 nA with them.
+
+## Clock-gate check stopped at a dummy clock load
+
+The first run of the check after the flow stopped with a Tcl error. The clock tree adds a dummy load
+(`clkload0`, a clkbuf_1 whose output is left open) to balance a leaf, and the check tried to follow that open
+output. An open output now ends the walk. On a copy of the routed database with the gate swapped for an or2, the
+check fails and names the cell.
