@@ -1,0 +1,64 @@
+# Long runs of the channel model in Icarus: noise histogram and gain linearity at each corner
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+MODEL_BUILD = $(BUILD)/model
+MODEL_CORNERS = tt slow fast
+MODEL_SOURCE = model/colpreamp_model.sv
+MODEL_RECORD = doc/model_runs.md
+MODEL_PLOTS = doc/plots
+
+# bench supply of each corner, and the reference
+MODEL_VDD_tt = 1.8
+MODEL_VDD_slow = 1.62
+MODEL_VDD_fast = 1.98
+MODEL_VREF = 0.45
+
+# Fixed seeds, so that a rerun with the same parameters gives the same figures
+MODEL_SEED_tt = 11
+MODEL_SEED_slow = 12
+MODEL_SEED_fast = 13
+
+# 4 ms resolves 1 kHz with four bins below it, and takes about three minutes a corner
+MODEL_NOISE_MS = 4
+MODEL_NOISE_FALL = 0.1
+
+.PHONY: model-noise model-linearity
+.PRECIOUS: $(MODEL_BUILD)/%_tb.vvp $(MODEL_BUILD)/linearity/%/falls.txt
+
+model-noise: $(foreach corner,$(MODEL_CORNERS),$(MODEL_BUILD)/noise/$(corner)/samples.txt)
+	$(PYTHON) benches/model_runs.py noise $(MODEL_CORNERS) --runs $(MODEL_BUILD)/noise --params model/params \
+	  --doc $(MODEL_RECORD) --plots $(MODEL_PLOTS)
+
+model-linearity: $(foreach corner,$(MODEL_CORNERS),$(MODEL_BUILD)/linearity/$(corner)/samples.txt)
+	$(PYTHON) benches/model_runs.py linearity $(MODEL_CORNERS) --runs $(MODEL_BUILD)/linearity --params model/params \
+	  --doc $(MODEL_RECORD) --plots $(MODEL_PLOTS)
+
+$(MODEL_BUILD)/%_tb.vvp: benches/%_tb.sv $(MODEL_SOURCE)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(MODEL_SOURCE) $<
+
+# A run writes to a partial file first, so that a failed or stopped run leaves no samples behind.
+$(MODEL_BUILD)/noise/%/samples.txt: $(MODEL_BUILD)/model_noise_tb.vvp model/params/%.txt make/model.mk
+	@mkdir -p $(@D)
+	@start=$$(date +%s.%N); \
+	$(VVP) -n $< +colpreamp_params=model/params/$*.txt +noise_seed=$(MODEL_SEED_$*) +vdd=$(MODEL_VDD_$*) \
+	  +vref=$(MODEL_VREF) +record_ms=$(MODEL_NOISE_MS) +fall=$(MODEL_NOISE_FALL) +out=$@.part > $(@D)/vvp.log 2>&1 \
+	  || { tail -5 $(@D)/vvp.log; exit 1; }; \
+	printf 'seed %s\nseconds %s\n' $(MODEL_SEED_$*) $$(awk -v start=$$start -v end=$$(date +%s.%N) \
+	  'BEGIN { printf "%.1f", end - start }') > $(@D)/run.txt; \
+	mv $@.part $@; \
+	echo "model noise run at $*: $$(sed -n 's/seconds //p' $(@D)/run.txt) s"
+
+$(MODEL_BUILD)/linearity/%/falls.txt: benches/model_runs.py model/params/%.txt make/model.mk
+	@mkdir -p $(@D)
+	$(PYTHON) benches/model_runs.py falls model/params/$*.txt $@ --vref $(MODEL_VREF)
+
+$(MODEL_BUILD)/linearity/%/samples.txt: $(MODEL_BUILD)/model_linearity_tb.vvp $(MODEL_BUILD)/linearity/%/falls.txt \
+  model/params/%.txt make/model.mk
+	@start=$$(date +%s.%N); \
+	$(VVP) -n $< +colpreamp_params=model/params/$*.txt +vdd=$(MODEL_VDD_$*) +vref=$(MODEL_VREF) \
+	  +falls=$(@D)/falls.txt +out=$@.part > $(@D)/vvp.log 2>&1 || { tail -5 $(@D)/vvp.log; exit 1; }; \
+	printf 'seconds %s\n' $$(awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "%.1f", end - start }') \
+	  > $(@D)/run.txt; \
+	mv $@.part $@

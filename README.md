@@ -131,12 +131,18 @@ rows took 112 s and its planted fault 70 s). `make sizing` and
 `make polarity` run the input-pair sizing sweep and the comparison of the two pair polarities, which write
 `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on
 the schematic, and `make crossings` runs the channel's benches at the crossings of the specification's ranges.
+`make model-noise` and `make model-linearity` run the channel's real-number model in Icarus at tt, slow and fast:
+a noise record of 4 ms compared with the .noise figure of each corner's parameter file, and a sweep of pixel falls
+up to and past the output's limit. They read `model/params` at run time, take about three minutes and 20 s a
+corner, run two corners at once with `make -j2`, and write their figures to `doc/model_runs.md` with plots in
+`doc/plots`. `make model-noise` fails when the model's noise differs from .noise by more than 15 %.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | hand-written SPICE subcircuits, one block a file |
-| `benches/` | ngspice decks of the sign-off rows, and `measure.py` for the figures taken from waveforms |
+| `benches/` | ngspice decks of the sign-off rows, Icarus benches of the channel model, and the scripts that take figures from their waveforms |
 | `layout/` | the Magic script of the core's layout |
+| `model/` | the real-number model of the channel, and its parameters at each corner |
 | `rtl/` | the wake sequencer |
 | `scripts/` | Yosys synthesis of the sequencer and its conversion to a SPICE subcircuit on kit cells |
 | `sweeps/` | the sizing and polarity studies, and the configurations of the crossings and the noise shares |
@@ -180,4 +186,5 @@ nfet pair also has no room for its tail below a 0.45 V input.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/notes.md`: each design failure met so far, with its cause and fix.
 - `doc/crossings.md`: the channel's figures at the crossings of the specification's ranges.
+- `doc/model_runs.md`: the long noise and gain-linearity runs of the channel model.
 - `signoff/pending`: every row not yet met and every part not yet built.
