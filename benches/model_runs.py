@@ -41,7 +41,9 @@ class RunError(Exception):
 # Inputs
 
 def read_parameters(path):
-    """Read a model parameter file into a dict of floats, with its first comment line as 'source'."""
+    """Read a model parameter file into a dict of floats, with its first comment line as 'source'.
+
+    The open-loop gain curve (output_gain lines) is the model's alone and is skipped."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -56,6 +58,8 @@ def read_parameters(path):
             source = source or text.lstrip("# ")
             continue
         fields = text.split()
+        if fields[0] == "output_gain" and len(fields) == 3:
+            continue
         if len(fields) != 2:
             raise RunError(f"{path}:{number}: expected a name and a value, got {text!r}")
         name, value = fields

@@ -194,8 +194,9 @@ module colpreamp_model #(
         read_parameters(parameter_file);
         if ($value$plusargs("noise_seed=%d", seed))
             noise_on = 1'b1;
+        // Each flicker section starts from its stationary spread, since the slowest take seconds to build up
         foreach (flicker[k])
-            flicker[k] = 0.0;
+            flicker[k] = noise_on ? $sqrt(flicker_v2 * $ln(10.0 ** 0.5)) * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
         v_noise = 0.0;
         v_diode = 0.0;
         bias = 0.0;
@@ -245,6 +246,12 @@ module colpreamp_model #(
         v_line += dt * m_line;
         v_sum += dt * m_sum;
         v_out += dt * m_out;
+
+        // The step may carry the output past a limit by a fraction of a millivolt
+        if (v_out > out_high_v)
+            v_out = out_high_v;
+        else if (v_out < out_low_v)
+            v_out = out_low_v;
         vout = v_out;
     end
 

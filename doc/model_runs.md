@@ -19,9 +19,9 @@ by the gain at DC, the model therefore reads a few per cent below .noise.
 
 | Corner | Seed | Parameters (SHA-256) | Run time (s) | Gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 6e47eaf7 | 149 | 7.9964 | 16.79 | 17.20 | 0.976 | met |
-| slow | 12 | 698f340a | 150 | 7.9977 | 14.52 | 15.10 | 0.962 | met |
-| fast | 13 | 817aefd6 | 144 | 7.9971 | 19.29 | 19.90 | 0.969 | met |
+| tt | 11 | 733ff7f1 | 242 | 7.9911 | 16.31 | 17.23 | 0.946 | met |
+| slow | 12 | 55d54988 | 237 | 7.9922 | 14.27 | 15.14 | 0.943 | met |
+| fast | 13 | 7a7fb41a | 223 | 7.9806 | 19.36 | 19.92 | 0.972 | met |
 
 The run's mean density over the claimed spectrum (white_v2_hz + flicker_v2/f) in each decade of the band shows
 whether the model's generators give the spectrum they claim. The lowest decade holds only 36 frequency bins of a
@@ -29,12 +29,13 @@ run, so its ratio scatters by about 20 % from one seed to another.
 
 | Corner | 1 kHz to 10 kHz | 10 kHz to 100 kHz | 100 kHz to 1 MHz |
 |---|---|---|---|
-| tt | 0.76 | 0.88 | 0.96 |
-| slow | 0.84 | 0.90 | 0.93 |
-| fast | 0.98 | 1.13 | 0.91 |
+| tt | 0.96 | 0.92 | 0.89 |
+| slow | 0.64 | 0.94 | 0.89 |
+| fast | 1.01 | 0.98 | 0.93 |
 
-The parameter files read at the run were marked: "provisional parameters, entered by hand until the model bench
-writes this file".
+The parameter files read at the run were marked: "Channel model parameters at fast, written by
+benches/model_bench.py from block runs"; "Channel model parameters at slow, written by benches/model_bench.py from
+block runs"; "Channel model parameters at tt, written by benches/model_bench.py from block runs".
 
 ![Histogram of the model's noise](plots/model_noise_histogram.png)
 
@@ -51,8 +52,8 @@ tolerance, interpolated between two reads.
 
 | Corner | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) | out_high_v (V) | Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6e47eaf7 | 15 | 60 | 0.4510 | 1.5005 | 1.5 | 7.99731 | 1 to 131.3 | 1 to 133.8 |
-| slow | 698f340a | 15 | 60 | 0.4510 | 1.5005 | 1.5 | 7.99731 | 1 to 131.3 | 1 to 133.8 |
-| fast | 817aefd6 | 15 | 60 | 0.4510 | 1.5005 | 1.5 | 7.99731 | 1 to 131.3 | 1 to 133.8 |
+| tt | 733ff7f1 | 37 | 60 | 0.4476 | 1.6674 | 1.66738 | 7.98062 | 1 to 19.3 | 1 to 152.7 |
+| slow | 55d54988 | 37 | 60 | 0.4486 | 1.4958 | 1.49583 | 7.98997 | 1 to 112.1 | 1 to 131.8 |
+| fast | 7a7fb41a | 37 | 60 | 0.4456 | 1.8388 | 1.83882 | 7.95705 | 1 to 8.1 | 1 to 173.4 |
 
 ![Gain error of the model](plots/model_linearity.png)
