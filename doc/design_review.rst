@@ -108,6 +108,6 @@ plan was changed to remove it. The last column names the bench or run that now c
        core's schematic reaches only LVS, because every bench simulates the layout.
      - High
      - The planted fault is a bias diode a quarter as wide, in the bias mirror, which stays schematic. It moves
-       the model's op-amp bandwidth from 52 to 154 MHz at tt and the active current from 356 to 1114 uA, and the
-       model bench prints the bandwidth (``gbw_mhz``).
+       the model's op-amp bandwidth from 52 to 154 MHz at tt and the active current from 358 uA to 1.11 mA,
+       and the model bench prints the bandwidth (``gbw_mhz``).
      - The ``[[fault]]`` entry tests/faults/bias_diode_quarter_width.patch, which fails row active in CI.

@@ -7,10 +7,10 @@ itself, powers down between frames, and wakes into a settled reset state under a
 Correlated double sampling downstream removes the reset kT/C and the amplifier's offset.
 
 The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Magic, Netgen, KLayout, Yosys,
-OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, and Icarus. Only a run whose last line is SIGNOFF PASS is signed off. The drawn core is signed off: `signoff run
-signoff/preamp_core.toml` ends SIGNOFF PASS. The channel is not signed off yet: `signoff run signoff/preamp.toml`
-ends SIGNOFF OPEN, because the datasheet and the long runs on the model, listed in `signoff/pending`, are not
-built.
+Icarus, and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`. Only a run whose last line is SIGNOFF PASS is
+signed off. CI runs `signoff run` on both configurations: the drawn core (`signoff/preamp_core.toml`) and the
+whole channel with its model, logic and flow (`signoff/preamp.toml`). The last lines of the CI run recorded below
+are under Using the repository.
 
 ```
                     10 uA sink   en                               vdda
@@ -34,49 +34,33 @@ built.
 
 ## Results
 
-The figures below come from two runs at the three corners of the locked limits: tt (27 C, 1.8 V), slow (ss,
--20 C, 1.62 V, high resistors and capacitors) and fast (ff, 85 C, 1.98 V, low resistors and capacitors). The
-extracted columns are `signoff run signoff/preamp.toml`, with the drawn core extracted (capacitance only) and the
-bias mirror, the clamp and the sequencer on their SKY130 transistor netlists. The sign-off labels these rows "on
-the schematic", because those three blocks have no layout. The schematic columns are `signoff sim
-signoff/preamp.toml read noise loop offset gain wake sleep active chain --corner tt,slow,fast --schematic`, with
-the core's schematic in its place. No figure comes from the model yet.
+Every binding row of the specification is met at tt, slow and fast, with the drawn core extracted
+(capacitance only), the bias mirror and the clamp on their SKY130 schematics and the sequencer on the kit's cell
+netlists of its routed block. The datasheet, `doc/datasheet.md`, gives every figure with its limit, its value at
+each corner, its source and its bench. The main figures are:
 
-| Row | Limit | Extracted tt | slow | fast | Schematic tt | slow | fast |
-|---|---|---|---|---|---|---|---|
-| Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | 0.797 | 0.798 | 0.796 |
-| Read settling to 0.1 % (us) | 2.0 or less | 0.57 | 0.61 | 0.53 | 0.53 | 0.57 | 0.49 |
-| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.2 | 15.1 | 19.9 | 16.9 | 14.9 | 19.5 |
-| Input offset sigma, 30 samples (mV) | 1.5 or less | 0.65 | | | 0.66 | | |
-| Phase margin, gain of 8 (deg) | 60 or more | 82.6 | 83.8 | 81.4 | 83.9 | 84.9 | 82.9 |
-| Phase margin, reset (deg) | 45 or more | 66.9 | 74.1 | 60.4 | 68.2 | 75.3 | 61.8 |
-| Wake to 0.1 % from pd release (us) | 5.0 or less | 1.01 | 1.21 | 0.88 | 0.91 | 1.11 | 0.79 |
-| Sleep current, clock running (nA) | 200 or less | below 0.1 | below 0.1 | 3.3 | below 0.1 | below 0.1 | 3.2 |
-| Active current (uA) | 500 or less | 356 | | | 369 | | |
-| Whole channel with the sequencer, read step (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | 0.797 | 0.798 | 0.796 |
-| Reference current at wake-up, peak (uA, own row) | 50 or less | 25.3 | 20.6 | 30.1 | 24.5 | 21.4 | 31.6 |
-| Reference charge at wake-up (pC, own row) | 5.0 or less | 3.14 | 3.08 | 3.30 | 2.45 | 2.19 | 2.94 |
-| Reference current at power-down, peak (uA, own row) | 50 or less | 18.5 | 8.3 | 28.4 | 21.1 | 10.8 | 35.8 |
-| Reference charge at power-down (pC, own row) | 5.0 or less | 1.09 | 1.29 | 0.99 | 1.01 | 1.20 | 0.92 |
-| Gain mismatch sigma/mean, 30 samples (stretch) | 0.1 % or less | 0.033 % | | | 0.025 % | | |
-| 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 30.1 | 35.7 | 24.3 | 31.0 | 36.8 | 24.9 |
-| Sequencer after the stock flow, routing and DRC violations | 0 | 0 | | | | | |
-| Sequencer after the stock flow, worst setup or hold slack (ns) | 0 or more | | 0.67 | 0.20 | | | |
-| Model settling against transistors, logic bench, reset test | | not built | | | | | |
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 |
+| Read settling to 0.1 % (us) | 2.0 or less | 0.57 | 0.61 | 0.53 |
+| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.2 | 15.1 | 19.9 |
+| Phase margin, gain of 8 and reset (deg) | 60 and 45 or more | 82.6, 66.9 | 83.8, 74.1 | 81.4, 60.4 |
+| Wake to 0.1 % from pd release (us) | 5.0 or less | 1.01 | 1.21 | 0.88 |
+| Sleep current, clock running (nA) | 200 or less | 0.2 | 0.1 | 7.4 |
+| Active current (uA) | 500 or less at tt | 358 | | |
+| Model settling against transistors (%) | 10 or less | 3.4 | 2.4 | 4.2 |
 
-Every binding row is met, extracted and on the schematic. The four reference rows are the project's own, outside
-the locked limits, because every column of the array hangs on one `vref` line. The 1/f corner misses its stretch
-row after three attempts (`doc/notes.md`). The model, the logic bench and the reset test are not built. The
-sequencer's figures in the table (wake, sleep, active, the whole channel and the reference rows) were taken with
-its Yosys netlist, before the benches moved to the routed one (next section).
+The input offset sigma is 0.65 mV (1.5 mV or less), the logic bench around the model fails none of its 573
+checks, the reset test finds no unknown output, and the routed sequencer has no violation and 0.67 and 0.20 ns of
+slack at slow and fast. The 1/f corner of the channel's own noise, a stretch row, is missed at 24 to 36 kHz
+against 20 kHz after three attempts (`doc/notes.md`). The sign-off prints the channel's rows as "on the
+schematic", because the bias mirror, the clamp and the sequencer have no layout of their own.
 
 The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise
-analysis. It includes the 10 kOhm source and excludes the reset kT/C. The source alone gives 12.9 uV at tt. The
-1/f corner is where the channel's own noise density (the total less the source and the bench's tie resistor) is
-twice its floor. `make noise-shares` prints the shares of the device groups on the schematic: at tt the pair gives
-6.3 uV, the mirror 6.3 uV and the bias reference path 6.1 uV. At tt and slow the sleep current is below the
-resolution of the transient average, which reads between -0.1 and 0.1 nA. The same benches at five crossings of
-the specification's ranges (`make crossings`) are in `doc/crossings.md`, where every row is met.
+analysis. It includes the 10 kOhm source and excludes the reset kT/C. `make noise-shares` prints the shares of
+the device groups on the schematic: at tt the pair gives 6.3 uV, the mirror 6.3 uV and the bias reference path
+6.1 uV. The same benches at five crossings of the specification's ranges (`make crossings`, with the sequencer's
+Yosys netlist, before the flow) are in `doc/crossings.md`, where every row is met.
 
 ## Pins
 
@@ -118,6 +102,23 @@ is released. At power-down the Miller capacitor hangs on the output too, and the
 `vref` in 0.4 to 0.8 us. The bias current on `ibias` must be quiet. Its flicker noise reaches the summing node,
 and the figures above assume a source as quiet as an nfet of W 20 um, L 10 um at 10 uA.
 
+## Model
+
+`model/colpreamp_model.sv` is a real-number SystemVerilog model of one channel, with the column's 10 kOhm source
+and 2 pF line. It integrates the node equations of the line, the summing node and the output together in 0.5 ns
+steps, with the op-amp as a one-pole integrator that saturates at its slew rate and whose DC gain follows the
+output level, so that the loop loads the line near the input pole as it does on transistors. The bias comes up
+after `en` by the diode node's equation, the clamp pulls the output to `vref`, and seeded white and flicker
+generators add the input-referred noise of `.noise` at the pixel source. It carries no pedestal and no mismatch.
+
+The model bench (`benches/model_bench.py`, bench `model`) runs `.op`, `.ac`, `.noise` and a slew run of the
+blocks at each corner through the sign-off's header and netlist, with the core extracted, and reads the
+capacitances of the feedback network and the summing node, the op-amp's gain against the output level, its
+gain-bandwidth and slew rate, the reset switch, the bias node and the clamp from transfer functions and node
+voltages. It writes them to a parameter file, runs the model's read in Icarus with its noise off, runs the
+transistor read itself and prints `settle_error_pct`: 3.4, 2.4 and 4.2 % at tt, slow and fast. `make
+model-params` copies its parameter files into `model/params`, where the logic bench and the long runs read them.
+
 ## Logic bench
 
 The logic bench (`benches/logic_tb.sv`) runs the sequencer's RTL in Icarus with the channel model on its outputs,
@@ -147,10 +148,9 @@ The routed block is 60 um square. It holds the 25 cells of synthesis, three cloc
 from the clock tree, six port buffers, 30 taps and 266 fill cells. `signoff sim signoff/preamp.toml flow` times
 it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF and a 5 % derate, and adds the
 router's violations to those of KLayout's DRC of the GDS. It prints 0 violations and a worst slack of 0.67 ns at
-slow and 0.20 ns at fast, both on hold paths. The flow took 60 to 73 s on 3 cores. With the routed netlist the
-sleep current at fast is 7.4 nA (3.3 nA with the Yosys netlist, the rest being the leakage of the buffers the
-flow adds), the wake-up at tt is 1.01 us, the whole channel's read step at tt is 0.797 V and the active
-current at tt is 358 uA (356 uA), all on the schematic.
+slow and 0.20 ns at fast, both on hold paths. The flow took 57 to 73 s on 3 cores. With the routed netlist the
+sleep current at fast is 7.4 nA against 3.3 nA with the Yosys netlist, the rest being the leakage of the buffers
+that the flow adds, and the active current at tt is 358 uA against 356 uA.
 
 ## Using the repository
 
@@ -222,6 +222,7 @@ nfet pair also has no room for its tail below a 0.45 V input.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with every figure, its source and its run.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/notes.md`: each design failure met so far, with its cause and fix.
 - `doc/crossings.md`: the channel's figures at the crossings of the specification's ranges.
