@@ -8,9 +8,9 @@ Correlated double sampling downstream removes the reset kT/C and the amplifier's
 
 The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Magic, Netgen, KLayout, Yosys,
 Icarus, and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`. Only a run whose last line is SIGNOFF PASS is
-signed off. CI runs `signoff run` on both configurations: the drawn core (`signoff/preamp_core.toml`) and the
-whole channel with its model, logic and flow (`signoff/preamp.toml`). The last lines of the CI run recorded below
-are under Using the repository.
+signed off. CI runs `signoff run` on both configurations, the drawn core (`signoff/preamp_core.toml`) and the
+whole channel with its model, logic and flow (`signoff/preamp.toml`), and both end SIGNOFF PASS in the clean run
+recorded under Using the repository.
 
 ```
                     10 uA sink   en                               vdda
@@ -162,10 +162,12 @@ make tt
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source, runs
-the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A clean run of
-`.ci/run` on a fresh clone took 203 s on 8 cores, nearly all of it in the two sign-off runs (the channel's
-rows took 112 s and its planted fault 70 s). The sequencer's flow, added to `make build` since, takes about a minute more. `make sizing` and
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
+core's layout and the sequencer's flow), runs the tests, prints `signoff/pending` and runs `signoff run` on each
+configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME took 499 s on 8 cores,
+against the 30 minutes that CI aims at: the flow about a minute, the 158 tests 33 s, the channel's rows 162 s and
+its three planted faults 232 s. Its last lines were SIGNOFF PASS for `signoff/preamp.toml` and for
+`signoff/preamp_core.toml`. `make sizing` and
 `make polarity` run the input-pair sizing sweep and the comparison of the two pair polarities, which write
 `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on
 the schematic, and `make crossings` runs the channel's benches at the crossings of the specification's ranges.

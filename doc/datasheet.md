@@ -80,8 +80,8 @@ the sequencer have no layout of their own. Every figure of the table below comes
 
     signoff sim signoff/preamp.toml read noise loop offset gain wake sleep active chain model logic flow --corner tt,slow,fast
 
-whose benches are the same as those of `signoff run signoff/preamp.toml` in CI. The bench of each row is given in
-its last column.
+and the clean CI run (`signoff run signoff/preamp.toml` in `.ci/run`, which ended SIGNOFF PASS) gave the same
+figures. The bench of each row is given in its last column.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
