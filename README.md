@@ -130,7 +130,7 @@ sequencer with every flop and input unknown, asserts pd once and counts the samp
 through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
 the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out
 of 573 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's three reads a step of
-0.7997 V settled to 0.1 % in 568 ns.
+0.7991 V settled to 0.1 % in 587 ns, with the model's parameters at tt.
 
 ## Sequencer flow
 
