@@ -135,14 +135,19 @@ set miller_y 56.5
 set nmos_y 96.5
 set ring_x1 0.8
 set ring_x2 60.5
-set lane_rst   {0.3 0.7}
-set lane_sleep {1.1 1.5}
-set lane_d1    {1.9 2.5}
-set trunk_inn  {3.2 4.2}
-set lane_x1    {56.5 57.1}
-set lane_vref  {57.6 58.2}
-set lane_amp   {59.0 60.2}
-set strap_vss  {62.0 63.6}
+
+# Vertical lanes, x from the left edge. Every net that crosses the core runs in one of these, and the macro
+# meets rst, sleep, vbp, vref, amp and out on the op-amp's edge (the top here).
+set lane_rst   {0.3 0.7};   # rst, metal3, top edge to the reset switch over the op-amp, never over the array
+set lane_sleep {1.1 1.5};   # sleep, metal3, top edge to the sleep switch
+set lane_d1    {1.9 2.5};   # d1, metal3, pair to the mirror
+set trunk_inn  {3.2 4.2};   # inn, metal4, array to the pair's gate and the reset switch
+set lane_x1    {56.5 57.1}; # x1, metal3, pair to the mirror and the second stage
+set lane_vref  {57.6 58.2}; # vref, metal3, top edge to the pair's gate
+set lane_amp   {59.0 60.2}; # amp, metal3, top edge to the second stage and the Miller capacitor
+set lane_out   {60.8 61.4}; # out, metal3, top edge to Cf and the reset switch
+set strap_vss  {62.0 63.6}; # vss, metal2, bottom rail to the substrate ring
+# vbp runs on metal2 from the top edge to the pmos gate bar, at the tail's right end
 proc mid {pair} {return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}]}
 
 # ---------------------------------------------------------------------------
@@ -192,16 +197,16 @@ for {set col 0} {$col < 3} {incr col} {
 set bar_y [expr {($uy1(0,0) + $uy2(1,0)) / 2.0}]
 rect m4 $ucx(0,0)-0.5 $bar_y-0.3 $ucx(0,2)+0.5 $bar_y+0.3
 
-# inn pin below the bottom centre unit
-pin inn m4 $ucx(2,1)-0.3 0 $ucx(2,1)+0.3 $uy1(2,1)+$top_inset+0.5 5
+# inn labelled on the bottom centre unit's plate, away from the edge
+pin inn m4 $ucx(2,1)-0.3 $uy1(2,1)+$top_inset+1.0 $ucx(2,1)+0.3 $uy1(2,1)+$top_inset+2.0 5
 
 # vin pin from the bottom left unit
 pin vin m3 $ucx(2,0)-1 0 $ucx(2,0)+1 $uy1(2,0)+0.5 3
 
-# out: Cf bottom plate down to the pin and up to the reset switch, on metal2 under the Cin plates
+# out: Cf bottom plate up to the reset switch and across to its lane, on metal2 under the Cin plates
 set out_x [expr {$ux2(1,1) - 1.24}]
 foreach dy {-5 0 5} {via2 $out_x $ucy(1,1)+$dy}
-pin out m2 $out_x-0.25 0 $out_x+0.25 $ucy(0,1)+0.25 7
+rect m2 $out_x-0.25 $ucy(1,1)-5.25 $out_x+0.25 $ucy(0,1)+0.25
 
 # ---------------------------------------------------------------------------
 # Miller capacitor, nulling resistor and reset switch
@@ -227,7 +232,8 @@ via2 [mid $trunk_inn] $rcy
 via3 [mid $trunk_inn] $rcy
 via1 $reset_out $rcy
 rect m2 $reset_out-0.25 $rcy $reset_out+0.25 $ucy(0,0)-0.25
-rect m2 $reset_out-0.25 $ucy(0,0)-0.25 $out_x+0.25 $ucy(0,0)+0.25
+rect m2 $reset_out-0.25 $ucy(0,0)-0.25 [mid $lane_out] $ucy(0,0)+0.25
+via2 [mid $lane_out] $ucy(0,0)
 rect m1 $reset_x+0.45 $reset_gate-0.115 $reset_x+0.77 $reset_gate+0.5
 via1 $reset_x+0.61 $reset_gate+0.34
 rect m2 [mid $lane_rst] $reset_gate+0.18 $reset_x+0.61 $reset_gate+0.5
@@ -513,8 +519,9 @@ set vbp_x [expr {$source_x - 0.3}]
 via1 $vbp_x $pmos_gate+0.045
 pin vbp m2 $vbp_x-0.2 $pmos_gate $vbp_x+0.2 $height 8
 
-# amp lane from the source drains down to the bottom edge
-pin amp m3 [lindex $lane_amp 0] 0 [lindex $lane_amp 1] $track_amp 6
+# amp and out up to the top edge, each in its own lane
+pin amp m3 [lindex $lane_amp 0] $miller_y+15 [lindex $lane_amp 1] $height 6
+pin out m3 [lindex $lane_out 0] $ucy(0,0) [lindex $lane_out 1] $height 7
 
 # lanes from the top edge
 pin vref m3 [lindex $lane_vref 0] $row2_gb [lindex $lane_vref 1] $height 4
