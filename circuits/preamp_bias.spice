@@ -3,7 +3,7 @@
 .subckt preamp_bias vdda vss ibias en vbp sleep
 
 * reference diode, one unit of the tail (15 units) and the second-stage source (20 units) at 10 uA
-xdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * reference path switch, opened while en is low; wide enough that its drop leaves the bench sink in saturation
 xgate vbp en ibias vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
