@@ -88,7 +88,7 @@ snap internal
 drc off
 
 # ---------------------------------------------------------------------------
-# floorplan: substrate on the left (hold capacitor over the nfets' lanes), n-well on the right
+# floorplan: substrate on the left with the hold capacitor above the nfets, n-well on the right
 set lane_vss   {0.0 2.0}
 set lane_ibias {3.02 3.52}
 set lane_en    {5.5 6.0}
@@ -136,7 +136,7 @@ rect m1 $nx-0.16 $ny+$inv_n_w/2.0+0.16 $nx+0.16 $track_en
 via1 $nx $track_en
 
 # ---------------------------------------------------------------------------
-# n-well: the diode full height beside a tap strip on vdda, the inverter's pull-up and the vbp pull-up beside it
+# n-well on vdda: a tap strip along the right edge, the diode beside it, the two small pfets left of the diode
 set well_tap_x [expr {$width - 1.2}]
 rect nwell $well_x 0.3 $width-0.3 $height-0.3
 tap n $well_tap_x 0.5 $well_tap_x+0.6 $height-0.5
@@ -145,7 +145,9 @@ foreach y {1.0 1.8} {
     via2 $well_tap_x+0.3 $y
 }
 
-# reference diode, one finger as the tail's, standing on the bottom tracks; drain and gate joined at both ends
+# reference diode, one finger as the tail's, drain and gate joined at both ends
+# Its lower end is fixed, and the other devices reach vdda at the tap and vbp on the lane, so its width can change
+# without rewiring.
 set tap_middle [expr {$well_tap_x + 0.3}]
 lassign [device xdiode sky130_fd_pr__pfet_01v8 [expr {$well_tap_x - 1.43}] [expr {1.005 + $diode_w / 2.0}] w $diode_w l $diode_l nf 1 guard 0] dx dy
 set diode_drain [expr {$dx - 0.645}]
