@@ -1,5 +1,7 @@
 * Bias start-up bench: vbp from the rise of en to 0.1 % of its final value, into the extracted core in reset
 
+.include ../circuits/preamp_clamp.spice
+
 .param tenable=0.2u tend=3u
 .param vpix={vdd - 0.7}
 
@@ -14,11 +16,13 @@ iref vbench nref 10u
 xsink_d nref nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xsink_o ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* controls through kit buffers: en rises at tenable, reset held closed throughout
+* controls through kit buffers: en rises at tenable, reset and clamp held closed throughout
 ven en_in 0 pwl(0 0 {tenable} 0 {tenable + 1n} {vddd})
 vrst rst_in 0 {vddd}
+vclamp clamp_in 0 {vddd}
 xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 
 * pixel at its reset level
 vpixel pixel 0 {vpix}
@@ -31,10 +35,9 @@ xcore vdda 0 vin vref inn vout vout vbp sleep rst preamp_core
 * sampler load, 1 pF on MIM
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* Asleep, the clamp holds the output at vref and the closed reset switch holds inn with it. The clamp is not in
-* this bench, so the operating point is found with both held there and the transient lets them go; left free,
-* the output floats near 1.27 V in sleep and its slow return in reset moves vbp through the second stage.
-.ic v(vout)={vref} v(inn)={vref}
+* The clamp holds the output at vref until clock 12, as in the channel. Without it the output floats near 1.27 V
+* in sleep, and its slow return in reset moves vbp through the second stage's source.
+xclamp vout vref clamp 0 preamp_clamp
 
 * integration as in the other transient benches
 .option method=gear trtol=1
