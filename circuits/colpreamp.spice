@@ -8,7 +8,4 @@
 xbias vdda vss ibias en vbp sleep preamp_bias
 xcore vdda vss vin vref inn vout vout vbp sleep rst preamp_core
 xclamp vout vref clamp vss preamp_clamp
-
-* estimated wire load of the bias line from the mirror to the core
-cwire_vbp vbp vss 50f
 .ends colpreamp

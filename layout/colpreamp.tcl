@@ -1,0 +1,315 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/colpreamp.tcl
+
+set layout_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set layout_dir $env(LAYOUT_DIR)}
+set columns 4
+
+# Magic drops the poly resistors' implant (86/20) from every GDS written after the first one in a session, so
+# each run writes one view: the macro with its LEF, or with LAYOUT_VIEW=array the abutted columns.
+set view macro
+if {[info exists env(LAYOUT_VIEW)]} {set view $env(LAYOUT_VIEW)}
+
+# helpers, all in um on the 5 nm grid
+proc q {v} {return [expr {round($v * 200) / 200.0}]}
+proc um {v} {return [expr {$v / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    set x1 [q [expr $x1]]; set y1 [q [expr $y1]]
+    set x2 [q [expr $x2]]; set y2 [q [expr $y2]]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+    rect m2 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+    rect via1 $x-0.13 $y-0.13 $x+0.13 $y+0.13
+}
+
+proc via2 {x y} {
+    rect m2 $x-0.185 $y-0.185 $x+0.185 $y+0.185
+    rect m3 $x-0.25 $y-0.25 $x+0.25 $y+0.25
+    rect via2 $x-0.14 $y-0.14 $x+0.14 $y+0.14
+}
+
+proc via3 {x y} {
+    rect m3 $x-0.25 $y-0.25 $x+0.25 $y+0.25
+    rect m4 $x-0.25 $y-0.25 $x+0.25 $y+0.25
+    rect via3 $x-0.16 $y-0.16 $x+0.16 $y+0.16
+}
+
+proc via4 {x y} {
+    rect m4 $x-0.59 $y-0.59 $x+0.59 $y+0.59
+    rect m5 $x-0.71 $y-0.71 $x+0.71 $y+0.71
+    rect via4 $x-0.59 $y-0.59 $x+0.59 $y+0.59
+}
+
+proc pin {name layer x1 y1 x2 y2 index class use} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+# Pins of a drawn cell as {x1 y1 x2 y2 layer} by name, and its size, read from its GDS
+proc read_cell {cell ports} {
+    global layout_dir pins size
+    gds read $layout_dir/$cell.gds
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 != 0 || $y1 != 0} {error "$cell does not start at the origin"}
+    set size($cell) [list [um $x2] [um $y2]]
+    foreach name $ports {
+        if {[catch {findlabel $name}]} {error "$cell has no pin $name"}
+        lassign [box values] x1 y1 x2 y2
+        select area label
+        set layer [setlabel layer]
+        select clear
+        set pins($cell,$name) [list [um $x1] [um $y1] [um $x2] [um $y2] $layer]
+    }
+}
+
+proc width_of {cell} {global size; return [lindex $size($cell) 0]}
+proc height_of {cell} {global size; return [lindex $size($cell) 1]}
+
+# a child pin's centre x, and its edge y, once placed at (x, y), upright or turned upside down
+proc pin_x {cell name x} {
+    global pins
+    lassign $pins($cell,$name) x1 y1 x2 y2
+    return [expr {$x + ($x1 + $x2) / 2.0}]
+}
+proc pin_span {cell name x} {
+    global pins
+    lassign $pins($cell,$name) x1 y1 x2 y2
+    return [list [expr {$x + $x1}] [expr {$x + $x2}]]
+}
+proc need_layer {cell name layer} {
+    global pins
+    if {[lindex $pins($cell,$name) 4] ne $layer} {error "$cell pin $name is not on $layer"}
+}
+
+proc place {cell instance x y {orientation ""}} {
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    if {$orientation eq ""} {getcell $cell} else {getcell $cell $orientation}
+    identify $instance
+    select clear
+}
+
+read_cell preamp_core {vdda vss vin vref inn amp out vbp sleep rst}
+read_cell preamp_bias {vdda vss ibias en vbp sleep}
+read_cell preamp_clamp {out vref clamp vss}
+foreach {cell name} {preamp_bias vbp preamp_bias sleep preamp_clamp out} {need_layer $cell $name metal3}
+foreach {cell name} {preamp_bias en preamp_bias ibias preamp_bias vdda preamp_bias vss
+                     preamp_clamp vref preamp_clamp clamp preamp_clamp vss} {need_layer $cell $name metal3}
+foreach name {vin vref amp out rst sleep} {need_layer preamp_core $name metal3}
+need_layer preamp_core vbp metal2
+
+# ---------------------------------------------------------------------------
+# floorplan, bottom up: control rails under the lower supply straps, the bias mirror and the clamp, the core
+# turned upside down so that its MIM array and vin face the top edge, and the upper supply straps
+load colpreamp
+snap internal
+drc off
+
+set width [width_of preamp_core]
+set core_h [height_of preamp_core]
+
+# metal2 rails across the whole width, joined by abutment
+set rail(vref)  {0.6 2.6}
+set rail(clamp) {3.2 4.2}
+set rail(rst)   {4.8 5.8}
+set rail(en)    {6.4 7.4}
+
+# metal5 straps at both ends, and the metal4 lines at the sides that join them
+set strap_low(vdda) {0.6 3.6}
+set strap_low(vss)  {5.2 8.2}
+set side(vss)  {0.25 1.55}
+set side(vdda) [list [expr {$width - 1.55}] [expr {$width - 0.25}]]
+
+# The core's own lanes reach its op-amp edge here, and the leaves keep clear of them.
+set core_lane_rst  [pin_x preamp_core rst 0]
+set core_lane_sleep [pin_x preamp_core sleep 0]
+set core_lane_vbp  [pin_x preamp_core vbp 0]
+set core_lane_vref [pin_span preamp_core vref 0]
+set core_vout [list [lindex [pin_span preamp_core amp 0] 0] [lindex [pin_span preamp_core out 0] 1]]
+
+set leaf_y 9.8
+set bias_x 2.6
+set clamp_x [expr {[lindex $core_lane_vref 0] - 0.8 - [width_of preamp_clamp]}]
+if {$bias_x + [width_of preamp_bias] + 1.0 > $clamp_x} {error "the bias mirror and the clamp do not fit side by side"}
+set leaf_top [expr {$leaf_y + max([height_of preamp_bias], [height_of preamp_clamp])}]
+
+# two metal2 tracks between the leaves and the core for the short jogs
+set track_low [expr {$leaf_top + 1.2}]
+set track_high [expr {$leaf_top + 2.4}]
+set core_y [expr {$leaf_top + 3.6}]
+set core_top [expr {$core_y + $core_h}]
+
+set strap_high(vss)  [list [expr {$core_top - 1.6}] [expr {$core_top + 1.4}]]
+set strap_high(vdda) [list [expr {$core_top + 3.0}] [expr {$core_top + 6.0}]]
+set height [expr {$core_top + 6.0}]
+
+place preamp_core xcore 0 $core_y v
+place preamp_bias xbias $bias_x $leaf_y
+place preamp_clamp xclamp $clamp_x $leaf_y
+
+proc leaf_top_of {cell} {global leaf_y; return [expr {$leaf_y + [height_of $cell]}]}
+
+# ---------------------------------------------------------------------------
+# control rails; each leaf pin and core lane drops straight down to its rail on metal3
+foreach net {vref clamp rst en} {
+    rect m2 0 [lindex $rail($net) 0] $width [lindex $rail($net) 1]
+}
+proc drop {x1 x2 top net} {
+    global rail
+    set y [expr {([lindex $rail($net) 0] + [lindex $rail($net) 1]) / 2.0}]
+    rect m3 $x1 $y-0.25 $x2 $top
+    via2 [expr {($x1 + $x2) / 2.0}] $y
+}
+drop {*}[pin_span preamp_bias en $bias_x] $leaf_y en
+drop {*}[pin_span preamp_clamp clamp $clamp_x] $leaf_y clamp
+drop {*}[pin_span preamp_clamp vref $clamp_x] $leaf_y vref
+drop {*}$core_lane_vref $core_y vref
+drop [expr {$core_lane_rst - 0.2}] [expr {$core_lane_rst + 0.2}] $core_y rst
+
+# ---------------------------------------------------------------------------
+# supplies: metal5 straps at both ends, metal4 side lines, leaf pins down to the lower straps
+foreach net {vdda vss} {
+    rect m5 0 [lindex $strap_low($net) 0] $width [lindex $strap_low($net) 1]
+    rect m5 0 [lindex $strap_high($net) 0] $width [lindex $strap_high($net) 1]
+    rect m4 [lindex $side($net) 0] [lindex $strap_low(vdda) 0] [lindex $side($net) 1] [lindex $strap_high(vdda) 1]
+    set x [expr {([lindex $side($net) 0] + [lindex $side($net) 1]) / 2.0}]
+    foreach strap [list $strap_low($net) $strap_high($net)] {
+        set y [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
+        via4 $x $y
+    }
+}
+proc supply_drop {cell name x net} {
+    global strap_low leaf_y
+    lassign [pin_span $cell $name $x] x1 x2
+    set y [expr {([lindex $strap_low($net) 0] + [lindex $strap_low($net) 1]) / 2.0}]
+    rect m3 $x1 $y-0.6 $x2 $leaf_y
+    for {set via_x [expr {$x1 + 0.6}]} {$via_x + 0.6 <= $x2} {set via_x [expr {$via_x + 1.7}]} {
+        via3 $via_x $y
+        via4 $via_x $y
+    }
+}
+supply_drop preamp_bias vdda $bias_x vdda
+supply_drop preamp_bias vss $bias_x vss
+supply_drop preamp_clamp vss $clamp_x vss
+
+# core vdda rail (its op-amp edge, now at the bottom) to the vdda side line on metal4, with stacks where
+# the core's own metal2 vdda straps meet the rail
+set rail_y [expr {$core_y + 0.85}]
+rect m4 14.5 $rail_y-0.5 [lindex $side(vdda) 1] $rail_y+0.5
+foreach x {15.0 40.0} {
+    via2 $x $rail_y
+    via3 $x $rail_y
+}
+set x [expr {$width - 0.9}]
+via1 $x $rail_y
+via2 $x $rail_y
+via3 $x $rail_y
+
+# core vss rail (its array edge, now at the top) to the upper vss strap and the vss side line
+set rail_y [expr {$core_top - 0.8}]
+foreach x [list 0.9 20.0 32.0 44.0] {
+    via1 $x $rail_y
+    via2 $x $rail_y
+    via3 $x $rail_y
+    if {$x > 10} {via4 $x $rail_y}
+}
+
+# ---------------------------------------------------------------------------
+# jogs between the leaves and the core
+# sleep: bias top pin to the core's sleep lane, on the low track
+set x [pin_x preamp_bias sleep $bias_x]
+lassign [pin_span preamp_bias sleep $bias_x] x1 x2
+rect m3 $x1 [leaf_top_of preamp_bias] $x2 $track_low+0.25
+via2 $x $track_low
+rect m2 $core_lane_sleep $track_low-0.2 $x $track_low+0.2
+via2 $core_lane_sleep $track_low
+rect m3 $core_lane_sleep-0.2 $track_low $core_lane_sleep+0.2 $core_y
+
+# vbp: bias top pin to the core's metal2 vbp, on the high track
+set x [pin_x preamp_bias vbp $bias_x]
+lassign [pin_span preamp_bias vbp $bias_x] x1 x2
+rect m3 $x1 [leaf_top_of preamp_bias] $x2 $track_high+0.25
+via2 $x $track_high
+rect m2 $core_lane_vbp $track_high-0.2 $x $track_high+0.2
+rect m2 $core_lane_vbp-0.2 $track_high-0.2 $core_lane_vbp+0.2 $core_y
+
+# vout: amp and out lanes of the core joined into one metal3 trunk down to the bottom edge, with the clamp
+# joined on the low track
+lassign $core_vout vout_x1 vout_x2
+rect m3 $vout_x1 $track_low-0.25 $vout_x2 $core_y
+set x [pin_x preamp_clamp out $clamp_x]
+lassign [pin_span preamp_clamp out $clamp_x] x1 x2
+rect m3 $x1 [leaf_top_of preamp_clamp] $x2 $track_low+0.25
+via2 $x $track_low
+rect m2 $x $track_low-0.2 $vout_x1+0.6 $track_low+0.2
+via2 $vout_x1+0.6 $track_low
+
+# ---------------------------------------------------------------------------
+# macro pins: vin alone on the top edge, vout and ibias on the bottom edge, rails and straps full width
+pin vdda m5 0 [lindex $strap_low(vdda) 0] $width [lindex $strap_low(vdda) 1] 1 inout power
+pin vdda m5 0 [lindex $strap_high(vdda) 0] $width [lindex $strap_high(vdda) 1] 1 inout power
+pin vss m5 0 [lindex $strap_low(vss) 0] $width [lindex $strap_low(vss) 1] 2 inout ground
+pin vss m5 0 [lindex $strap_high(vss) 0] $width [lindex $strap_high(vss) 1] 2 inout ground
+lassign [pin_span preamp_core vin 0] x1 x2
+pin vin m3 $x1 $core_top-0.8 $x2 $height 3 input analog
+pin vout m3 $vout_x1 0 $vout_x2 $track_low 4 output analog
+pin vref m2 0 [lindex $rail(vref) 0] $width [lindex $rail(vref) 1] 5 input analog
+lassign [pin_span preamp_bias ibias $bias_x] x1 x2
+pin ibias m3 $x1 0 $x2 $leaf_y 6 input analog
+pin en m2 0 [lindex $rail(en) 0] $width [lindex $rail(en) 1] 7 input signal
+pin rst m2 0 [lindex $rail(rst) 0] $width [lindex $rail(rst) 1] 8 input signal
+pin clamp m2 0 [lindex $rail(clamp) 0] $width [lindex $rail(clamp) 1] 9 input signal
+
+# the abstract's outline is the pitch by the full height
+property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
+property LEFclass BLOCK
+property LEFsymmetry "X Y"
+
+puts "colpreamp: [q $width] x [q $height] um"
+file mkdir $layout_dir
+if {$view eq "macro"} {
+    gds write $layout_dir/colpreamp.gds
+    lef write $layout_dir/colpreamp.lef -hide -pinonly
+    quit -noprompt
+}
+
+# ---------------------------------------------------------------------------
+# a few columns abutted, for the check that columns join with nothing drawn between them
+load colpreamp_array$columns
+snap internal
+set index 1
+foreach {net layer band} [list vdda m5 $strap_low(vdda) vss m5 $strap_low(vss) vref m2 $rail(vref) \
+        en m2 $rail(en) rst m2 $rail(rst) clamp m2 $rail(clamp)] {
+    rect $layer 0 [lindex $band 0] 1.0 [lindex $band 1]
+    label $net c $layer
+    port make $index
+    incr index
+}
+for {set column 0} {$column < $columns} {incr column} {
+    place colpreamp xcolumn$column [expr {$column * $width}] 0
+    set x [expr {$column * $width}]
+    lassign [pin_span preamp_core vin $x] x1 x2
+    rect m3 $x1 $height-0.5 $x2 $height
+    label vin$column c m3
+    port make $index
+    rect m3 $x+$vout_x1 0 $x+$vout_x2 0.5
+    label vout$column c m3
+    port make [expr {$index + 1}]
+    lassign [pin_span preamp_bias ibias [expr {$x + $bias_x}]] x1 x2
+    rect m3 $x1 0 $x2 0.5
+    label ibias$column c m3
+    port make [expr {$index + 2}]
+    incr index 3
+}
+gds write $layout_dir/colpreamp_array$columns.gds
+quit -noprompt
