@@ -89,6 +89,23 @@ def step_response(table, node, edge, before, after, tolerance, end=None):
     return step, settle_time(times[:kept], values[:kept], edge, final, tolerance * abs(step))
 
 
+def level_at(times, values, time):
+    """Value at a time within the run, interpolated between the simulator's points."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return values[-1]
+
+
+def pedestal(table, node, release, before, after):
+    """Output level a time after the reset's release, less its average level in reset over the time before."""
+    times, values = column(table, column_name(table, 0)), column(table, node)
+    reset = average(times, values, release - before, release)
+    return level_at(times, values, release + after) - reset
+
+
 def window_bounds(times, start, stop):
     stop = times[-1] if stop is None else stop
     if not times[0] <= start < stop <= times[-1]:
@@ -220,6 +237,7 @@ def main(argv=None):
     read.add_argument("--edge", type=float, required=True)
     read.add_argument("--prefix", default="")
     read.add_argument("--end", type=float, help="end of the final level's window (default: the end of the run)")
+    read.add_argument("--release", type=float, help="release of the reset, for pedestal_mv 1 us later")
     wake = commands.add_parser("wake", help="wake_us from the release of pd")
     wake.add_argument("file")
     wake.add_argument("--node", default="v(vout)")
@@ -244,8 +262,15 @@ def main(argv=None):
 
     if args.command == "read":
         step, settle = step_response(table, args.node, args.edge, 100e-9, 200e-9, 1e-3, args.end)
+        if args.release is not None:
+            # 1 ps of slack, so that a release exactly 1 us before the edge passes despite rounding
+            if args.release + 1e-6 > args.edge + 1e-12:
+                raise MeasureError(f"the pedestal is read 1 us after the release at {args.release:g} s, past the edge at {args.edge:g} s")
+            level = pedestal(table, args.node, args.release, 100e-9, 1e-6)
         print(f"{args.prefix}step_v = {step:.6g}")
         print(f"{args.prefix}settle_us = {settle * 1e6:.6g}")
+        if args.release is not None:
+            print(f"{args.prefix}pedestal_mv = {level * 1e3:.6g}")
     elif args.command == "wake":
         final, settle = wake_time(table, args.node, args.release, 200e-9, 1e-3)
         print(f"final_v = {final:.6g}")

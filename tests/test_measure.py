@@ -317,3 +317,59 @@ def test_read_with_its_window_end_before_the_edge_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "read", str(path), "--edge", "2e-6", "--end", "1.5e-6"],
                           capture_output=True, text=True)
     assert done.returncode != 0 and "Error:" in done.stderr
+
+
+def reset_release(pedestal, release=1e-6, edge=3e-6, creep=2e-3, end=6e-6, points=6000, base=0.45):
+    """Reset level at base, a pedestal that settles in 20 ns after the release and then creeps by creep a
+    microsecond, and a read's step of 0.8 V from the edge."""
+    times = [end * index / points for index in range(points + 1)]
+
+    def level(time):
+        if time <= release:
+            return base
+        value = base + pedestal * (1 - math.exp(-(time - release) / 20e-9)) + creep * (min(time, edge) - release) / 1e-6
+        return value + (0.8 * (1 - math.exp(-(time - edge) / 100e-9)) if time > edge else 0)
+
+    return times, [level(time) for time in times]
+
+
+@pytest.mark.parametrize("size", [21.7e-3, -13.8e-3])
+def test_pedestal_one_microsecond_after_the_release(size):
+    times, values = reset_release(size)
+    found = measure.pedestal({"time": times, "v(vout)": values}, "v(vout)", 1e-6, 100e-9, 1e-6)
+    assert found == pytest.approx(size + 2e-3, abs=1e-6)
+
+
+def test_pedestal_from_a_wrdata_file(tmp_path):
+    times, values = reset_release(21.7e-3)
+    path = write_table(tmp_path / "read.txt", ["time", "v(vout)"], zip(times, values))
+    figures = run_cli("read", str(path), "--edge", "3e-6", "--release", "1e-6")
+    # 1 us after the release, not at the edge (25.7 mV) nor 1 us after it
+    assert figures["pedestal_mv"] == pytest.approx(23.7, abs=1e-3)
+    assert figures["step_v"] == pytest.approx(0.8, abs=1e-3)
+    assert "pedestal_mv" not in run_cli("read", str(path), "--edge", "3e-6")
+
+
+def test_pedestal_past_the_edge_fails(tmp_path):
+    times, values = reset_release(21.7e-3)
+    path = write_table(tmp_path / "read.txt", ["time", "v(vout)"], zip(times, values))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "read", str(path), "--edge", "3e-6", "--release", "2.5e-6"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "past the edge" in done.stderr and "pedestal_mv" not in done.stdout
+
+
+def test_pedestal_outside_the_run_fails():
+    times, values = reset_release(21.7e-3, end=1.5e-6, points=1500)
+    table = {"time": times, "v(vout)": values}
+    with pytest.raises(measure.MeasureError):
+        measure.pedestal(table, "v(vout)", 1e-6, 100e-9, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.pedestal(table, "v(vout)", 50e-9, 100e-9, 1e-6)
+
+
+@pytest.mark.parametrize("case", ["garbled_table.txt", "short_row.txt", "missing.txt"])
+def test_pedestal_bad_input_fails(case):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "--folder", str(CASES), "read", case,
+                           "--edge", "2e-6", "--release", "1e-6"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "Error:" in done.stderr
