@@ -3,7 +3,9 @@
 .include ../circuits/colpreamp.spice
 .include ../build/flow/wake_sequencer.spice
 
-.param tstep=5.5u tedge=20n tdown=8u tend=9.5u
+* The read's final level is taken up to the power-down 2.5 us after the pixel's edge, past the 2 us of the
+* settling row. The charge of the power-down still grows 1.5 us after it.
+.param trelease=0.5u trow=4u tstep=5u tedge=20n tdown=7.5u tend=9u
 .param vpix={vdd - 0.7}
 
 * supplies; the bench drivers and the bias reference have their own
@@ -18,11 +20,11 @@ iref vbench nref 10u
 xsink_d nref nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xsink_o ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* 10 MHz clock, power-down and row reset through kit buffers; the row is reset until 4.5 us,
-* 1.7 us after ready, and the channel is powered down again with the read's level on the output
+* 10 MHz clock, power-down and row reset through kit buffers; the row is reset until 1.75 us after
+* ready, and the channel is powered down again with the read's level on the output
 vclk clk_in 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
-vpd pd_in 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 {tdown} 0 {tdown + 1n} {vddd})
-vrow row_in 0 pwl(0 {vddd} 4.5u {vddd} 4.502u 0)
+vpd pd_in 0 pwl(0 {vddd} {trelease} {vddd} {trelease + 1n} 0 {tdown} 0 {tdown + 1n} {vddd})
+vrow row_in 0 pwl(0 {vddd} {trow} {vddd} {trow + 2n} 0)
 xdrive_clk clk_in 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 xdrive_pd pd_in 0 0 vdrive vdrive pd sky130_fd_sc_hd__buf_2
 xdrive_row row_in 0 0 vdrive vdrive row_rst sky130_fd_sc_hd__buf_2
@@ -44,8 +46,8 @@ xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
-* clock edge or miss one at this time step, and the sequencer miscounts.
-.option method=gear trtol=1
+* clock edge or miss one at this time step, and the sequencer miscounts. KLU only solves the matrix faster.
+.option method=gear trtol=1 klu
 .tran 2n {tend}
 
 .control
@@ -56,5 +58,6 @@ run
 wrdata chain.txt v(vout)
 wrdata sequence.txt v(vddd) v(en) v(clamp) v(ready)
 wrdata reference.txt i(vref) v(clamp)
+rusage tranpoints accept rejected traniter trantime
 .endc
 .end

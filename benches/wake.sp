@@ -1,9 +1,10 @@
-* Wake bench: asleep with the clock running, pd released at 2 us, output to 0.1 % of its final value, and the reference current meanwhile
+* Wake bench: asleep with the clock running, pd released at 0.5 us, output to 0.1 % of its final value, and the reference current meanwhile
 
 .include ../circuits/colpreamp.spice
 .include ../build/flow/wake_sequencer.spice
 
-.param trelease=2u tend=9u
+* The run ends 5.5 us after the release, so that a wake-up longer than the row's 5 us still shows as one.
+.param trelease=0.5u tend=6u
 .param vpix={vdd - 0.7}
 
 * supplies; the bench drivers and the bias reference have their own
@@ -43,8 +44,8 @@ xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
-* clock edge or miss one at this time step, and the sequencer miscounts.
-.option method=gear trtol=1
+* clock edge or miss one at this time step, and the sequencer miscounts. KLU only solves the matrix faster.
+.option method=gear trtol=1 klu
 .tran 2n {tend}
 
 .control
@@ -55,5 +56,6 @@ run
 wrdata wake.txt v(vout) v(xdut.vbp)
 wrdata reference.txt i(vref) v(en)
 wrdata sequence.txt v(vddd) v(en) v(clamp) v(ready)
+rusage tranpoints accept rejected traniter trantime
 .endc
 .end
