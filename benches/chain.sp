@@ -53,8 +53,14 @@ xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(clamp) v(rst) v(ready) v(vddd) i(vref)
+save v(vout) v(en) v(clamp) v(rst) v(ready) v(vddd) i(vref) v(xdut.sleep)
 run
+
+* extremes of the bias mirror's sleep line over the whole run
+let sleep_low_v = vecmin(v(xdut.sleep))
+let sleep_high_v = vecmax(v(xdut.sleep))
+print sleep_low_v sleep_high_v
+
 wrdata chain.txt v(vout)
 wrdata sequence.txt v(vddd) v(en) v(clamp) v(ready)
 wrdata reference.txt i(vref) v(clamp)
