@@ -43,12 +43,12 @@ xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * pd is released at 0.5 us, and ready rises near 2.3 us
 * Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
-* clock edge or miss one at this time step, and the sequencer miscounts.
-.option method=gear trtol=1
-.tran 2n 5u
-.meas tran vdda_a avg i(vdda) from=3u to=5u
-.meas tran vddd_a avg i(vddd) from=3u to=5u
-.meas tran vbench_a avg i(vbench) from=3u to=5u
+* clock edge or miss one at this time step, and the sequencer miscounts. KLU only solves the matrix faster.
+.option method=gear trtol=1 klu acct
+.tran 2n 4u
+.meas tran vdda_a avg i(vdda) from=3u to=4u
+.meas tran vddd_a avg i(vddd) from=3u to=4u
+.meas tran vbench_a avg i(vbench) from=3u to=4u
 .meas tran analog_ua param='-vdda_a * 1e6'
 .meas tran digital_ua param='-vddd_a * 1e6'
 .meas tran reference_ua param='-vbench_a * 1e6'

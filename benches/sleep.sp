@@ -45,14 +45,14 @@ xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * draws a spike of about 20 uA from vddd, and the spikes cancel only over whole periods, so the window spans
 * exactly 20 clock periods.
 * Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
-* clock edge or miss one at this time step, and the sequencer miscounts.
-.option method=gear trtol=1
-.tran 2n 3u
-.meas tran vdda_a avg i(vdda) from=1u to=3u
-.meas tran vddd_a avg i(vddd) from=1u to=3u
+* clock edge or miss one at this time step, and the sequencer miscounts. KLU only solves the matrix faster.
+.option method=gear trtol=1 klu acct
+.tran 2n 2.5u
+.meas tran vdda_a avg i(vdda) from=0.5u to=2.5u
+.meas tran vddd_a avg i(vddd) from=0.5u to=2.5u
 .meas tran analog_na param='-vdda_a * 1e9'
 .meas tran digital_na param='-vddd_a * 1e9'
 .meas tran sleep_na param='analog_na + digital_na'
-.meas tran vout_sleep_v avg v(vout) from=1u to=3u
+.meas tran vout_sleep_v avg v(vout) from=0.5u to=2.5u
 
 .end
