@@ -26,10 +26,21 @@ let noise_uvrms = inoise_total * 1e6
 let source_uvrms = inoise_total_rsource * 1e6
 print noise_uvrms source_uvrms
 
+* The sampler behind the channel integrates the whole closed-loop band, so the output noise up to 100 MHz is
+* also referred to the input, by the gain at 10 kHz. .noise's own input referral would divide by the gain that
+* falls above the closed-loop bandwidth.
+ac lin 1 10k 10k
+let gain_mid = abs(v(vout))
+set gain_mid = $&gain_mid
+noise v(vout) vpixel dec 50 1k 100meg 1
+setplot noise4
+let noise_wide_uvrms = onoise_total / $gain_mid * 1e6
+print noise_wide_uvrms
+
 * The channel's own spectrum over a wider band, less the source and the tie, for the 1/f corner. Only bench
 * elements are named, because the extracted core renumbers its devices.
 noise v(vout) vpixel dec 20 100 10meg 1
-setplot noise3
+setplot noise5
 let gain2 = (onoise_spectrum / inoise_spectrum)^2
 let own2 = inoise_spectrum^2 - (onoise_rsource^2 + onoise_rdc^2) / gain2
 let total2 = inoise_spectrum^2
