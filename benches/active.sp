@@ -41,7 +41,7 @@ cline vin 0 2p
 xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* pd is released at 0.5 us, and ready rises near 2.3 us
+* pd is released at 0.5 us and ready rises near 2.25 us. The current is averaged over 10 whole clock periods.
 * Gear integration and a tight truncation-error factor: with the defaults a kit flop can toggle on the wrong
 * clock edge or miss one at this time step, and the sequencer miscounts. KLU only solves the matrix faster.
 .option method=gear trtol=1 klu acct
