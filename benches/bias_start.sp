@@ -49,5 +49,6 @@ set wr_vecnames
 save v(vbp) v(en) v(sleep) v(vout)
 run
 wrdata start.txt v(vbp) v(en) v(sleep) v(vout)
+rusage tranpoints accept rejected traniter trantime
 .endc
 .end

@@ -19,6 +19,7 @@ vprobe sense out 0
 
 xdut out vref clamp 0 preamp_clamp
 
+.option acct
 .tran 5n 4.4u
 .meas tran into_max max i(vprobe) from=0 to=4.4u
 .meas tran into_min min i(vprobe) from=0 to=4.4u

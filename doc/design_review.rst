@@ -91,7 +91,7 @@ plan was changed to remove it. The last column names the bench or run that now c
      - The same clamp. The bias mirror's pull-up on ``vbp`` and the pull-up of its sleep inverter are weak, so
        the tail node and the first-stage output fall over tens of nanoseconds.
      - ``chain.vref_peak_ua`` and ``chain.vref_charge_pc`` (rows vref_down_peak and vref_down_charge) at
-       every corner. The chain bench powers down at 8 us, after its read, whose step is taken before then.
+       every corner. The chain bench powers down at 7.5 us, after its read, whose step is taken before then.
    * - Read step at tt, model against transistors. A model built as the input RC followed by the closed-loop
        pole settles in about 0.46 us against 0.55 us, 16 % early, because the loop loads the summing node
        near the input pole. With its noise generators on, the last exit from the 0.8 mV band also moves by
@@ -111,3 +111,92 @@ plan was changed to remove it. The last column names the bench or run that now c
        the model's op-amp bandwidth from 52 to 154 MHz at tt and the active current from 358 uA to 1.11 mA,
        and the model bench prints the bandwidth (``gbw_mhz``).
      - The ``[[fault]]`` entry tests/faults/bias_diode_quarter_width.patch, which fails row active in CI.
+
+The channel as a macro for an array
+-----------------------------------
+
+With every row of the specification met, the landed netlists, layout script and benches were read again as a
+macro that a readout chip places tens to hundreds of times, and later the plan for the macro and the gain modes.
+Rows marked open stay open until the part named in them is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Sampler noise, tt, amplify phase. The closed loop runs to about 5 MHz, and the sampler integrates all of
+       it: 44.0 uV at the input over 1 kHz to 100 MHz on the schematic, against 40 uV in the specification's
+       own band.
+     - High
+     - Open. The bandwidth is matched to the settling (a larger Miller capacitor or a lower bandwidth in every
+       mode) with the gain modes, and a row of our own then bounds the wide-band noise at 40 uV.
+     - The noise bench prints ``noise_wide_uvrms`` (1 kHz to 100 MHz) at every corner: NOISE_WIDE. No row
+       holds it yet.
+   * - One ``vref`` line for a row of columns. The gain from ``vref`` to the output is about 9, and 640 columns
+       draw 16 mA and 2.1 nC from it at each wake-up. Nothing told an integrator how to size its driver.
+     - High
+     - Open. The datasheet gets a table of what the chip supplies, with the peak current and charge on
+       ``vref`` for 256 and 640 columns and the noise that ``vref`` and the ``ibias`` sink may have, with the
+       integrator's views.
+     - The per-column figures: rows vref_wake_peak, vref_wake_charge, vref_down_peak and vref_down_charge, on
+       the extracted leaves and on the whole macro extracted.
+   * - Supply straps. 640 columns at 358 uA draw 229 mA, and the core's only rails were 1.7 um strips of
+       metal 1, about 4.7 Ohm across one column.
+     - High
+     - ``vdda`` and ``vss`` are 3 um metal5 straps across the whole width at both ends of the macro, joined by
+       metal4 lines along its sides and pinned in the LEF, so that the chip's grid meets every column. The
+       straps' resistance goes into the datasheet with the integrator's views (open).
+     - ``signoff/colpreamp.toml``: LVS of the macro and of four abutted columns, and the LEF check.
+   * - Pitch. At 64 um a column, 640 columns span 41 mm.
+     - High
+     - The bias mirror and the clamp are drawn BIAS_W and CLAMP_W wide. Open: the core is redrawn at 32 um with
+       the gain modes' twelve MIM units.
+     - The macro's size in the LEF check of ``signoff/colpreamp.toml``.
+   * - Input range at gain 8, slow, 1.62 V. The output rests near 0.46 V and meets the rail near 1.6 V, so the
+       gain stays within 0.5 % only up to a fall of about 130 mV.
+     - Medium
+     - Open. The gain modes 4 and 2 take 200 and 400 mV falls, and the datasheet states each mode's input range
+       at each corner.
+     - ``make model-linearity`` records the gain against the fall on the model (``doc/model_runs.md``).
+   * - A short row reset, slow. A ``row_rst`` pulse of 0.2 us leaves 162 mV of the last read on Cf, because the
+       sequencer passes ``row_rst`` straight to ``rst`` and the weak switch drains Cf slowly.
+     - Medium
+     - Open. The sequencer stretches ``rst`` to a counted 15 clocks or more and ignores a glitch.
+     - Open: a logic bench case for a short pulse and a glitch comes with that change.
+   * - Reset pedestal, which follows ``vddd``: 13.8 mV at slow, 21.7 at tt and 31.7 at fast on the core alone.
+       It moves the output in the signal's direction, so it costs input range.
+     - Minor
+     - Correlated double sampling removes it. The macro's wiring from ``rst`` may add to it, so the macro has a
+       pedestal row. A half-size dummy switch is weighed with the core's redraw (open).
+     - The read bench prints ``pedestal_mv`` wherever it runs. Row pedestal (35 mV or less) on the whole
+       macro extracted: PEDESTAL.
+   * - A low-pass on ``vbp`` that only the wake-up bypasses, fast. The filter's capacitor holds the core on
+       after ``en`` falls and moves 13 pC or more through ``vref``.
+     - High
+     - Any such filter is bypassed whenever ``en`` is low, with the pull-up on the core's side of its resistor,
+       and the chain bench's power-down window is five filter time constants or longer. No filter is built
+       yet (open with that attempt at the 1/f corner).
+     - Rows vref_down_peak and vref_down_charge, rerun on that attempt.
+   * - The clamp's own row, fast. A full rail across the closed clamp (1.98 V) draws 54 uA through a sound
+       clamp, which never meets that case.
+     - Medium
+     - The row holds ``vref`` at its value and sweeps ``out`` from 0 to vdda and back with the clamp closed.
+     - The clamp's row in ``signoff/preamp_clamp.toml``: CLAMP_FIGURES.
+   * - Pin edges. The core is as wide as the pitch and had ``vin``, ``inn``, ``out`` and ``amp`` on one edge and
+       the controls on the other, so no wire could reach the planned pin edges without crossing the array.
+     - High
+     - The macro turns the core upside down, so its array and ``vin`` face the top edge. The core's script
+       moved ``out`` and ``amp`` to the op-amp's edge in metal3 lanes of their own and names the lane and
+       metal of every net that crosses the core. ``rst`` runs in metal3 over the op-amp, never over the
+       array.
+     - ``signoff/colpreamp.toml``: LVS of the macro and of four abutted columns, and the pedestal row.
+   * - The macro's wiring simulated only in the read. ``vbp`` and ``sleep`` run inside the macro, so a slow
+       ``vbp`` or a ``sleep`` line coupled to the clock would pass every row.
+     - Medium
+     - ``signoff/colpreamp.toml`` runs the wake and chain benches on the whole macro extracted, and the chain
+       prints the lowest and highest ``sleep``.
+     - Rows wake, vref_wake_peak, vref_wake_charge, vref_down_peak and vref_down_charge of
+       ``signoff/colpreamp.toml``: SLEEP_RANGE.

@@ -118,15 +118,19 @@ drc off
 set width [width_of preamp_core]
 set core_h [height_of preamp_core]
 
-# metal2 rails across the whole width, joined by abutment
-set rail(vref)  {0.6 2.6}
-set rail(clamp) {3.2 4.2}
-set rail(rst)   {4.8 5.8}
-set rail(en)    {6.4 7.4}
+# Metal2 rails across the whole width, joined by abutment. vref lies under the vss strap, and vss shields run
+# between it and rst and between rst and clamp, because an edge on a neighbouring rail otherwise reaches the
+# shared reference (4 fF to the clamp rail gave 100 uA spikes a column) or kicks rst and the summing node.
+set rail(vref)    {0.6 2.6}
+set rail(shield)  {3.2 3.8}
+set rail(rst)     {4.4 5.4}
+set rail(shield2) {6.0 6.6}
+set rail(clamp)   {7.2 8.2}
+set rail(en)      {8.8 9.8}
 
 # metal5 straps at both ends, and the metal4 lines at the sides that join them
-set strap_low(vdda) {0.6 3.6}
-set strap_low(vss)  {5.2 8.2}
+set strap_low(vss)  {0.6 3.8}
+set strap_low(vdda) {5.4 9.8}
 set side(vss)  {0.25 1.55}
 set side(vdda) [list [expr {$width - 1.55}] [expr {$width - 0.25}]]
 
@@ -137,7 +141,7 @@ set core_lane_vbp  [pin_x preamp_core vbp 0]
 set core_lane_vref [pin_span preamp_core vref 0]
 set core_vout [list [lindex [pin_span preamp_core amp 0] 0] [lindex [pin_span preamp_core out 0] 1]]
 
-set leaf_y 9.8
+set leaf_y 11.0
 set bias_x 2.6
 set clamp_x [expr {[lindex $core_lane_vref 0] - 0.8 - [width_of preamp_clamp]}]
 if {$bias_x + [width_of preamp_bias] + 1.0 > $clamp_x} {error "the bias mirror and the clamp do not fit side by side"}
@@ -161,7 +165,7 @@ proc leaf_top_of {cell} {global leaf_y; return [expr {$leaf_y + [height_of $cell
 
 # ---------------------------------------------------------------------------
 # control rails; each leaf pin and core lane drops straight down to its rail on metal3
-foreach net {vref clamp rst en} {
+foreach net {vref shield rst shield2 clamp en} {
     rect m2 0 [lindex $rail($net) 0] $width [lindex $rail($net) 1]
 }
 proc drop {x1 x2 top net} {
@@ -181,7 +185,7 @@ drop [expr {$core_lane_rst - 0.2}] [expr {$core_lane_rst + 0.2}] $core_y rst
 foreach net {vdda vss} {
     rect m5 0 [lindex $strap_low($net) 0] $width [lindex $strap_low($net) 1]
     rect m5 0 [lindex $strap_high($net) 0] $width [lindex $strap_high($net) 1]
-    rect m4 [lindex $side($net) 0] [lindex $strap_low(vdda) 0] [lindex $side($net) 1] [lindex $strap_high(vdda) 1]
+    rect m4 [lindex $side($net) 0] [lindex $strap_low(vss) 0] [lindex $side($net) 1] [lindex $strap_high(vdda) 1]
     set x [expr {([lindex $side($net) 0] + [lindex $side($net) 1]) / 2.0}]
     foreach strap [list $strap_low($net) $strap_high($net)] {
         set y [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
@@ -199,6 +203,15 @@ proc supply_drop {cell name x net} {
     }
 }
 supply_drop preamp_bias vdda $bias_x vdda
+
+# the shields up to the vss strap, clear of the drops
+set y [expr {([lindex $strap_low(vss) 0] + [lindex $strap_low(vss) 1]) / 2.0}]
+foreach x {20.0 32.0 44.0} {
+    foreach net {shield shield2} {via2 $x [expr {([lindex $rail($net) 0] + [lindex $rail($net) 1]) / 2.0}]}
+    rect m3 $x-0.25 $y $x+0.25 [lindex $rail(shield2) 1]
+    via3 $x $y
+    via4 $x $y
+}
 supply_drop preamp_bias vss $bias_x vss
 supply_drop preamp_clamp vss $clamp_x vss
 
@@ -247,12 +260,18 @@ rect m2 $core_lane_vbp-0.2 $track_high-0.2 $core_lane_vbp+0.2 $core_y
 # joined on the low track
 lassign $core_vout vout_x1 vout_x2
 rect m3 $vout_x1 $track_low-0.25 $vout_x2 $core_y
+
+# Below the leaves the trunk narrows to 0.8 um, because each crossing of a control rail couples its edges into
+# the output (0.45 fF from the clamp rail at 2.4 um put a 1.3 mV spike on vout at the clamp's release).
+set pin_x [expr {($vout_x1 + $vout_x2) / 2.0}]
+set vout_x1 [expr {$pin_x - 0.4}]
+set vout_x2 [expr {$pin_x + 0.4}]
 set x [pin_x preamp_clamp out $clamp_x]
 lassign [pin_span preamp_clamp out $clamp_x] x1 x2
 rect m3 $x1 [leaf_top_of preamp_clamp] $x2 $track_low+0.25
 via2 $x $track_low
-rect m2 $x $track_low-0.2 $vout_x1+0.6 $track_low+0.2
-via2 $vout_x1+0.6 $track_low
+rect m2 $x $track_low-0.2 $pin_x $track_low+0.2
+via2 $pin_x $track_low
 
 # ---------------------------------------------------------------------------
 # macro pins: vin alone on the top edge, vout and ibias on the bottom edge, rails and straps full width

@@ -8,9 +8,10 @@ Correlated double sampling downstream removes the reset kT/C and the amplifier's
 
 The sign-off command `signoff` is a tool this project needs, next to ngspice 45, Magic, Netgen, KLayout, Yosys,
 Icarus, and OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`. Only a run whose last line is SIGNOFF PASS is
-signed off. CI runs `signoff run` on both configurations, the drawn core (`signoff/preamp_core.toml`) and the
-whole channel with its model, logic and flow (`signoff/preamp.toml`), and both end SIGNOFF PASS in the clean run
-recorded under Using the repository.
+signed off. CI runs `signoff run` on every configuration in `signoff/`: the whole channel with its model, logic and
+flow on the three drawn leaves (`signoff/preamp.toml`), each drawn leaf on its own (`preamp_core.toml`,
+`preamp_bias.toml`, `preamp_clamp.toml`) and the whole macro extracted flat with its LEF (`colpreamp.toml`). All
+five end SIGNOFF PASS in the clean run recorded under Using the repository.
 
 ```
                     10 uA sink   en                               vdda
@@ -64,17 +65,17 @@ Yosys netlist, before the flow) are in `doc/crossings.md`, where every row is me
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| `vdda` | supply | analog supply, 1.62 to 1.98 V |
-| `vss` | supply | ground |
-| `vin` | input | column line, AC-coupled through Cin |
-| `vout` | output | amplified column signal, drives a 1 pF sampler |
-| `vref` | input | reset reference, 0.45 V |
-| `ibias` | input | 10 uA bias current, sunk by the chip's reference |
-| `en` | input | bias enable from the sequencer |
-| `rst` | input | reset switch, high closes it |
-| `clamp` | input | output clamp to `vref`, high closes it |
+| Pin | Direction | Edge and layer | Description |
+|---|---|---|---|
+| `vdda` | supply | metal5 straps, 3 um, across the width at the bottom and the top | analog supply, 1.62 to 1.98 V |
+| `vss` | supply | metal5 straps, 3 um, across the width at the bottom and the top | ground |
+| `vin` | input | top edge, metal3, 2 um | column line, AC-coupled through Cin |
+| `vout` | output | bottom edge, metal3, 2.4 um | amplified column signal, drives a 1 pF sampler |
+| `vref` | input | metal2 rail, 2 um, across the width at the bottom | reset reference, 0.45 V |
+| `ibias` | input | bottom edge, metal3, 0.5 um | 10 uA bias current, sunk by the chip's reference |
+| `en` | input | metal2 rail, 1 um, across the width at the bottom | bias enable from the sequencer |
+| `rst` | input | metal2 rail, 1 um, across the width at the bottom | reset switch, high closes it |
+| `clamp` | input | metal2 rail, 1 um, across the width at the bottom | output clamp to `vref`, high closes it |
 
 The sequencer (`rtl/wake_sequencer.sv`, on the digital supply vddd) takes `clk` (10 MHz), `pd` and `row_rst` and
 drives `en`, `rst`, `clamp` and `ready`.
@@ -163,8 +164,8 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
-core's layout and the sequencer's flow), runs the tests, prints `signoff/pending` and runs `signoff run` on each
-configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME took 499 s on 8 cores,
+layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
+`signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME took 499 s on 8 cores,
 against the 30 minutes that CI aims at: the flow about a minute, the 158 tests 33 s, the channel's rows 162 s and
 its three planted faults 232 s. Its last lines were SIGNOFF PASS for `signoff/preamp.toml` and for
 `signoff/preamp_core.toml`. `make sizing` and
@@ -177,11 +178,32 @@ up to and past the output's limit. They read `model/params` at run time, take ab
 corner, run two corners at once with `make -j2`, and write their figures to `doc/model_runs.md` with plots in
 `doc/plots`. `make model-noise` fails when the model's noise differs from .noise by more than 15 %.
 
+The benches are limited by their count of time points, never by seconds. The table gives each bench's points and
+wall time at tt, run alone with `signoff sim CONFIG BENCH --corner tt` on the extracted leaves (the whole macro
+runs the read, wake and chain decks again, extracted flat). The wake and chain runs carry the sequencer's clock,
+whose edges set their count at about 1350 points a microsecond. Why their counts were not halved is in
+`doc/notes.md`.
+
+| Bench | Configuration | Analysis | Points | Seconds |
+|---|---|---|---|---|
+| read | preamp, colpreamp | transient | 3057 | 8.2 |
+| noise | preamp, preamp_core | .op, .noise and one .ac point | 504 frequencies | 5.5 |
+| loop | preamp | .ac, amplify and reset | 482 frequencies | 9.8 |
+| offset | preamp | .op, 30 mismatch samples | 30 | 7.1 |
+| gain | preamp | one .ac point, 30 mismatch samples | 30 | 7.5 |
+| wake | preamp, colpreamp | transient | 8638 | 89.7 |
+| sleep | preamp | transient | 2190 | 29.7 |
+| active | preamp | transient | 5868 | 72.9 |
+| chain | preamp, colpreamp | transient | 12191 | 116.2 |
+| model | preamp | .ac, .noise, two transients (4642 and 3057 points), Icarus | | 38.7 |
+| start | preamp_bias | transient | 1561 | 8.8 |
+| clamp_sweep | preamp_clamp | transient | 897 | 2.5 |
+
 | Folder | Contents |
 |---|---|
 | `circuits/` | hand-written SPICE subcircuits, one block a file |
 | `benches/` | ngspice decks of the sign-off rows, the model bench, Icarus benches of the channel model and the sequencer, and the scripts that take figures from their outputs |
-| `layout/` | the Magic script of the core's layout |
+| `layout/` | the Magic scripts of the core, the bias mirror, the clamp and the macro |
 | `model/` | the real-number model of the channel, and its parameters at each corner |
 | `rtl/` | the wake sequencer |
 | `scripts/` | Yosys synthesis of the sequencer and its conversion to a SPICE subcircuit on kit cells |
@@ -201,9 +223,44 @@ end dummies, the mirror's 24 units (W 8 um, L 16 um) are interdigitated in four 
 substrate taps with the second stage, and the Miller capacitor and the 3 by 3 MIM array close the stack, with Cf
 in the centre of the array. Every port is a labelled pin on metal, `vdda` along the top and `vss` along the
 bottom, and the op-amp's output `amp` and the feedback node `out` are separate pins that `colpreamp` joins.
-`make layout` writes `build/layout/preamp_core.gds` and `make layout-png` draws the picture below.
+`make layout` writes `build/layout/preamp_core.gds` and `make layout-png` draws the pictures below.
 
-![Core layout](doc/plots/preamp_core_layout.png)
+The bias mirror (`layout/preamp_bias.tcl`, 15.0 by 22.4 um) has its reference diode drawn as one unit of the
+tail's shape (one finger of W 20 um, L 1 um, same orientation), the reference switch, the pull-up on `vbp`, the
+sleep inverter and the 80 fF hold capacitor on `sleep`. The clamp (`layout/preamp_clamp.tcl`, 7.5 by 24.4 um)
+is the minimum switch and 36 um of high-resistance poly in two straight segments. Each leaf has its pins on
+metal3 at its top and bottom edges, and each has its own configuration with one row: `vbp` reaches 0.1 % of its
+final value within 1.2 us of `en` into the extracted core, before the clamp lets go at clock 12, and the closed
+clamp passes 50 uA or less with `vref` at its value and `out` swept from 0 to vdda and back.
+
+## The macro
+
+`layout/colpreamp.tcl` places the three drawn cells as instances and wires them into the macro, 64.0 um wide
+(the column pitch) and 278.2 um tall. It reads each cell's size and pin rectangles from its GDS and paints only
+straight wires, vias and labels, so a redrawn cell moves nothing by hand. The core is turned upside down, so its
+MIM array and `vin` face the top edge, and its op-amp edge, where `rst`, `sleep`, `vbp`, `vref`, `amp` and `out`
+arrive in lanes of their own, faces the bias mirror and the clamp below it. `vbp` and `sleep` run from the
+mirror to the core on short metal2 jogs, and `amp` and `out` join in one metal3 trunk that picks up the clamp
+and runs down to the `vout` pin. `rst` reaches the reset switch in metal3 over the op-amp, and no control line
+crosses the MIM array.
+
+Along the bottom, the four control rails cross the whole width on metal2 under the two metal5 supply straps, and
+two more straps close the top end. Metal4 lines down both sides join the straps of each supply, so the chip's
+grid can feed an array from either end, and columns abut with nothing drawn between them. The LEF
+(`build/layout/colpreamp.lef`, written by Magic in the same run) is CLASS BLOCK with SYMMETRY X Y, so a bank
+below the pixel array can be flipped to face it. Its pins carry their direction and use, and every other metal
+from metal1 to metal4 lies under one obstruction a layer, with cut-outs only where a pin is reached, so the
+chip's router never runs over the MIM array. Metal5 is free but for the straps, for the chip's supply grid. The
+same script, run a second time, writes four abutted columns (`build/layout/colpreamp_array4.gds`), which
+`signoff/colpreamp.toml` checks for DRC and LVS as a cell of its own.
+
+| Core | Macro | Four columns |
+|---|---|---|
+| ![Core layout](doc/plots/preamp_core_layout.png) | ![Macro layout](doc/plots/colpreamp_layout.png) | ![Four abutted columns](doc/plots/colpreamp_array4_layout.png) |
+
+| Bias mirror | Clamp |
+|---|---|
+| ![Bias mirror layout](doc/plots/preamp_bias_layout.png) | ![Clamp layout](doc/plots/preamp_clamp_layout.png) |
 
 ## The input pair
 

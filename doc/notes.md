@@ -156,8 +156,8 @@ The plan expected the clamp to settle about 1.5 pF on the output in about 50 ns 
 first-stage output is held at vss, so the 3 pF Miller capacitor also hangs on the output, about 4.5 pF in all.
 After its power-down from 1.27 V, the chain bench's output reaches `vref` within 1 % of the swing in 0.43 us at fast, 0.55 us at tt
 and 0.84 us at slow. No row depends on it, since the wake-up holds the clamp for 1.2 us before it is released.
-The release of each row reset also moves about 18 uA through `vref` for a few nanoseconds at tt (the chain bench,
-at 4.5 us), because the pedestal step on the summing node reaches `vref` through the input pair. It is within the
+The release of each row reset also moves about 18 uA through `vref` for a few nanoseconds at tt (the chain bench
+at the release of its row reset), because the pedestal step on the summing node reaches `vref` through the input pair. It is within the
 budget of 50 uA a column, and no row bounds it.
 
 ## Kicks on the sleep line
@@ -219,3 +219,89 @@ The first run of the check after the flow stopped with a Tcl error. The clock tr
 (`clkload0`, a clkbuf_1 whose output is left open) to balance a leaf, and the check tried to follow that open
 output. An open output now ends the walk. On a copy of the routed database with the gate swapped for an or2, the
 check fails and names the cell.
+
+## Bias start-up bench without the clamp
+
+The first start-up bench of the drawn bias mirror drove the extracted core in reset without the clamp. The
+output then floated to about 1.27 V in sleep, and after `en` rose the op-amp held it low for about 0.9 us while
+`inn` drained through the weak reset switch. `vbp` followed the output through the second stage's source, so
+it settled in 1.19 us at tt and 1.34 us at slow, against the 1.2 us before the clamp is released. In the channel
+the clamp holds the output at `vref` until clock 12, so the bench now has the clamp closed as well. `vbp` then
+settles in 0.49, 0.55 and 0.45 us at tt, slow and fast (`signoff sim signoff/preamp_bias.toml start`, both
+drawn and extracted).
+
+## A fault that LVS caught instead of its row
+
+The first bias layout joined the inverter's pfet source and the pull-up's terminals to the diode's strips at
+fixed heights that only a 20 um finger reaches. The planted diode of a quarter width then opened those nets, and
+LVS caught the fault before the active row could. The diode's lower end is now fixed, the vdda links end on the
+tap strip and the pull-up's drain reaches the `vbp` lane on metal3, so the narrow diode is drawn correctly and
+only the active row fails (1255 uA against 500 uA at tt).
+
+## Unused gate contacts under metal1's minimum area
+
+Magic's full DRC flagged met1.6 on the bias mirror's pull-up and on the clamp's switch. A one-finger nfet or
+pfet from the kit's generator has a contact at both ends of its gate, and the unused one has a metal1 pad of
+0.067 um2, under the 0.083 um2 minimum. The clamp's switch is drawn with `topc 0`, and the bias script grows the
+pull-up's unused pad. The generator's two-finger nfet also does not join its gates (the contacts alternate
+between the ends), which the strong clamp of the planted fault joins with a poly bar.
+
+## Resistor implant lost in the second GDS of a session
+
+The four-column array first failed LVS with every high-resistance poly resistor read as generic poly. The macro
+and the array were written by one Magic run, one `gds write` after the other, and only the first file carried the
+resistor implant layer (86/20). The same happens with one cell written twice. The macro's script now writes one
+view a run, and `make layout` runs it twice, once for the macro and its LEF and once for the array.
+
+## Via4 spacing on the macro's side lines
+
+The first macro put two via4 cuts at each crossing of a side line and a supply strap, 0.32 um apart against the
+0.42 um that the rules ask between drawn via4 (KLayout and Magic both flagged them). One via4 a crossing carries
+the column's current with a wide margin, so each crossing now has one.
+
+## Active current with the bias diode as one tail unit
+
+The bias diode was two fingers of 10 um and is now one finger of W 20 um, L 1 um, the same unit as the tail's
+and the second-stage source's, so the mirror copies the same shape. The active current at tt rose from 358 to
+370 uA (`signoff sim signoff/preamp.toml active --corner tt`, with the bias on its schematic and drawn alike),
+against the 500 uA row.
+
+## Run length of the wake and chain benches
+
+The wake and chain benches were the longest runs of CI, and both now run on the whole macro as well, so their
+count of time points was cut where nothing happens. The sleep before the release of `pd` fell from 2 us (wake)
+and 1 us (chain) to 0.5 us, since the sleep state is static from the operating point, and the wake run now ends
+5.5 us after the release instead of 7 us. With KLU as the solver, wake went from 12039 to 8638 accepted points at
+tt and chain from 12618 to 12191, with every figure within 0.2 % and the clock counts at 12 and 16 at every
+corner. Neither count could be halved without easing a row or breaking the sequencer:
+
+| Variant tried (tt unless named) | Points | Outcome |
+|---|---|---|
+| `trtol=3` in place of 1, wake | 8376 | the clamp is released 13 clocks after `en`, not 12 |
+| 10 ns maximum step, wake and chain | 6581 and 9164 | the wake's reference peak reads 1.2 % low at slow, and only 12 % of the iterations are saved |
+| 0.1 ns clock edges at the source | unchanged | the sleep current reads 9.56 nA at fast against 7.43 nA |
+| wake ending 3 us after the release | 5167 | a wake-up longer than the row's 5 us would read as under 3 us |
+
+The chain's 9 us hold the wake-up (1.75 us to `ready`), a row reset of 1.5 us or more, 1 us to the pixel's edge,
+the read (the settling row allows 2 us) and a 1.5 us tail after the power-down, over which the charge through
+`vref` is still growing (1.046 pC after 1.0 us against 1.089 pC after 1.5 us). Awake, the sequencer's clock sets
+the count at about 1350 points a microsecond, since each clock edge takes about 45 steps of 10 to 20 ps with
+`trtol=1`. The sleep bench's 20-period window stays too, because 10-period windows differed by 0.1 nA at tt.
+
+## Control edges on the macro's rails
+
+The first macro ran its four metal2 rails side by side in the order `vref`, `clamp`, `rst`, `en`. On the whole
+macro extracted flat (`signoff sim signoff/colpreamp.toml wake chain --corner tt`), the peak current through
+`vref` was 104 uA at wake-up and 71 uA at power-down, against 25 and 19 uA with the leaves extracted apart and
+the 50 uA rows. The cause was 4.2 fF between the `vref` and `clamp` rails: each edge of `clamp`, driven in
+0.2 ns, put a spike of that size into the reference. `vref` now lies under the vss strap with a vss shield
+between it and `rst`, and a second shield separates `rst` from `clamp`, which had 3.8 fF between them. The
+coupling from `clamp` fell to 0.5 fF to `vref` and under 0.2 fF to `rst`, and the peaks to 25.4 and 16.4 uA.
+
+The wake figure on the macro stays at 1.35 us at tt against 1.00 us on the leaves. The clamp's release dips the
+output by about 1 mV for 0.3 ns, through the switch's gate overlap and 0.26 fF of the macro's wiring, and that
+dip is the output's last exit from the 0.45 mV band. Apart from it the output is within the band 1.0 us after
+the release, as on the leaves. The bench drives the clamp line of one column from a kit buffer, so its edge is
+far faster than on a chip's line across hundreds of columns. Narrowing the `vout` trunk where it crosses the
+rails (2.4 to 0.8 um) halved its coupling to each rail and left the dip as it was, so we keep the figure as the
+bench gives it.
