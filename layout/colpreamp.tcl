@@ -9,50 +9,10 @@ set columns 4
 set view macro
 if {[info exists env(LAYOUT_VIEW)]} {set view $env(LAYOUT_VIEW)}
 
+source [file join [file dirname [info script]] paint.tcl]
+
 # helpers, all in um on the 5 nm grid
-proc q {v} {return [expr {round($v * 200) / 200.0}]}
 proc um {v} {return [expr {$v / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    set x1 [q [expr $x1]]; set y1 [q [expr $y1]]
-    set x2 [q [expr $x2]]; set y2 [q [expr $y2]]
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 $x-0.16 $y-0.16 $x+0.16 $y+0.16
-    rect m2 $x-0.16 $y-0.16 $x+0.16 $y+0.16
-    rect via1 $x-0.13 $y-0.13 $x+0.13 $y+0.13
-}
-
-proc via2 {x y} {
-    rect m2 $x-0.185 $y-0.185 $x+0.185 $y+0.185
-    rect m3 $x-0.25 $y-0.25 $x+0.25 $y+0.25
-    rect via2 $x-0.14 $y-0.14 $x+0.14 $y+0.14
-}
-
-proc via3 {x y} {
-    rect m3 $x-0.25 $y-0.25 $x+0.25 $y+0.25
-    rect m4 $x-0.25 $y-0.25 $x+0.25 $y+0.25
-    rect via3 $x-0.16 $y-0.16 $x+0.16 $y+0.16
-}
-
-proc via4 {x y} {
-    rect m4 $x-0.59 $y-0.59 $x+0.59 $y+0.59
-    rect m5 $x-0.71 $y-0.71 $x+0.71 $y+0.71
-    rect via4 $x-0.59 $y-0.59 $x+0.59 $y+0.59
-}
-
-proc pin {name layer x1 y1 x2 y2 index class use} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-    port class $class
-    port use $use
-}
 
 # Pins of a drawn cell as {x1 y1 x2 y2 layer} by name, and its size, read from its GDS
 proc read_cell {cell ports} {

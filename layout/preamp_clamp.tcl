@@ -9,51 +9,9 @@ if {[info exists env(LAYOUT_GDS)]} {set gds_out $env(LAYOUT_GDS)}
 
 set width 7.5
 
+source [file join [file dirname [info script]] paint.tcl]
+
 # helpers, all in um on the 5 nm grid
-proc q {v} {return [expr {round($v * 200) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    set x1 [q [expr $x1]]; set y1 [q [expr $y1]]
-    set x2 [q [expr $x2]]; set y2 [q [expr $y2]]
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 $x-0.16 $y-0.16 $x+0.16 $y+0.16
-    rect m2 $x-0.16 $y-0.16 $x+0.16 $y+0.16
-    rect via1 $x-0.13 $y-0.13 $x+0.13 $y+0.13
-}
-
-proc via2 {x y} {
-    rect m2 $x-0.185 $y-0.185 $x+0.185 $y+0.185
-    rect m3 $x-0.25 $y-0.25 $x+0.25 $y+0.25
-    rect via2 $x-0.14 $y-0.14 $x+0.14 $y+0.14
-}
-
-# substrate tap strip with its contacts up to metal1
-proc tap {x1 y1 x2 y2} {
-    foreach v {x1 y1 x2 y2} {set $v [q [expr [set $v]]]}
-    rect psubdiff $x1 $y1 $x2 $y2
-    set horizontal [expr {($x2 - $x1) > ($y2 - $y1)}]
-    foreach {layer along across} {psubdiffcont 0.2 0.085 li 0.12 0.17 mcon 0.25 0.085 m1 0.19 0.145} {
-        if {$horizontal} {
-            set middle [expr {($y1 + $y2) / 2.0}]
-            rect $layer $x1+$along $middle-$across $x2-$along $middle+$across
-        } else {
-            set middle [expr {($x1 + $x2) / 2.0}]
-            rect $layer $middle-$across $y1+$along $middle+$across $y2-$along
-        }
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
 
 # place a kit device with its lower left corner at (x, y); returns its bounding box
 proc device {name generator x y args} {
@@ -73,7 +31,7 @@ drc off
 # ---------------------------------------------------------------------------
 # vss rail along the bottom
 set rail 1.0
-tap 0.3 0.2 $width-0.3 0.8
+tap p 0.3 0.2 $width-0.3 0.8
 rect m1 0 0 $width $rail
 
 # ---------------------------------------------------------------------------
@@ -95,7 +53,7 @@ set segment_a [expr {$x1 + 0.175}]
 set segment_b [expr {$x2 - 0.175}]
 
 # substrate taps up the right side, beside the resistor
-tap $width-1.0 0.2 $width-0.4 $limit_top
+tap p $width-1.0 0.2 $width-0.4 $limit_top
 
 # hold: switch source to the foot of segment a
 rect m1 $source-0.115 $scy-0.15 $segment_a+0.125 $scy+0.15

@@ -13,7 +13,7 @@ LAYOUT_GDS = $(foreach cell,$(LAYOUT_LEAVES),$(LAYOUT_DIR)/$(cell).gds)
 layout: $(LAYOUT_GDS)
 
 # Magic exits 0 after an error in the script, so the old GDS is removed first and the new one checked.
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	LAYOUT_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1
@@ -31,7 +31,7 @@ MACRO_VIEWS = $(LAYOUT_DIR)/colpreamp.gds $(LAYOUT_DIR)/colpreamp.lef $(LAYOUT_D
 
 layout: $(MACRO_VIEWS)
 
-$(MACRO_VIEWS) &: layout/colpreamp.tcl $(LAYOUT_GDS)
+$(MACRO_VIEWS) &: layout/colpreamp.tcl layout/paint.tcl $(LAYOUT_GDS)
 	rm -f $(MACRO_VIEWS)
 	for view in macro array; do \
 	  LAYOUT_DIR=$(LAYOUT_DIR) LAYOUT_VIEW=$$view $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
