@@ -42,6 +42,11 @@ vdrive drive 0 dc 0 ac 1
 cdrive drive inn 1
 vhold hold 0 dc 0 ac 0
 chold hold out 1
+
+* The op-amp's output can be held too. The amp and out lanes run side by side in the core (12 fF), and with amp
+* free its swing of A times v(inn) would reach the held out through them and read as A times 12 fF of Cf.
+vhold_amp hold_amp 0 dc 0 ac 0
+chold_amp hold_amp amp 1e-18
 ivbp 0 vbp dc 0 ac 0
 
 * Junction gmin would otherwise load the summing node against the tie.
@@ -61,22 +66,27 @@ if op_error_mv > 10
   quit 1
 end
 
-* summing node driven, line and output held: capacitances at inn and the op-amp's open-loop gain
+* summing node driven, line and output held: the op-amp's open-loop gain
+ac dec 10 10 10meg
+let gain_w = abs(v(amp) / v(inn))
+let gbw_w = gain_w * frequency
+meas ac dc_gain find gain_w at=10
+meas ac gain_100hz find gain_w at=100
+meas ac gbw_hz find gbw_w at=1meg
+print dc_gain gbw_hz
+
+* the same with the op-amp's output held as well: the capacitances at inn
+alter chold_amp 1
 ac dec 10 10 10meg
 let omega = 2 * pi * frequency
 let cin_w = abs(i(vvin) / v(inn)) / omega
 let cf_w = abs(i(vhold) / v(inn)) / omega
 let csum_w = abs(i(vdrive) / v(inn)) / omega
-let gain_w = abs(v(amp) / v(inn))
-let gbw_w = gain_w * frequency
 meas ac cin_f find cin_w at=1meg
 meas ac cf_f find cf_w at=1meg
 meas ac csum_f find csum_w at=1meg
-meas ac dc_gain find gain_w at=10
-meas ac gain_100hz find gain_w at=100
-meas ac gbw_hz find gbw_w at=1meg
 let cp_f = csum_f - cin_f - cf_f
-print cin_f cf_f csum_f cp_f dc_gain gbw_hz
+print cin_f cf_f csum_f cp_f
 
 * line driven, summing node and output held: the channel's own capacitance at vin
 alter vdrive acmag=0
@@ -86,7 +96,8 @@ let vin_w = abs(i(vvin)) / (2 * pi * frequency)
 meas ac vin_total_f find vin_w at=1meg
 print vin_total_f
 
-* bias node driven by a current: the diode's conductance and the node's capacitance
+* bias node driven by a current, the op-amp's output free: the diode's conductance and the node's capacitance
+alter chold_amp 1e-18
 alter vvin acmag=0
 alter ivbp acmag=1
 ac dec 10 10 10meg
@@ -97,7 +108,8 @@ meas ac diode_s find diode_w at=1k
 meas ac vbp_f find vbp_w at=1meg
 print diode_s vbp_f
 
-* reset closed, summing node driven: the switch's conductance into the held output
+* reset closed, summing node driven, the op-amp's output held: the switch's conductance into the held output
+alter chold_amp 1
 alter ivbp acmag=0
 alter vdrive acmag=1
 alter vrst dc=$digital_v
@@ -106,9 +118,10 @@ let ron_w = abs(v(inn) / i(vhold))
 meas ac ron_ohm find ron_w at=1k
 print ron_ohm
 
-* reset open again, and the output moved from 1.95 V down by a DC shift in the tie: the op-amp's gain over the
-* output range
+* reset open again, the op-amp's output free, and the output moved from 1.95 V down by a DC shift in the tie: the
+* op-amp's gain over the output range
 alter vrst dc=0
+alter chold_amp 1e-18
 alter vdrive acmag=1
 foreach shift -1.50 -1.45 -1.40 -1.35 -1.30 -1.25 -1.20 -1.15 -1.10 -1.05 -1.00 -0.95 -0.90 -0.85 -0.80 -0.75 -0.70 -0.65 -0.60 -0.55 -0.50 -0.45 -0.40 -0.35 -0.30 -0.25 -0.20 -0.15 -0.10 -0.05 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40
   alter vshift dc=$shift

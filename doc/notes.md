@@ -305,3 +305,15 @@ the release, as on the leaves. The bench drives the clamp line of one column fro
 far faster than on a chip's line across hundreds of columns. Narrowing the `vout` trunk where it crosses the
 rails (2.4 to 0.8 um) halved its coupling to each rail and left the dip as it was, so we keep the figure as the
 bench gives it.
+
+## Model bench read the amp-out coupling as feedback capacitance
+
+With `out` and `amp` in neighbouring lanes of the core, the first full run gave the model a Cf of 0.875 pF, a
+feedback factor of 0.17 and a read step of 0.478 V against 0.797 V on the transistors (settling still within
+7.4 %). The model bench measures Cf as the current into the held output for a drive on the summing node, with
+the op-amp's output behind a 1 MH break. The two lanes share 12 fF, and the free op-amp output swung by its
+open-loop gain times the drive, so that coupling read as 350 fF more of Cf. In the channel `amp` and `out` are one
+net and the coupling does not exist. The bench now holds the op-amp's output too while it measures the
+capacitances and the reset switch, and lets it go for the gain, the bias node and the output range. At tt the
+model then gives Cf 0.524 pF and a read step of 0.7968 V against 0.7968 V, and settles within 2.4 %
+(`signoff sim signoff/preamp.toml model --corner tt`).
