@@ -23,7 +23,9 @@ test: deps build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run signoff/preamp.toml
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 sweeps: sizing polarity
 

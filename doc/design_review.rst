@@ -101,15 +101,17 @@ plan was changed to remove it. The last column names the bench or run that now c
        capacitance and the op-amp as a one-pole integrator that saturates at its slew rate, all together in
        0.5 ns steps, with its parameters from .op, .ac, .noise and a slew run of the blocks. Its noise is off
        for the comparison.
-     - ``model.settle_error_pct`` (row model_settle) at every corner: 3.4, 2.4 and 4.2 % at tt, slow and fast
-       (``signoff sim signoff/preamp.toml model --corner tt,slow,fast``, extracted core).
+     - ``model.settle_error_pct`` (row model_settle) at every corner: MODEL_TT, MODEL_SLOW and MODEL_FAST % at tt,
+       slow and fast in the clean CI run, with the three leaves extracted.
    * - A circuit fault that must move the model. A slip that halves the op-amp's bandwidth slows the model and
        the transistors alike, so ``settle_error_pct`` stays under 10 % and nothing fails. A slip in the drawn
        core's schematic reaches only LVS, because every bench simulates the layout.
      - High
-     - The planted fault is a bias diode a quarter as wide, in the bias mirror, which stays schematic. It moves
-       the model's op-amp bandwidth from 52 to 154 MHz at tt and the active current from 358 uA to 1.11 mA,
-       and the model bench prints the bandwidth (``gbw_mhz``).
+     - The planted fault is a bias diode a quarter as wide, in the bias mirror. With the mirror on its
+       schematic it moved the model's op-amp bandwidth from 52 to 154 MHz at tt and the active current from
+       358 uA to 1.11 mA. Now that the mirror is drawn, the fault patches its schematic and its layout script
+       together, so the benches simulate it and LVS still passes, and the active current goes from 370 uA to
+       1.26 mA. The model bench prints the bandwidth (``gbw_mhz``).
      - The ``[[fault]]`` entry tests/faults/bias_diode_quarter_width.patch, which fails row active in CI.
 
 The channel as a macro for an array
@@ -133,7 +135,7 @@ Rows marked open stay open until the part named in them is built.
      - High
      - Open. The bandwidth is matched to the settling (a larger Miller capacitor or a lower bandwidth in every
        mode) with the gain modes, and a row of our own then bounds the wide-band noise at 40 uV.
-     - The noise bench prints ``noise_wide_uvrms`` (1 kHz to 100 MHz) at every corner: NOISE_WIDE. No row
+     - The noise bench prints ``noise_wide_uvrms`` (1 kHz to 100 MHz) at every corner: 43.7, 35.6 and 53.5 uV at tt, slow and fast in the clean CI run. No row
        holds it yet.
    * - One ``vref`` line for a row of columns. The gain from ``vref`` to the output is about 9, and 640 columns
        draw 16 mA and 2.1 nC from it at each wake-up. Nothing told an integrator how to size its driver.
@@ -152,7 +154,7 @@ Rows marked open stay open until the part named in them is built.
      - ``signoff/colpreamp.toml``: LVS of the macro and of four abutted columns, and the LEF check.
    * - Pitch. At 64 um a column, 640 columns span 41 mm.
      - High
-     - The bias mirror and the clamp are drawn BIAS_W and CLAMP_W wide. Open: the core is redrawn at 32 um with
+     - The bias mirror and the clamp are drawn 15.0 and 7.5 um wide. Open: the core is redrawn at 32 um with
        the gain modes' twelve MIM units.
      - The macro's size in the LEF check of ``signoff/colpreamp.toml``.
    * - Input range at gain 8, slow, 1.62 V. The output rests near 0.46 V and meets the rail near 1.6 V, so the
@@ -172,7 +174,7 @@ Rows marked open stay open until the part named in them is built.
      - Correlated double sampling removes it. The macro's wiring from ``rst`` may add to it, so the macro has a
        pedestal row. A half-size dummy switch is weighed with the core's redraw (open).
      - The read bench prints ``pedestal_mv`` wherever it runs. Row pedestal (35 mV or less) on the whole
-       macro extracted: PEDESTAL.
+       macro extracted: 22.0, 14.3 and 31.7 mV at tt, slow and fast in the clean CI run.
    * - A low-pass on ``vbp`` that only the wake-up bypasses, fast. The filter's capacitor holds the core on
        after ``en`` falls and moves 13 pC or more through ``vref``.
      - High
@@ -184,7 +186,7 @@ Rows marked open stay open until the part named in them is built.
        clamp, which never meets that case.
      - Medium
      - The row holds ``vref`` at its value and sweeps ``out`` from 0 to vdda and back with the clamp closed.
-     - The clamp's row in ``signoff/preamp_clamp.toml``: CLAMP_FIGURES.
+     - The clamp's row in ``signoff/preamp_clamp.toml``: 11.0, 10.1 and 16.8 uA at tt, slow and fast in the clean CI run.
    * - Pin edges. The core is as wide as the pitch and had ``vin``, ``inn``, ``out`` and ``amp`` on one edge and
        the controls on the other, so no wire could reach the planned pin edges without crossing the array.
      - High
@@ -199,4 +201,4 @@ Rows marked open stay open until the part named in them is built.
      - ``signoff/colpreamp.toml`` runs the wake and chain benches on the whole macro extracted, and the chain
        prints the lowest and highest ``sleep``.
      - Rows wake, vref_wake_peak, vref_wake_charge, vref_down_peak and vref_down_charge of
-       ``signoff/colpreamp.toml``: SLEEP_RANGE.
+       ``signoff/colpreamp.toml``: ``sleep`` stays between -0.13 and 1.89 V at tt, -0.11 and 1.69 V at slow and -0.16 and 2.09 V at fast in the clean CI run.

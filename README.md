@@ -35,33 +35,43 @@ five end SIGNOFF PASS in the clean run recorded under Using the repository.
 
 ## Results
 
-Every binding row of the specification is met at tt, slow and fast, with the drawn core extracted
-(capacitance only), the bias mirror and the clamp on their SKY130 schematics and the sequencer on the kit's cell
-netlists of its routed block. The datasheet, `doc/datasheet.md`, gives every figure with its limit, its value at
-each corner, its source and its bench. The main figures are:
+Every binding row of the specification is met at tt, slow and fast, with the core, the bias mirror and the
+clamp drawn and extracted (capacitance only) and the sequencer on the kit's cell netlists of its routed block.
+The whole macro, extracted flat, meets the read rows and the project's own rows for its wiring. The datasheet,
+`doc/datasheet.md`, gives every figure with its limit, its value at each corner, its source and its bench. The
+main figures, from the clean CI run recorded under Using the repository, are:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 |
-| Read settling to 0.1 % (us) | 2.0 or less | 0.57 | 0.61 | 0.53 |
-| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.2 | 15.1 | 19.9 |
-| Phase margin, gain of 8 and reset (deg) | 60 and 45 or more | 82.6, 66.9 | 83.8, 74.1 | 81.4, 60.4 |
-| Wake to 0.1 % from pd release (us) | 5.0 or less | 1.01 | 1.21 | 0.88 |
+| Read settling to 0.1 % (us) | 2.0 or less | 0.56 | 0.60 | 0.53 |
+| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.1 | 15.0 | 19.8 |
+| Phase margin, gain of 8 and reset (deg) | 60 and 45 or more | 82.2, 67.0 | 83.4, 74.1 | 81.0, 60.6 |
+| Wake to 0.1 % from pd release (us) | 5.0 or less | 1.00 | 1.20 | 0.88 |
 | Sleep current, clock running (nA) | 200 or less | 0.2 | 0.1 | 7.4 |
-| Active current (uA) | 500 or less at tt | 358 | | |
-| Model settling against transistors (%) | 10 or less | 3.4 | 2.4 | 4.2 |
+| Active current (uA) | 500 or less at tt | 370 | | |
+| Model settling against transistors (%) | 10 or less | MODEL_TT | MODEL_SLOW | MODEL_FAST |
+| Whole macro: read step (V) and settling (us) | as above | 0.797, 0.56 | 0.798, 0.60 | 0.796, 0.53 |
+| Whole macro: reset pedestal (mV) | 35 or less (own) | 22.0 | 14.3 | 31.7 |
+| Whole macro: wake to 0.1 % (us) | 5.0 or less (own) | 1.35 | 1.20 | 1.35 |
+| Bias mirror: `vbp` to 0.1 % after `en` (us) | 1.2 or less (own) | 0.49 | 0.55 | 0.45 |
+| Clamp: current with `out` swept over the supply (uA) | 50 or less (own) | 11.0 | 10.1 | 16.8 |
 
-The input offset sigma is 0.65 mV (1.5 mV or less), the logic bench around the model fails none of its 573
+The input offset sigma is 0.77 mV (1.5 mV or less), the logic bench around the model fails none of its 573
 checks, the reset test finds no unknown output, and the routed sequencer has no violation and 0.67 and 0.20 ns of
-slack at slow and fast. The 1/f corner of the channel's own noise, a stretch row, is missed at 24 to 36 kHz
-against 20 kHz after three attempts (`doc/notes.md`). The sign-off prints the channel's rows as "on the
-schematic", because the bias mirror, the clamp and the sequencer have no layout of their own.
+slack at slow and fast. The 1/f corner of the channel's own noise, a stretch row, is missed at 25 to 37 kHz
+against 20 kHz after three attempts (`doc/notes.md`). `signoff/preamp.toml` prints its rows as "on the
+schematic", because its benches carry kit standard cells (the bench's drivers and the routed sequencer), which
+are simulated from the kit's netlists. Its three leaves are extracted there. The wake figure of the whole macro
+is set by a dip of about 1 mV for 0.3 ns at the clamp's release, as `doc/notes.md` explains.
 
 The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise
-analysis. It includes the 10 kOhm source and excludes the reset kT/C. `make noise-shares` prints the shares of
+analysis. It includes the 10 kOhm source and excludes the reset kT/C. Over 1 kHz to 100 MHz, the band that a
+sampler integrates, the same bench gives 43.7, 35.6 and 53.5 uV, a printed figure that no row holds yet.
+`make noise-shares` prints the shares of
 the device groups on the schematic: at tt the pair gives 6.3 uV, the mirror 6.3 uV and the bias reference path
 6.1 uV. The same benches at five crossings of the specification's ranges (`make crossings`, with the sequencer's
-Yosys netlist, before the flow) are in `doc/crossings.md`, where every row is met.
+Yosys netlist and the bias mirror and the clamp on their schematics, before the flow and their layouts) are in `doc/crossings.md`, where every row is met.
 
 ## Pins
 
@@ -70,7 +80,7 @@ Yosys netlist, before the flow) are in `doc/crossings.md`, where every row is me
 | `vdda` | supply | metal5 straps, 3 um, across the width at the bottom and the top | analog supply, 1.62 to 1.98 V |
 | `vss` | supply | metal5 straps, 3 um, across the width at the bottom and the top | ground |
 | `vin` | input | top edge, metal3, 2 um | column line, AC-coupled through Cin |
-| `vout` | output | bottom edge, metal3, 2.4 um | amplified column signal, drives a 1 pF sampler |
+| `vout` | output | bottom edge, metal3, 0.8 um | amplified column signal, drives a 1 pF sampler |
 | `vref` | input | metal2 rail, 2 um, across the width at the bottom | reset reference, 0.45 V |
 | `ibias` | input | bottom edge, metal3, 0.5 um | 10 uA bias current, sunk by the chip's reference |
 | `en` | input | metal2 rail, 1 um, across the width at the bottom | bias enable from the sequencer |
@@ -165,10 +175,8 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
 layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
-`signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME took 499 s on 8 cores,
-against the 30 minutes that CI aims at: the flow about a minute, the 158 tests 33 s, the channel's rows 162 s and
-its three planted faults 232 s. Its last lines were SIGNOFF PASS for `signoff/preamp.toml` and for
-`signoff/preamp_core.toml`. `make sizing` and
+`signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME took CI_SECONDS s on 8
+cores, against the 30 minutes that CI aims at: CI_PARTS. Every configuration ended SIGNOFF PASS. `make sizing` and
 `make polarity` run the input-pair sizing sweep and the comparison of the two pair polarities, which write
 `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on
 the schematic, and `make crossings` runs the channel's benches at the crossings of the specification's ranges.

@@ -9,11 +9,12 @@ clocks. Correlated double sampling downstream removes the reset kT/C, the pedest
 
 ## How it is used
 
-A chip places one channel a column. The drawn core (op-amp, feedback capacitors and reset switch) is 64.0 um wide
-and 234.4 um tall, with `vdda` along its top edge, `vss` along its bottom edge and its signal pins on both, so
-channels abut at the column pitch. The bias mirror, the clamp and the sequencer are delivered as SPICE
-subcircuits and SystemVerilog. The sequencer has been through the kit's stock OpenROAD flow as a 60 um square
-block. Every figure below is for one channel with its own sequencer.
+A chip places one channel a column. The channel is a drawn macro, 64.0 um wide (the column pitch) and 278.2 um
+tall, with its LEF (CLASS BLOCK, SYMMETRY X Y). `vin` is the only pin on its top edge, `vout` and `ibias` are on
+its bottom edge, the reference and the three controls are metal2 rails across the whole width at the bottom, and
+`vdda` and `vss` are metal5 straps across the whole width at both ends, so columns abut with nothing drawn
+between them. The sequencer is delivered as SystemVerilog and has been through the kit's stock OpenROAD flow as
+a 60 um square block. Every figure below is for one channel with its own sequencer.
 
 The chip supplies:
 
@@ -26,22 +27,22 @@ The chip supplies:
 
 ## Pins
 
-| Pin | Block | Direction | Description |
-|---|---|---|---|
-| `vdda` | channel | supply | analog supply, 1.62 to 1.98 V |
-| `vss` | channel, sequencer | supply | ground |
-| `vin` | channel | input | column line, AC-coupled through Cin |
-| `vout` | channel | output | amplified column signal, for a 1 pF sampler |
-| `vref` | channel | input | reset reference, 0.45 V |
-| `ibias` | channel | input | 10 uA bias current, sunk by the chip |
-| `en` | channel | input | bias enable, from the sequencer |
-| `rst` | channel | input | reset switch, high closes it, from the sequencer |
-| `clamp` | channel | input | output clamp to `vref`, high closes it, from the sequencer |
-| `vddd` | sequencer | supply | digital supply, 1.62 to 1.98 V |
-| `clk` | sequencer | input | 10 MHz clock |
-| `pd` | sequencer | input | power-down, asynchronous, high asleep |
-| `row_rst` | sequencer | input | row reset, high resets the amplifier once ready |
-| `ready` | sequencer | output | high once the channel is awake and settled |
+| Pin | Block | Direction | Edge and layer | Description |
+|---|---|---|---|---|
+| `vdda` | channel | supply | metal5 straps, 3 um, across the width at both ends | analog supply, 1.62 to 1.98 V |
+| `vss` | channel, sequencer | supply | metal5 straps, 3 um, across the width at both ends | ground |
+| `vin` | channel | input | top edge, metal3, 2 um | column line, AC-coupled through Cin |
+| `vout` | channel | output | bottom edge, metal3, 0.8 um | amplified column signal, for a 1 pF sampler |
+| `vref` | channel | input | metal2 rail, 2 um, bottom | reset reference, 0.45 V |
+| `ibias` | channel | input | bottom edge, metal3, 0.5 um | 10 uA bias current, sunk by the chip |
+| `en` | channel | input | metal2 rail, 1 um, bottom | bias enable, from the sequencer |
+| `rst` | channel | input | metal2 rail, 1 um, bottom | reset switch, high closes it, from the sequencer |
+| `clamp` | channel | input | metal2 rail, 1 um, bottom | output clamp to `vref`, high closes it, from the sequencer |
+| `vddd` | sequencer | supply | | digital supply, 1.62 to 1.98 V |
+| `clk` | sequencer | input | | 10 MHz clock |
+| `pd` | sequencer | input | | power-down, asynchronous, high asleep |
+| `row_rst` | sequencer | input | | row reset, high resets the amplifier once ready |
+| `ready` | sequencer | output | | high once the channel is awake and settled |
 
 ## Operation and timing
 
@@ -73,44 +74,59 @@ sleep. The Miller capacitor hangs on the output while the clamp pulls it back, a
 ## Electrical characteristics
 
 The corners are tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, high resistors and capacitors) and fast (ff, 85 C,
-1.98 V, low resistors and capacitors). The source "extracted" means the drawn core extracted with capacitance
-only, with the bias mirror and the clamp on their SKY130 schematics and the sequencer on the kit's cell netlists
-of its routed block. The sign-off prints these rows as "on the schematic", because the bias mirror, the clamp and
-the sequencer have no layout of their own. Every figure of the table below comes from one command,
-
-    signoff sim signoff/preamp.toml read noise loop offset gain wake sleep active chain model logic flow --corner tt,slow,fast
-
-and the clean CI run (`signoff run signoff/preamp.toml` in `.ci/run`, which ended SIGNOFF PASS) gave the same
-figures. The bench of each row is given in its last column.
+1.98 V, low resistors and capacitors). The source "extracted" means the core, the bias mirror and the clamp drawn
+and extracted with capacitance only, each on its own, with the sequencer on the kit's cell netlists of its routed
+block. "Macro" means the whole channel drawn and extracted flat, wiring between the leaves included. The sign-off
+prints the rows of `signoff/preamp.toml` as "on the schematic", because those benches carry kit standard cells
+(the bench's drivers and the sequencer), which are simulated from the kit's netlists. Every figure of the table
+below comes from the clean CI run (`signoff run` on each configuration in `.ci/run`, every one SIGNOFF PASS). The
+bench of each row is given in its last column.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | extracted | read |
-| Read settling to 0.1 % (us) | 2.0 or less | 0.57 | 0.61 | 0.53 | extracted | read |
-| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.2 | 15.1 | 19.9 | extracted, .noise | noise |
+| Read settling to 0.1 % (us) | 2.0 or less | 0.56 | 0.60 | 0.53 | extracted | read |
+| Reset pedestal, 1 us after the release (mV) | | 22.7 | 14.9 | 32.6 | extracted | read |
+| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.1 | 15.0 | 19.8 | extracted, .noise | noise |
 | of which the 10 kOhm source (uVrms) | | 12.9 | 11.8 | 14.1 | extracted, .noise | noise |
-| Input offset sigma, 30 samples (mV) | 1.5 or less | 0.65 | | | extracted | offset |
-| Systematic input offset (mV) | | -2.45 | -1.40 | -4.39 | extracted | noise |
-| Phase margin, gain of 8 (deg) | 60 or more | 82.6 | 83.8 | 81.4 | extracted | loop |
-| Phase margin, reset (deg) | 45 or more | 66.9 | 74.1 | 60.4 | extracted | loop |
-| Wake to 0.1 % from the release of `pd` (us) | 5.0 or less | 1.01 | 1.21 | 0.88 | extracted | wake |
+| Input-referred noise, 1 kHz to 100 MHz (uVrms) | | 43.7 | 35.6 | 53.5 | extracted, .noise | noise |
+| Input offset sigma, 30 samples (mV) | 1.5 or less | 0.77 | | | extracted | offset |
+| Systematic input offset (mV) | | -2.53 | -1.45 | -4.52 | extracted | noise |
+| Phase margin, gain of 8 (deg) | 60 or more | 82.2 | 83.4 | 81.0 | extracted | loop |
+| Phase margin, reset (deg) | 45 or more | 67.0 | 74.1 | 60.6 | extracted | loop |
+| Wake to 0.1 % from the release of `pd` (us) | 5.0 or less | 1.00 | 1.20 | 0.88 | extracted | wake |
 | Sleep current, both supplies, clock running (nA) | 200 or less | 0.2 | 0.1 | 7.4 | extracted | sleep |
-| Active current, both supplies and the reference (uA) | 500 or less at tt | 358 | 348 | 365 | extracted | active |
+| Active current, both supplies and the reference (uA) | 500 or less at tt | 370 | | | extracted | active |
 | Whole channel with the sequencer, read step (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | extracted | chain |
-| Reference current at wake-up, peak (uA) | 50 or less (own) | 25.3 | 20.5 | 30.1 | extracted | wake |
-| Reference charge at wake-up (pC) | 5.0 or less (own) | 3.14 | 3.08 | 3.30 | extracted | wake |
-| Reference current at power-down, peak (uA) | 50 or less (own) | 18.7 | 8.6 | 28.6 | extracted | chain |
-| Reference charge at power-down (pC) | 5.0 or less (own) | 1.09 | 1.29 | 0.99 | extracted | chain |
-| Gain mismatch sigma over mean, 30 samples (stretch) | 0.1 % or less | 0.033 % | | | extracted | gain |
-| 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 30.1 | 35.7 | 24.3 | extracted, .noise | noise |
-| Model settling against transistors (%) | 10 or less | 3.4 | 2.4 | 4.2 | model and extracted | model |
+| Reference current at wake-up, peak (uA) | 50 or less (own) | 25.3 | 20.7 | 30.1 | extracted | wake |
+| Reference charge at wake-up (pC) | 5.0 or less (own) | 3.08 | 3.03 | 3.24 | extracted | wake |
+| Reference current at power-down, peak (uA) | 50 or less (own) | 19.3 | 9.5 | 29.0 | extracted | chain |
+| Reference charge at power-down (pC) | 5.0 or less (own) | 1.08 | 1.30 | 0.98 | extracted | chain |
+| Gain mismatch sigma over mean, 30 samples (stretch) | 0.1 % or less | 0.032 % | | | extracted | gain |
+| 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 30.7 | 36.6 | 24.7 | extracted, .noise | noise |
+| Model settling against transistors (%) | 10 or less | MODEL_TT | MODEL_SLOW | MODEL_FAST | model and extracted | model |
 | Sequencer bench around the model, failed checks | 0 | 0 of 573 | | | model and RTL | logic |
 | Unknown sequencer outputs after reset | 0 | 0 | | | RTL and gate netlist | logic |
 | Sequencer routing and DRC violations | 0 | 0 | | | routed block | flow |
 | Sequencer worst slack, 5 % derate (ns) | 0 or more | | 0.67 | 0.20 | routed block | flow |
+| Whole macro: read step (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 | macro | read |
+| Whole macro: read settling to 0.1 % (us) | 2.0 or less | 0.56 | 0.60 | 0.53 | macro | read |
+| Whole macro: reset pedestal (mV) | 35 or less (own) | 22.0 | 14.3 | 31.7 | macro | read |
+| Whole macro: wake to 0.1 % (us) | 5.0 or less (own) | 1.35 | 1.20 | 1.35 | macro | wake |
+| Whole macro: reference at wake-up, peak (uA) and charge (pC) | 50 and 5.0 or less (own) | 25.4, 3.08 | 20.8, 3.03 | 30.1, 3.24 | macro | wake |
+| Whole macro: reference at power-down, peak (uA) and charge (pC) | 50 and 5.0 or less (own) | 15.4, 1.09 | 9.0, 1.30 | 24.8, 0.98 | macro | chain |
+| Whole macro: lowest and highest `sleep` over the chain (V) | | -0.13, 1.89 | -0.11, 1.69 | -0.16, 2.09 | macro | chain |
+| Bias mirror: `vbp` to 0.1 % after `en`, into the core (us) | 1.2 or less (own) | 0.49 | 0.55 | 0.45 | extracted | start |
+| Clamp: largest current with `out` swept over the supply (uA) | 50 or less (own) | 11.0 | 10.1 | 16.8 | extracted | clamp_sweep |
 
-The limits marked "own" are the project's, outside the specification, because every column of an array hangs on
-one `vref` line. The active current row of the specification holds at tt only, and the other corners are given
+The limits marked "own" are the project's, outside the specification: the reference rows because every column
+of an array hangs on one `vref` line, the macro's rows because its own wiring couples `rst` into the summing
+node and the controls into `vref` and `vout`, and the leaves' rows because each leaf is signed off on its own.
+The wake figure of the whole macro is set by a dip of about 1 mV for 0.3 ns that the clamp's release couples into
+the output, and the bench's driver gives that line a far faster edge than a chip's line across hundreds of
+columns. The `sleep` line goes up to 0.11 V past the rails at the edges of `en` and `rst`, which forward-biases no
+junction. The wide-band noise is printed for the sampler that integrates the whole closed-loop band, and no row
+holds it yet. The active current row of the specification holds at tt only, and the other corners are given
 for the chip's budget. The offset and the gain mismatch are taken at tt with 30 fixed-seed mismatch samples. The
 logic rows have no process corner, and the flow's slacks are those of the kit's Liberty at ss, -40 C, 1.60 V and
 at ff, -40 C, 1.95 V, both on hold paths. At tt and slow the sleep current is at the resolution of the transient
@@ -148,8 +164,8 @@ parameter files into `model/params`.
 | Output range, gain above a tenth of its reset-level value (V) | 0.19 to 1.67 | 0.18 to 1.50 | 0.21 to 1.84 |
 | Read settling, model against transistors (us) | 0.588 / 0.569 | 0.622 / 0.607 | 0.553 / 0.530 |
 
-The planted fault of the bias diode a quarter as wide raises the model's gain-bandwidth to 154 MHz at tt, and
-the active row fails it at 1.11 mA.
+The planted fault of the bias diode a quarter as wide, drawn and in the schematic alike, fails the active row at
+1.26 mA at tt.
 
 ## Input range and linearity
 
@@ -182,13 +198,20 @@ through the tail, and the noise figures above assume a sink as quiet as an nfet_
 
 ## Rows not met
 
-The 1/f corner of the channel's own noise misses its stretch row of 20 kHz at 30.1, 35.7 and 24.3 kHz at tt,
+The 1/f corner of the channel's own noise misses its stretch row of 20 kHz at 30.7, 36.6 and 24.7 kHz at tt,
 slow and fast. Three attempts are recorded in the design notes: a first cut at 55 kHz at tt, a mirror four times
 larger, which brought it to 31 kHz and was kept, and a longer input pair (29 kHz, but 0.16 V left to the tail at
 slow), which was reverted. What is left is shared about equally by the input pair, the mirror and the bias path
 through `vbp`. The row gates nothing, and the noise row that it serves is met with half its limit
 to spare. Every binding row of the specification is met.
 
-## Layout of the core
+## Layout
 
-![Core layout](plots/preamp_core_layout.png)
+The core, the bias mirror and the clamp are drawn by their own Magic scripts, and the macro's script places them
+from their GDS: the core upside down with its MIM array and `vin` at the top, the bias mirror and the clamp
+below its op-amp, and the rails and straps across the bottom. The four columns on the right are the array that
+the sign-off checks for DRC and LVS, so that columns abut cleanly.
+
+| Core | Macro | Four columns |
+|---|---|---|
+| ![Core layout](plots/preamp_core_layout.png) | ![Macro layout](plots/colpreamp_layout.png) | ![Four abutted columns](plots/colpreamp_array4_layout.png) |
