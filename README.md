@@ -69,8 +69,8 @@ The noise figure is an estimate from `.noise` in the amplify phase, since ngspic
 analysis. It includes the 10 kOhm source and excludes the reset kT/C. Over 1 kHz to 100 MHz, the band that a
 sampler integrates, the same bench gives 43.7, 35.6 and 53.5 uV, a printed figure that no row holds yet.
 `make noise-shares` prints the shares of
-the device groups on the schematic: at tt the pair gives 6.3 uV, the mirror 6.3 uV and the bias reference path
-6.1 uV. The same benches at five crossings of the specification's ranges (`make crossings`, with the sequencer's
+the device groups on the schematic: at tt the pair gives 6.2 uV, the mirror 6.3 uV and the bias reference path
+6.2 uV. The same benches at five crossings of the specification's ranges (`make crossings`, with the sequencer's
 Yosys netlist and the bias mirror and the clamp on their schematics, before the flow and their layouts) are in `doc/crossings.md`, where every row is met.
 
 ## Pins
