@@ -101,7 +101,7 @@ plan was changed to remove it. The last column names the bench or run that now c
        capacitance and the op-amp as a one-pole integrator that saturates at its slew rate, all together in
        0.5 ns steps, with its parameters from .op, .ac, .noise and a slew run of the blocks. Its noise is off
        for the comparison.
-     - ``model.settle_error_pct`` (row model_settle) at every corner: MODEL_TT, MODEL_SLOW and MODEL_FAST % at tt,
+     - ``model.settle_error_pct`` (row model_settle) at every corner: 2.4, 1.6 and 2.9 % at tt,
        slow and fast in the clean CI run, with the three leaves extracted.
    * - A circuit fault that must move the model. A slip that halves the op-amp's bandwidth slows the model and
        the transistors alike, so ``settle_error_pct`` stays under 10 % and nothing fails. A slip in the drawn

@@ -50,8 +50,8 @@ main figures, from the clean CI run recorded under Using the repository, are:
 | Wake to 0.1 % from pd release (us) | 5.0 or less | 1.00 | 1.20 | 0.88 |
 | Sleep current, clock running (nA) | 200 or less | 0.2 | 0.1 | 7.4 |
 | Active current (uA) | 500 or less at tt | 370 | | |
-| Model settling against transistors (%) | 10 or less | MODEL_TT | MODEL_SLOW | MODEL_FAST |
-| Whole macro: read step (V) and settling (us) | as above | 0.797, 0.56 | 0.798, 0.60 | 0.796, 0.53 |
+| Model settling against transistors (%) | 10 or less | 2.4 | 1.6 | 2.9 |
+| Whole macro: read step (V) and settling (us) | 0.784 to 0.816; 2.0 or less | 0.797, 0.56 | 0.798, 0.60 | 0.796, 0.53 |
 | Whole macro: reset pedestal (mV) | 35 or less (own) | 22.0 | 14.3 | 31.7 |
 | Whole macro: wake to 0.1 % (us) | 5.0 or less (own) | 1.35 | 1.20 | 1.35 |
 | Bias mirror: `vbp` to 0.1 % after `en` (us) | 1.2 or less (own) | 0.49 | 0.55 | 0.45 |
@@ -65,13 +65,13 @@ schematic", because its benches carry kit standard cells (the bench's drivers an
 are simulated from the kit's netlists. Its three leaves are extracted there. The wake figure of the whole macro
 is set by a dip of about 1 mV for 0.3 ns at the clamp's release, as `doc/notes.md` explains.
 
-The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise
-analysis. It includes the 10 kOhm source and excludes the reset kT/C. Over 1 kHz to 100 MHz, the band that a
-sampler integrates, the same bench gives 43.7, 35.6 and 53.5 uV, a printed figure that no row holds yet.
-`make noise-shares` prints the shares of
-the device groups on the schematic: at tt the pair gives 6.2 uV, the mirror 6.3 uV and the bias reference path
-6.2 uV. The same benches at five crossings of the specification's ranges (`make crossings`, with the sequencer's
-Yosys netlist and the bias mirror and the clamp on their schematics, before the flow and their layouts) are in `doc/crossings.md`, where every row is met.
+The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise analysis.
+It includes the 10 kOhm source and excludes the reset kT/C. Over 1 kHz to 100 MHz, the band that a sampler
+integrates, the same bench gives 43.7, 35.6 and 53.5 uV, a printed figure that no row holds yet. `make
+noise-shares` prints the shares of the device groups on the schematic: at tt the pair gives 6.2 uV, the mirror 6.3
+uV and the bias reference path 6.2 uV. The same benches at five crossings of the specification's ranges (`make
+crossings`, with the sequencer's Yosys netlist and the bias mirror and the clamp on their schematics, before the
+flow and their layouts) are in `doc/crossings.md`, where every row is met.
 
 ## Pins
 
@@ -175,16 +175,18 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
 layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
-`signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME took CI_SECONDS s on 8
-cores, against the 30 minutes that CI aims at: CI_PARTS. Every configuration ended SIGNOFF PASS. `make sizing` and
-`make polarity` run the input-pair sizing sweep and the comparison of the two pair polarities, which write
-`doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on
-the schematic, and `make crossings` runs the channel's benches at the crossings of the specification's ranges.
-`make model-noise` and `make model-linearity` run the channel's real-number model in Icarus at tt, slow and fast:
-a noise record of 4 ms compared with the .noise figure of each corner's parameter file, and a sweep of pixel falls
-up to and past the output's limit. They read `model/params` at run time, take about three minutes and 20 s a
-corner, run two corners at once with `make -j2`, and write their figures to `doc/model_runs.md` with plots in
-`doc/plots`. `make model-noise` fails when the model's noise differs from .noise by more than 15 %.
+`signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME
+took 677 s on 8 cores, against the 30 minutes that CI aims at: the flow 73 s, the 166 tests 34 s, the whole macro's
+rows 203 s and its fault 16 s, the channel's rows 189 s and its two faults 87 s, and the three leaves about a
+minute together. Every configuration ended SIGNOFF PASS. `make sizing` and `make polarity` run the input-pair
+sizing sweep and the comparison of the two pair polarities, which write `doc/plots/sizing.png` and
+`doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on the schematic, and `make
+crossings` runs the channel's benches at the crossings of the specification's ranges. `make model-noise` and `make
+model-linearity` run the channel's real-number model in Icarus at tt, slow and fast: a noise record of 4 ms
+compared with the .noise figure of each corner's parameter file, and a sweep of pixel falls up to and past the
+output's limit. They read `model/params` at run time, take about three minutes and 20 s a corner, run two corners
+at once with `make -j2`, and write their figures to `doc/model_runs.md` with plots in `doc/plots`. `make
+model-noise` fails when the model's noise differs from .noise by more than 15 %.
 
 The benches are limited by their count of time points, never by seconds. The table gives each bench's points and
 wall time at tt, run alone with `signoff sim CONFIG BENCH --corner tt` on the extracted leaves (the whole macro

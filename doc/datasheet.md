@@ -104,7 +104,7 @@ bench of each row is given in its last column.
 | Reference charge at power-down (pC) | 5.0 or less (own) | 1.08 | 1.30 | 0.98 | extracted | chain |
 | Gain mismatch sigma over mean, 30 samples (stretch) | 0.1 % or less | 0.032 % | | | extracted | gain |
 | 1/f corner of the channel's own noise (stretch, kHz) | 20 or less | 30.7 | 36.6 | 24.7 | extracted, .noise | noise |
-| Model settling against transistors (%) | 10 or less | MODEL_TT | MODEL_SLOW | MODEL_FAST | model and extracted | model |
+| Model settling against transistors (%) | 10 or less | 2.4 | 1.6 | 2.9 | model and extracted | model |
 | Sequencer bench around the model, failed checks | 0 | 0 of 573 | | | model and RTL | logic |
 | Unknown sequencer outputs after reset | 0 | 0 | | | RTL and gate netlist | logic |
 | Sequencer routing and DRC violations | 0 | 0 | | | routed block | flow |
@@ -149,20 +149,23 @@ the output level. The bias comes up after `en` by the diode node's own equation,
 carries no pedestal at the reset's release and no mismatch.
 
 The model bench takes the parameters from `.op`, `.ac`, `.noise` and a slew run of the blocks at each corner,
-with the core extracted, and compares the model's read with the transistors'. `make model-params` copies its
-parameter files into `model/params`.
+with the three leaves extracted, and compares the model's read with the transistors'. The table comes from its
+runs in the clean CI run. `make model-params` copies its parameter files into `model/params`, which the logic
+bench and the long runs read. The files there were written before the leaves were drawn and before the bench
+held the op-amp's output for its capacitances, so they give a summing-node capacitance of 0.43 pF where the
+table gives 0.17 pF at tt.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| Op-amp gain-bandwidth (MHz) | 52.0 | 52.8 | 52.2 |
-| Loop gain at the reset level (dB) | 46.1 | 49.2 | 42.1 |
-| Feedback factor Cf / (Cin + Cf + Cp) | 0.102 | 0.102 | 0.100 |
-| Summing-node capacitance Cp (pF) | 0.43 | 0.45 | 0.43 |
-| Slew rate, rising output (V/us) | 31.4 | 27.3 | 35.0 |
-| Input-referred white noise (nV/rtHz) | 16.3 | 14.4 | 18.9 |
+| Op-amp gain-bandwidth (MHz) | 53.9 | 54.8 | 53.9 |
+| Loop gain at the reset level (dB) | 46.4 | 49.4 | 42.4 |
+| Feedback factor Cf / (Cin + Cf + Cp) | 0.107 | 0.107 | 0.107 |
+| Summing-node capacitance Cp (pF) | 0.17 | 0.20 | 0.15 |
+| Slew rate, rising output (V/us) | 32.5 | 28.4 | 35.8 |
+| Input-referred white noise (nV/rtHz) | 16.2 | 14.3 | 18.8 |
 | Wake time constant of the bias node (us) | 0.025 | 0.024 | 0.027 |
-| Output range, gain above a tenth of its reset-level value (V) | 0.19 to 1.67 | 0.18 to 1.50 | 0.21 to 1.84 |
-| Read settling, model against transistors (us) | 0.588 / 0.569 | 0.622 / 0.607 | 0.553 / 0.530 |
+| Output range, gain above a tenth of its reset-level value (V) | 0.20 to 1.67 | 0.18 to 1.49 | 0.22 to 1.84 |
+| Read settling, model against transistors (us) | 0.578 / 0.564 | 0.612 / 0.602 | 0.542 / 0.527 |
 
 The planted fault of the bias diode a quarter as wide, drawn and in the schematic alike, fails the active row at
 1.26 mA at tt.
