@@ -232,7 +232,9 @@ on `vdda`, the input pair sits in its own n-well on the common source as a commo
 end dummies, the mirror's 24 units (W 8 um, L 16 um) are interdigitated in four rows between dummies in a ring of
 substrate taps with the second stage, and the Miller capacitor and the 3 by 3 MIM array close the stack, with Cf
 in the centre of the array. Every port is a labelled pin on metal, `vdda` along the top and `vss` along the
-bottom, and the op-amp's output `amp` and the feedback node `out` are separate pins that `colpreamp` joins.
+bottom. The op-amp's output `amp` and the feedback node `out` are separate pins that the macro joins, each in a
+metal3 lane of its own up to the op-amp's edge, where `rst`, `sleep`, `vbp` and `vref` also arrive, and the
+script names the lane and metal of every net that crosses the core.
 `make layout` writes `build/layout/preamp_core.gds` and `make layout-png` draws the pictures below.
 
 The bias mirror (`layout/preamp_bias.tcl`, 15.0 by 22.4 um) has its reference diode drawn as one unit of the
