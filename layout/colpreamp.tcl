@@ -199,20 +199,24 @@ foreach x [list 0.9 20.0 32.0 44.0] {
 
 # ---------------------------------------------------------------------------
 # jogs between the leaves and the core
+
+# a leaf's top pin up to a metal2 track; returns the pin's x
+proc rise {cell name x track} {
+    lassign [pin_span $cell $name $x] x1 x2
+    rect m3 $x1 [leaf_top_of $cell] $x2 $track+0.25
+    set x [pin_x $cell $name $x]
+    via2 $x $track
+    return $x
+}
+
 # sleep: bias top pin to the core's sleep lane, on the low track
-set x [pin_x preamp_bias sleep $bias_x]
-lassign [pin_span preamp_bias sleep $bias_x] x1 x2
-rect m3 $x1 [leaf_top_of preamp_bias] $x2 $track_low+0.25
-via2 $x $track_low
+set x [rise preamp_bias sleep $bias_x $track_low]
 rect m2 $core_lane_sleep $track_low-0.2 $x $track_low+0.2
 via2 $core_lane_sleep $track_low
 rect m3 $core_lane_sleep-0.2 $track_low $core_lane_sleep+0.2 $core_y
 
 # vbp: bias top pin to the core's metal2 vbp, on the high track
-set x [pin_x preamp_bias vbp $bias_x]
-lassign [pin_span preamp_bias vbp $bias_x] x1 x2
-rect m3 $x1 [leaf_top_of preamp_bias] $x2 $track_high+0.25
-via2 $x $track_high
+set x [rise preamp_bias vbp $bias_x $track_high]
 rect m2 $core_lane_vbp $track_high-0.2 $x $track_high+0.2
 rect m2 $core_lane_vbp-0.2 $track_high-0.2 $core_lane_vbp+0.2 $core_y
 
@@ -222,14 +226,11 @@ lassign $core_vout vout_x1 vout_x2
 rect m3 $vout_x1 $track_low-0.25 $vout_x2 $core_y
 
 # Below the leaves the trunk narrows to 0.8 um, because each crossing of a control rail couples its edges into
-# the output (0.45 fF from the clamp rail at 2.4 um put a 1.3 mV spike on vout at the clamp's release).
+# the output (0.45 fF from the clamp rail at 2.4 um, 0.26 fF at 0.8 um).
 set pin_x [expr {($vout_x1 + $vout_x2) / 2.0}]
 set vout_x1 [expr {$pin_x - 0.4}]
 set vout_x2 [expr {$pin_x + 0.4}]
-set x [pin_x preamp_clamp out $clamp_x]
-lassign [pin_span preamp_clamp out $clamp_x] x1 x2
-rect m3 $x1 [leaf_top_of preamp_clamp] $x2 $track_low+0.25
-via2 $x $track_low
+set x [rise preamp_clamp out $clamp_x $track_low]
 rect m2 $x $track_low-0.2 $pin_x $track_low+0.2
 via2 $pin_x $track_low
 
