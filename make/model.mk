@@ -27,14 +27,14 @@ MODEL_NOISE_FALL = 0.1
 .PRECIOUS: $(MODEL_BUILD)/%_tb.vvp $(MODEL_BUILD)/linearity/%/falls.txt
 
 model-noise: $(foreach corner,$(MODEL_CORNERS),$(MODEL_BUILD)/noise/$(corner)/samples.txt)
-	$(PYTHON) benches/model_runs.py noise $(MODEL_CORNERS) --runs $(MODEL_BUILD)/noise --params model/params \
+	$(PYTHON) model/model_runs.py noise $(MODEL_CORNERS) --runs $(MODEL_BUILD)/noise --params model/params \
 	  --doc $(MODEL_RECORD) --plots $(MODEL_PLOTS)
 
 model-linearity: $(foreach corner,$(MODEL_CORNERS),$(MODEL_BUILD)/linearity/$(corner)/samples.txt)
-	$(PYTHON) benches/model_runs.py linearity $(MODEL_CORNERS) --runs $(MODEL_BUILD)/linearity --params model/params \
+	$(PYTHON) model/model_runs.py linearity $(MODEL_CORNERS) --runs $(MODEL_BUILD)/linearity --params model/params \
 	  --doc $(MODEL_RECORD) --plots $(MODEL_PLOTS)
 
-$(MODEL_BUILD)/%_tb.vvp: benches/%_tb.sv $(MODEL_SOURCE)
+$(MODEL_BUILD)/%_tb.vvp: model/%_tb.sv $(MODEL_SOURCE)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $(MODEL_SOURCE) $<
 
@@ -50,9 +50,9 @@ $(MODEL_BUILD)/noise/%/samples.txt: $(MODEL_BUILD)/model_noise_tb.vvp model/para
 	mv $@.part $@; \
 	echo "model noise run at $*: $$(sed -n 's/seconds //p' $(@D)/run.txt) s"
 
-$(MODEL_BUILD)/linearity/%/falls.txt: benches/model_runs.py model/params/%.txt make/model.mk
+$(MODEL_BUILD)/linearity/%/falls.txt: model/model_runs.py model/params/%.txt make/model.mk
 	@mkdir -p $(@D)
-	$(PYTHON) benches/model_runs.py falls model/params/$*.txt $@ --vref $(MODEL_VREF)
+	$(PYTHON) model/model_runs.py falls model/params/$*.txt $@ --vref $(MODEL_VREF)
 
 $(MODEL_BUILD)/linearity/%/samples.txt: $(MODEL_BUILD)/model_linearity_tb.vvp $(MODEL_BUILD)/linearity/%/falls.txt \
   model/params/%.txt make/model.mk

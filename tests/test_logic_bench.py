@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rtl"))
 import logic_bench  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -91,7 +91,7 @@ def test_reset_test_counts_unknown_outputs(tmp_path):
     # the first pd and the output change at the second.
     tools_present()
     output = logic_bench.simulate(tmp_path, "reset", "logic_reset_tb",
-                                  [CASES / "sequencer_unknown_clamp.sv", ROOT / "benches" / "logic_reset_tb.sv"])
+                                  [CASES / "sequencer_unknown_clamp.sv", ROOT / "rtl" / "logic_reset_tb.sv"])
     assert logic_bench.figure(output, "unknown_outputs") == 82
 
 
@@ -122,7 +122,7 @@ def test_missing_sequencer_fails_everything(tmp_path, capsys):
 
 def test_command_line_exit_status(tmp_path):
     tools_present()
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic_bench.py"), "--folder", str(tmp_path),
+    result = subprocess.run([sys.executable, str(ROOT / "rtl" / "logic_bench.py"), "--folder", str(tmp_path),
                              "--bench", str(CASES / "logic_tb_fatal.sv")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "failures" not in result.stdout

@@ -30,7 +30,7 @@ def read(tmp_path, parameters):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog or vvp is not on PATH"
     program = tmp_path / "read.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "colpreamp_model.sv"),
-                            str(ROOT / "benches" / "model_read_tb.sv")], capture_output=True, text=True)
+                            str(ROOT / "model" / "model_read_tb.sv")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     output = tmp_path / "read.txt"
     return subprocess.run(["vvp", "-n", str(program), f"+colpreamp_params={parameters}", "+vdd=1.8",

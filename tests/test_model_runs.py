@@ -9,10 +9,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import model_runs  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "benches" / "model_runs.py"
+SCRIPT = ROOT / "model" / "model_runs.py"
 
 
 def white_noise(density, step, count, seed):

@@ -408,7 +408,7 @@ def plot_histogram(results, output):
         axis.legend(fontsize=6.5, loc="upper right")
     axes[0][0].set_ylabel("density (1/uV)", fontsize=8)
     figure.suptitle("Model noise from 1 kHz to 1 MHz against a Gaussian of the .noise rms", fontsize=9)
-    figure.text(0.01, 0.01, "make model-noise: benches/model_noise_tb.sv, FFT band limit", fontsize=6.5,
+    figure.text(0.01, 0.01, "make model-noise: model/model_noise_tb.sv, FFT band limit", fontsize=6.5,
                 color="dimgrey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, output)
@@ -473,7 +473,7 @@ def plot_linearity(results, output):
     whole.legend(fontsize=7, loc="lower left")
     zoom.set_title("near the output limit", fontsize=8)
     figure.suptitle("Gain error of the channel model against the pixel fall (grey: 0.1 % dotted, 2 % dashed)", fontsize=9)
-    figure.text(0.01, 0.01, "make model-linearity: benches/model_linearity_tb.sv, one reset, release and fall a read",
+    figure.text(0.01, 0.01, "make model-linearity: model/model_linearity_tb.sv, one reset, release and fall a read",
                 fontsize=6.5, color="dimgrey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, output)
@@ -503,7 +503,7 @@ def noise_section(results, histogram, density, doc):
     lines = [
         NOISE_HEADING,
         "",
-        paragraph(f"`make model-noise` runs `benches/model_noise_tb.sv` once at each corner with the model's noise on. The "
+        paragraph(f"`make model-noise` runs `model/model_noise_tb.sv` once at each corner with the model's noise on. The "
         f"channel is enabled with the clamp open, the reset is released once and the pixel is held constant. The "
         f"output is sampled every {first['step_s'] * 1e9:g} ns for {first['record_s'] * 1e3:.2f} ms from 10 us "
         f"after the release. A pixel fall of {first['fall_v'] * 1e3:.0f} mV at the end of the run measures the "
@@ -552,7 +552,7 @@ def linearity_section(results, output, doc):
     lines = [
         LINEARITY_HEADING,
         "",
-        paragraph("`make model-linearity` runs `benches/model_linearity_tb.sv` at each corner with the model's noise off. "
+        paragraph("`make model-linearity` runs `model/model_linearity_tb.sv` at each corner with the model's noise off. "
         "Every read is a reset of 5 us with the pixel at its level, a release, and 1 us later a pixel fall over "
         "20 ns, as in the read bench. The falls run from a few mV to a little past the fall that takes the output "
         "from its reset level to out_high_v. The gain is the output step over the fall, from 0.5 us averages "

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,11 +78,17 @@ def read_figures(text, names):
     return {name: found[name] for name in names}
 
 
+def deck_path(deck_name):
+    """The model's own decks sit beside this script, and the channel's read in benches."""
+    own = Path(__file__).resolve().parent / deck_name
+    return own if own.is_file() else ROOT / "benches" / deck_name
+
+
 def run_spice(deck_name, folder, header, netlist, names, lines=None):
     """Runs a deck of the bench and returns the figures it printed, and with lines also the log's lines
     that begin with that word."""
     deck = folder / deck_name
-    deck.write_text(prepare_deck(ROOT / "benches" / deck_name, header, netlist))
+    deck.write_text(prepare_deck(deck_path(deck_name), header, netlist))
     log = folder / (deck.stem + ".log")
     result = subprocess.run(["ngspice", "-b", "-o", str(log), deck.name], cwd=folder,
                             capture_output=True, text=True, timeout=3600)
@@ -166,7 +172,7 @@ def band_rms(white, flicker, low=NOISE_BAND[0], high=NOISE_BAND[1]):
 
 
 def write_parameters(path, parameters, curve, corner):
-    lines = [f"# Channel model parameters at {corner}, written by benches/model_bench.py from block runs"]
+    lines = [f"# Channel model parameters at {corner}, written by model/model_bench.py from block runs"]
     lines += [f"{name} {parameters[name]:.6e}" for name in PARAMETERS]
     lines += ["# open-loop DC gain against the output level"]
     lines += [f"output_gain {level:.6e} {gain:.6e}" for level, gain in curve]
@@ -176,7 +182,7 @@ def write_parameters(path, parameters, curve, corner):
 def model_read(folder, parameters_file, vdd, vref):
     program = folder / "model_read.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "colpreamp_model.sv"),
-                            str(ROOT / "benches" / "model_read_tb.sv")], capture_output=True, text=True)
+                            str(ROOT / "model" / "model_read_tb.sv")], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed: {build.stderr.strip()}")
     output = folder / "model_read.txt"

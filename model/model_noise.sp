@@ -7,7 +7,7 @@
 * reset open
 vrst rst_in 0 0
 
-.include amplify_channel.cir
+.include ../benches/amplify_channel.cir
 
 .control
 op

@@ -80,8 +80,8 @@ def main(argv=None):
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "wake_sequencer.sv"))
     parser.add_argument("--model", default=str(ROOT / "model" / "colpreamp_model.sv"))
     parser.add_argument("--params", default=str(ROOT / "model" / "params" / "tt.txt"))
-    parser.add_argument("--bench", default=str(ROOT / "benches" / "logic_tb.sv"))
-    parser.add_argument("--reset-bench", default=str(ROOT / "benches" / "logic_reset_tb.sv"))
+    parser.add_argument("--bench", default=str(ROOT / "rtl" / "logic_tb.sv"))
+    parser.add_argument("--reset-bench", default=str(ROOT / "rtl" / "logic_reset_tb.sv"))
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = parser.parse_args(argv)
 

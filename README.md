@@ -122,7 +122,7 @@ output level, so that the loop loads the line near the input pole as it does on 
 after `en` by the diode node's equation, the clamp pulls the output to `vref`, and seeded white and flicker
 generators add the input-referred noise of `.noise` at the pixel source. It carries no pedestal and no mismatch.
 
-The model bench (`benches/model_bench.py`, bench `model`) runs `.op`, `.ac`, `.noise` and a slew run of the
+The model bench (`model/model_bench.py`, bench `model`) runs `.op`, `.ac`, `.noise` and a slew run of the
 blocks at each corner through the sign-off's header and netlist, with the core extracted, and reads the
 capacitances of the feedback network and the summing node, the op-amp's gain against the output level, its
 gain-bandwidth and slew rate, the reset switch, the bias node and the clamp from transfer functions and node
@@ -132,11 +132,11 @@ model-params` copies its parameter files into `model/params`, where the logic be
 
 ## Logic bench
 
-The logic bench (`benches/logic_tb.sv`) runs the sequencer's RTL in Icarus with the channel model on its outputs,
+The logic bench (`rtl/logic_tb.sv`) runs the sequencer's RTL in Icarus with the channel model on its outputs,
 as the chip's column controller would. It follows sleep with the clock running, the wake edge by edge, row resets,
 reads of a 100 mV pixel fall, a power-down in mid-read with the clock stopped, pd pulses shorter than a clock and
 `row_rst` toggling through a wake. Its levels come from the inputs and the model's own parameters, so the
-parameter file can be regenerated without touching it. The reset test (`benches/logic_reset_tb.sv`) starts the
+parameter file can be regenerated without touching it. The reset test (`rtl/logic_reset_tb.sv`) starts the
 sequencer with every flop and input unknown, asserts pd once and counts the samples in which an output is X or Z
 through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
 the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out

@@ -8,7 +8,7 @@ two corners at once, and the raw samples stay in `build/model`.
 
 ## Noise in the amplify phase
 
-`make model-noise` runs `benches/model_noise_tb.sv` once at each corner with the model's noise on. The channel is
+`make model-noise` runs `model/model_noise_tb.sv` once at each corner with the model's noise on. The channel is
 enabled with the clamp open, the reset is released once and the pixel is held constant. The output is sampled every
 10 ns for 3.99 ms from 10 us after the release. A pixel fall of 100 mV at the end of the run measures the gain,
 which refers the output to the input. The record is detrended, put under a Hann window and integrated from 1 kHz to
@@ -43,7 +43,7 @@ block runs"; "Channel model parameters at tt, written by benches/model_bench.py 
 
 ## Gain linearity
 
-`make model-linearity` runs `benches/model_linearity_tb.sv` at each corner with the model's noise off. Every read
+`make model-linearity` runs `model/model_linearity_tb.sv` at each corner with the model's noise off. Every read
 is a reset of 5 us with the pixel at its level, a release, and 1 us later a pixel fall over 20 ns, as in the read
 bench. The falls run from a few mV to a little past the fall that takes the output from its reset level to
 out_high_v. The gain is the output step over the fall, from 0.5 us averages before the fall and at the end of the
