@@ -3,8 +3,7 @@
 .include preamp_opamp.spice
 .include preamp_feedback.spice
 
-* The op-amp's output (amp) and the feedback node (out) are separate pins, joined one level up, so that the loop
-* bench can break the loop between them on the extracted core.
+* amp and out are joined one level up, so the loop bench can break the loop between them
 .subckt preamp_core vdda vss vin vref inn amp out vbp sleep rst
 xopamp vdda vss vref inn amp vbp sleep preamp_opamp
 xfeedback vin inn out rst vss preamp_feedback

@@ -2,8 +2,7 @@
 
 .subckt preamp_feedback vin inn out rst vss
 
-* nine equal 0.5 pF MIM units (15.66 um square), eight for Cin and one for Cf, so the ratio is set by matching alone;
-* top plates on the summing node, bottom plates on the driven nodes
+* eight 0.5 pF units for Cin and one for Cf, top plates on inn
 xcin1 inn vin sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin2 inn vin sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin3 inn vin sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -14,8 +13,7 @@ xcin7 inn vin sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin8 inn vin sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf inn out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* reset switch, weak on purpose: Ron is 117 kOhm at fast and 172 kOhm at slow (Ron Cf 86 ns), so Cf and not the
-* switch carries the feedback at the loop's crossover in reset too
+* weak reset switch, so Cf still sets the reset loop's crossover
 xreset inn rst out vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends preamp_feedback

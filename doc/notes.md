@@ -1,7 +1,31 @@
 # Design notes
 
-Each entry is a failure met while designing the channel, with its cause and the fix. Figures come from
+The first section gives the reasons behind the device sizes. Every later entry is a failure met while designing
+the channel, with its cause and the fix. Figures come from
 `signoff sim signoff/preamp.toml BENCH --corner NAME` on the schematic unless an entry says otherwise.
+
+## Reasons behind the device sizes
+
+The netlists in `circuits/` give each device one short line. The longer reasons, from the sizing sweeps and the
+failures below, are kept here.
+
+| Device | Size | Reason |
+|---|---|---|
+| op-amp tail | W 300 um, L 1 um, 15 units | 15 times the bias diode (150 uA). L 1 um for output resistance, and wide so that it stays saturated with the 0.22 V that the pair leaves it at slow. |
+| input pair | W 600 um, L 0.25 um | On the flat floor of the sizing sweep (0.55 pF at the summing node against Cin = 4 pF), short for headroom (0.23 V left to the tail at slow). No wider, because the bias noise on the tail couples into the summing node through the pair's gate capacitance (see "Wider pair gave more noise in the channel"). |
+| mirror load | W 96 um, L 16 um | 1536 um2 a device for the 1/f corner. A W/L of 6 keeps Vov near 0.3 V and gm_n/gm_p at 0.36, and the systematic offset where a shorter, narrower mirror put it. |
+| second stage | nfet W 40 um, L 1 um; pfet W 400 um, L 1 um | 200 uA. L 1 um keeps the x1 node light for the non-dominant pole. |
+| Miller capacitor and nulling resistor | 3 pF MIM, about 1 kOhm | The resistor is about 1/gm of the second stage. |
+| sleep switch on x1 | W 1 um, L 0.15 um | Pulls the first-stage output low, so the second stage is off. |
+| Cin and Cf | nine 0.5 pF MIM units, 15.66 um square | Eight for Cin and one for Cf, so the ratio is set by matching alone. Top plates on the summing node, bottom plates on the driven nodes. |
+| reset switch | W 0.42 um, L 8 um | Weak on purpose: Ron is 117 kOhm at fast and 172 kOhm at slow (Ron Cf 86 ns), so Cf and not the switch carries the feedback at the loop's crossover in reset too. |
+| bias diode | W 20 um, L 1 um | One unit of the tail (15 units) and of the second-stage source (20 units) at 10 uA. |
+| bias reference switch | W 4 um, L 0.5 um | Wide enough that its drop leaves the chip's sink in saturation. |
+| vbp pull-up | W 0.42 um, L 0.15 um | Weak, so that vbp rises over about 30 ns at power-down, since a faster fall of the tail node reaches vref through the input pair's gate. |
+| sleep inverter | pfet L 8 um, nfet W 0.5 um, L 0.5 um | The long pull-up makes sleep rise slowly at power-down, since a fast fall of the first-stage output reaches vref through the pair's gate-drain capacitance (see "Reference inrush at wake-up and power-down"). |
+| sleep hold capacitor | 6 um square MIM, about 80 fF | The edges of en and rst, coupled through the inverter's long pull-up and 12 fF of the core's wiring, then move sleep by 0.2 V at most and forward-bias no junction (see "Kicks on the sleep line"). |
+| clamp switch | W 0.42 um, L 0.15 um | Minimum, on the output side, so that the node between switch and resistor rests at vref and dumps no charge into it when the clamp closes. Above vref its source rides up on the resistor, which limits the current to 4 uA at slow and 17 uA at fast for a full swing. |
+| clamp resistor | 36 um of high-resistance poly, W 0.35 um | Two straight 18 um segments, which halve the drawn cell's height for one more contact end. 37 kOhm with the switch at fast and 49 kOhm at slow, so that a column never draws more than 50 uA from the shared vref line, and the op-amp can still pull the output away and bring it back at wake-up. |
 
 ## False operating point in the amplify phase
 
