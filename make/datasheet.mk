@@ -1,8 +1,17 @@
-# Curves of the datasheet: the read step and the noise spectrum at each corner, on the extracted core
+# Datasheet: its tables from the last sign-off, and its curves
 
+DATASHEET = doc/datasheet.md
+DATASHEET_OUT ?= $(DATASHEET)
+DATASHEET_TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 DATASHEET_RUNS = $(BUILD)/signoff/preamp.sim.read+noise/spec
 
-.PHONY: datasheet-plots
+.PHONY: datasheet datasheet-plots
+
+# The tables come from build/signoff, so make signoff runs first.
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(DATASHEET) --runs $(BUILD)/signoff --lef $(BUILD)/layout/colpreamp.lef \
+	  --tech-lef $(DATASHEET_TECH_LEF) --output $(DATASHEET_OUT)
+
 datasheet-plots: build
 	$(SIGNOFF) sim signoff/preamp.toml read noise --corner tt,slow,fast
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) --read doc/plots/read_step.png \

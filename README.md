@@ -37,81 +37,21 @@ five end SIGNOFF PASS in the clean run recorded under Using the repository.
 
 Every binding row of the specification is met at tt, slow and fast, with the core, the bias mirror and the
 clamp drawn and extracted (capacitance only) and the sequencer on the kit's cell netlists of its routed block.
-The whole macro, extracted flat, meets the read rows and the project's own rows for its wiring. The datasheet,
-`doc/datasheet.md`, gives every figure with its limit, its value at each corner, its source and its bench. The
-main figures, from the clean CI run recorded under Using the repository, are:
+The whole macro, extracted flat, meets the read rows and the project's own rows for its wiring. The main figures,
+from the sign-off of the clean CI run recorded under Using the repository, are:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.797 | 0.798 | 0.796 |
-| Read settling to 0.1 % (us) | 2.0 or less | 0.56 | 0.60 | 0.53 |
 | Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.1 | 15.0 | 19.8 |
-| Phase margin, gain of 8 and reset (deg) | 60 and 45 or more | 82.2, 67.0 | 83.4, 74.1 | 81.0, 60.6 |
-| Wake to 0.1 % from pd release (us) | 5.0 or less | 1.00 | 1.20 | 0.88 |
-| Sleep current, clock running (nA) | 200 or less | 0.2 | 0.1 | 7.4 |
-| Active current (uA) | 500 or less at tt | 370 | | |
-| Model settling against transistors (%) | 10 or less | 2.4 | 1.6 | 2.9 |
-| Whole macro: read step (V) and settling (us) | 0.784 to 0.816; 2.0 or less | 0.797, 0.56 | 0.798, 0.60 | 0.796, 0.53 |
-| Whole macro: reset pedestal (mV) | 35 or less (own) | 22.0 | 14.3 | 31.7 |
-| Whole macro: wake to 0.1 % (us) | 5.0 or less (own) | 1.35 | 1.20 | 1.35 |
-| Bias mirror: `vbp` to 0.1 % after `en` (us) | 1.2 or less (own) | 0.49 | 0.55 | 0.45 |
-| Clamp: current with `out` swept over the supply (uA) | 50 or less (own) | 11.0 | 10.1 | 16.8 |
+| Read settling to 0.1 % for a 100 mV fall (us) | 2 or less | 0.56 | 0.60 | 0.53 |
+| Active current, both supplies and the reference (uA) | 500 or less at tt | 370 | | |
 
-The input offset sigma is 0.77 mV (1.5 mV or less), the logic bench around the model fails none of its 573
-checks, the reset test finds no unknown output, and the routed sequencer has no violation and 0.67 and 0.20 ns of
-slack at slow and fast. The 1/f corner of the channel's own noise, a stretch row, is missed at 25 to 37 kHz
-against 20 kHz after three attempts (`doc/notes.md`). `signoff/preamp.toml` prints its rows as "on the
-schematic", because its benches carry kit standard cells (the bench's drivers and the routed sequencer), which
-are simulated from the kit's netlists. Its three leaves are extracted there. The wake figure of the whole macro
-is set by a dip of about 1 mV for 0.3 ns at the clamp's release, as `doc/notes.md` explains.
-
-The noise figure is an estimate from `.noise` in the amplify phase, since ngspice has no periodic noise analysis.
-It includes the 10 kOhm source and excludes the reset kT/C. Over 1 kHz to 100 MHz, the band that a sampler
-integrates, the same bench gives 43.7, 35.6 and 53.5 uV, a printed figure that no row holds yet. `make
-noise-shares` prints the shares of the device groups on the schematic: at tt the pair gives 6.2 uV, the mirror 6.3
-uV and the bias reference path 6.2 uV. The same benches at five crossings of the specification's ranges (`make
-crossings`, with the sequencer's Yosys netlist and the bias mirror and the clamp on their schematics, before the
-flow and their layouts) are in `doc/crossings.md`, where every row is met.
-
-## Pins
-
-| Pin | Direction | Edge and layer | Description |
-|---|---|---|---|
-| `vdda` | supply | metal5 straps, 3 um, across the width at the bottom and the top | analog supply, 1.62 to 1.98 V |
-| `vss` | supply | metal5 straps, 3 um, across the width at the bottom and the top | ground |
-| `vin` | input | top edge, metal3, 2 um | column line, AC-coupled through Cin |
-| `vout` | output | bottom edge, metal3, 0.8 um | amplified column signal, drives a 1 pF sampler |
-| `vref` | input | metal2 rail, 2 um, across the width at the bottom | reset reference, 0.45 V |
-| `ibias` | input | bottom edge, metal3, 0.5 um | 10 uA bias current, sunk by the chip's reference |
-| `en` | input | metal2 rail, 1 um, across the width at the bottom | bias enable from the sequencer |
-| `rst` | input | metal2 rail, 1 um, across the width at the bottom | reset switch, high closes it |
-| `clamp` | input | metal2 rail, 1 um, across the width at the bottom | output clamp to `vref`, high closes it |
-
-The sequencer (`rtl/wake_sequencer.sv`, on the digital supply vddd) takes `clk` (10 MHz), `pd` and `row_rst` and
-drives `en`, `rst`, `clamp` and `ready`.
-
-## Operation
-
-| State | en | clamp | rst | ready | Output |
-|---|---|---|---|---|---|
-| Asleep (`pd` high) | 0 | 1 | 1 | 0 | held at `vref` by the clamp |
-| Waking, clocks 0 to 11 after the synchronised release | 1 | 1 | 1 | 0 | bias and op-amp come up in reset |
-| Waking, clocks 12 to 15 | 1 | 0 | 1 | 0 | op-amp alone holds `vref` plus its offset |
-| Ready | 1 | 0 | `row_rst` | 1 | reset level, then amplify |
-
-`pd` asserts asynchronously and applies all three controls at once. Its release passes a two-stage
-synchroniser. The clock is stopped at the sequencer's input by one static kit gate, and every flop is held in
-reset while `pd` is high, so nothing toggles in sleep. After `ready` the column controller resets each row with
-`row_rst` for at least 1.5 us, because the reset switch is weak on purpose (Ron of 117 kOhm or more). Releasing
-reset stores the pedestal (about 20 mV) and the offset on Cf, and a pixel's fall on `vin` then moves `vout`
-upward by 8 times the fall.
-
-The clamp is a minimum switch in series with 36 kOhm or more of high-resistance poly, so that a column moves at
-most a few tens of microamperes and a few picocoulombs through the shared `vref` line in any event. At wake-up
-the op-amp pulls the output away from `vref` for about 0.3 us and brings it back in reset, well before the clamp
-is released. At power-down the Miller capacitor hangs on the output too, and the output returns to within 1 % of
-`vref` in 0.4 to 0.8 us. The bias current on `ibias` must be quiet. Its flicker noise reaches the summing node,
-and the figures above assume a source as quiet as an nfet of W 20 um, L 10 um at 10 uA.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the pins, what the chip supplies (currents, the
+`vref` driver's load for rows of 256 and 640 columns, the noise that `vref` and the bias sink may have, the
+straps' resistance), the input range, the timing, and every figure with its limit, its value at each corner, its
+source and its bench. `make datasheet` writes its tables from the last `make signoff`, and CI fails when the
+committed datasheet differs from what it writes. The 1/f corner of the channel's own noise, a stretch row, is
+missed after three attempts (`doc/notes.md`), and it is the only item of `signoff/pending`.
 
 ## Model
 
@@ -211,12 +151,12 @@ whose edges set their count at about 1350 points a microsecond. Why their counts
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | hand-written SPICE subcircuits, one block a file |
-| `benches/` | ngspice decks of the sign-off rows, the model bench, Icarus benches of the channel model and the sequencer, and the scripts that take figures from their outputs |
+| `circuits/` | hand-written SPICE subcircuits, one block a file, and the macro's blackbox Verilog view |
+| `benches/` | ngspice decks of the channel's rows and the script that takes figures from their outputs |
 | `layout/` | the Magic scripts of the core, the bias mirror, the clamp and the macro |
-| `model/` | the real-number model of the channel, and its parameters at each corner |
-| `rtl/` | the wake sequencer |
-| `scripts/` | Yosys synthesis of the sequencer and its conversion to a SPICE subcircuit on kit cells |
+| `model/` | the real-number model of the channel, its bench against the transistors, its long runs and its parameters at each corner |
+| `rtl/` | the wake sequencer, its logic bench, reset test and testbench |
+| `scripts/` | Yosys synthesis of the sequencer and its conversion to a SPICE subcircuit on kit cells, the datasheet's tables and plots, and the layout pictures |
 | `flow/` | configuration and constraints of the sequencer's stock OpenROAD flow, its final check and its bench |
 | `sweeps/` | the sizing and polarity studies, and the configurations of the crossings and the noise shares |
 | `signoff/` | configuration, locked limits and the list of open items |
@@ -248,7 +188,7 @@ clamp passes 50 uA or less with `vref` at its value and `out` swept from 0 to vd
 ## The macro
 
 `layout/colpreamp.tcl` places the three drawn cells as instances and wires them into the macro, 64.0 um wide
-(the column pitch) and 278.2 um tall. It reads each cell's size and pin rectangles from its GDS and paints only
+(the column pitch) and 279.4 um tall by its LEF. It reads each cell's size and pin rectangles from its GDS and paints only
 straight wires, vias and labels, so a redrawn cell moves nothing by hand. The core is turned upside down, so its
 MIM array and `vin` face the top edge, and its op-amp edge, where `rst`, `sleep`, `vbp`, `vref`, `amp` and `out`
 arrive in lanes of their own, faces the bias mirror and the clamp below it. `vbp` and `sleep` run from the
