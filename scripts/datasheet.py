@@ -330,6 +330,15 @@ PIN_NOTES = {
 }
 
 
+PIN_STATES = {
+    "vin": "amplify",
+    "vout": "asleep, {wire} fF of it wiring",
+    "en": "the larger of both levels",
+    "rst": "the larger of both levels",
+    "clamp": "the larger of both levels",
+}
+
+
 def pins(reports, lef):
     report = reports["colpreamp"]
     rows = []
@@ -338,14 +347,15 @@ def pins(reports, lef):
         for rect in pin["rects"]:
             place, width = edge_of(rect, lef)
             places.append(f"{place}, {number(width)} um")
-        if name in ("vdda", "vss"):
-            capacitance = ["", ""]
-        else:
+        capacitance, state = ["", ""], ""
+        if name in ("en", "rst", "clamp", "vin", "vout"):
             values = [report.figure(f"pins.{name}_ff", corner) for corner in CORNERS]
             capacitance = [number(values[0]), number(max(values))]
+            state = PIN_STATES[name].format(wire=number(report.figure("pins.vout_wire_ff", "tt")))
         rows.append([f"`{name}`", pin["direction"].lower(), pin["use"].lower(), "; ".join(places),
-                     *capacitance, PIN_NOTES.get(name, "")])
-    return table(["Pin", "Direction", "Use", "Layer, place and width", "C tt (fF)", "C max (fF)", "Description"], rows)
+                     *capacitance, state, PIN_NOTES.get(name, "")])
+    return table(["Pin", "Direction", "Use", "Layer, place and width", "C tt (fF)", "C max (fF)", "C taken",
+                  "Description"], rows)
 
 
 def corner_settings(reports):
