@@ -69,12 +69,19 @@ module logic_reset_tb;
         #3us;
         if (ready === 1'b0)
             $fatal(1, "logic_reset_tb: not ready 3 us after the release");
+
+        // The toggles can be high at two successive edges and start a row reset, which is over within 2 us.
+        // The pulse then starts 25 ns before a rising edge.
         toggling = 1'b0;
-        #13ns row_rst = 1'b1;
-        #1600ns row_rst = 1'b0;
-        #4987ns;
+        row_rst = 1'b0;
+        #1987ns row_rst = 1'b1;
+        #200ns row_rst = 1'b0;
+        #1us;
+        if (rst !== 1'b1)
+            $fatal(1, "logic_reset_tb: rst not held 1 us after a 0.2 us row_rst pulse");
+        #4us;
         if (rst === 1'b1)
-            $fatal(1, "logic_reset_tb: rst does not follow row_rst once ready");
+            $fatal(1, "logic_reset_tb: rst still high 5 us after row_rst fell");
 
         // Back to sleep
         pd = 1'b1;

@@ -6,7 +6,7 @@ module logic_tb;
     localparam time Period = 100ns;
     localparam int ClampClocks = 12;
     localparam int ReadyClocks = 16;
-    localparam time RowResetTime = 1600ns;
+    localparam int RowClocks = 15;
     localparam time ShortestRowReset = 1500ns;
     localparam time SimulationLimit = 200us;
 
@@ -66,9 +66,13 @@ module logic_tb;
     always @(pd) pd_time = $realtime;
 
     int en_changes, rst_changes, clamp_changes, ready_changes;
-    int en_edge, clamp_edge, ready_edge;
-    realtime en_time, rst_time, clamp_time, ready_time, rst_rise_time, rst_first_time;
-    real vout_at_ready;
+    int en_edge, clamp_edge, ready_edge, rst_rise_edge, rst_fall_edge;
+    realtime en_time, rst_time, clamp_time, ready_time, rst_rise_time, rst_fall_time, rst_first_time;
+    realtime edge_time = -1.0;
+    real vout_at_ready, vout_at_release;
+    int rst_off_edge = 0;
+
+    always @(posedge clk) edge_time = $realtime;
 
     always @(en) begin
         en_changes++;
@@ -76,13 +80,24 @@ module logic_tb;
         en_edge = clock_edges;
     end
 
+    // rst is a flop's output, so it may only move on a rising clock edge or with pd
     always @(rst) begin
         rst_changes++;
         rst_time = $realtime;
         if (rst_changes == 1)
             rst_first_time = $realtime;
-        if (rst === 1'b1)
+        if (rst === 1'b1) begin
             rst_rise_time = $realtime;
+            rst_rise_edge = clock_edges;
+        end else if (rst === 1'b0) begin
+            rst_fall_time = $realtime;
+            rst_fall_edge = clock_edges;
+            vout_at_release = vout;
+        end
+        if ($realtime != edge_time && $realtime != pd_time) begin
+            rst_off_edge++;
+            $display("rst moved at %0t, off the clock's edges and pd", $time);
+        end
     end
 
     always @(clamp) begin
@@ -124,8 +139,13 @@ module logic_tb;
         expect_outputs(name, 1'b0, 1'b1, 1'b1, 1'b0);
     endtask
 
+    // Ready, with rst checked apart
     task automatic expect_ready(input string name);
-        expect_outputs(name, 1'b1, 1'b0, row_rst, 1'b1);
+        check(name, en === 1'b1 && clamp === 1'b0 && ready === 1'b1);
+    endtask
+
+    task automatic expect_idle(input string name);
+        expect_outputs(name, 1'b1, 1'b0, 1'b0, 1'b1);
     endtask
 
     task automatic expect_near(input string name, input real value, input real target, input real band);
@@ -138,13 +158,16 @@ module logic_tb;
     endfunction
 
     // Outputs k clock edges after the one that raised en
-    task automatic expect_wake_step(input string name, input int k);
+    // From ready on, rst equals a row_rst held through the wake. A toggling row_rst is checked in the wake itself.
+    task automatic expect_wake_step(input string name, input int k, input bit row_rst_held);
         if (k < 0)
             expect_asleep(name);
         else if (k < ClampClocks)
             expect_outputs(name, 1'b1, 1'b1, 1'b1, 1'b0);
         else if (k < ReadyClocks)
             expect_outputs(name, 1'b1, 1'b0, 1'b1, 1'b0);
+        else if (row_rst_held)
+            expect_outputs(name, 1'b1, 1'b0, row_rst, 1'b1);
         else
             expect_ready(name);
     endtask
@@ -180,7 +203,8 @@ module logic_tb;
     // Wake
     // pd is released now and the wake followed edge by edge. A release in the clock's high phase makes a
     // rising edge on the gated clock, so en then comes one edge earlier. The clamp and ready counts run
-    // from en either way. With toggle set, row_rst toggles all through the wake and must change nothing.
+    // from en either way. With toggle set, row_rst toggles all through the wake and must change nothing
+    // before ready. After ready its toggles can be high at two successive edges and start a row reset.
     bit toggling = 1'b0;
 
     always begin
@@ -205,11 +229,12 @@ module logic_tb;
 
         for (int n = 1; n <= first + ReadyClocks + 2; n++) begin
             @(posedge clk);
-            #1ns expect_wake_step($sformatf("%s: edge %0d after the release", name, n), n - first);
+            #1ns expect_wake_step($sformatf("%s: edge %0d after the release", name, n), n - first, !toggle);
             if (n == first + ReadyClocks - 1)
                 expect_near({name, ": output at the reset level one clock before ready"}, vout, reset_level(),
                             ResetBand);
-            #97ns expect_wake_step($sformatf("%s: late in the period after edge %0d", name, n), n - first);
+            #97ns expect_wake_step($sformatf("%s: late in the period after edge %0d", name, n), n - first,
+                                   !toggle);
         end
         toggling = 1'b0;
 
@@ -245,27 +270,107 @@ module logic_tb;
     endtask
 
     // Row reset
-    // rst must follow row_rst in the same time step on both edges, and the output must reach the reset
-    // level before the release.
-    task automatic set_row_rst(input string name, input logic level);
-        realtime set_time;
-        away_from_edges(name);
-        set_time = $realtime;
-        row_rst = level;
-        #1ps;
-        check({name, ": rst follows row_rst in its time step"}, rst === level && rst_time == set_time);
-        expect_ready(name);
+    // rst rises on the second successive rising edge that sees row_rst high. It falls on the first edge that sees
+    // row_rst low once it has been high for 15 clocks, and the output must be at the reset level by then. With
+    // restore_pixel the pixel returns to its dark level 100 ns after rst rises, so that the row reset drains a
+    // read's charge.
+    task automatic row_reset(input string name, input time width, input bit restore_pixel = 1'b0);
+        int rise_edges, fall_edges, rise_want, fall_want;
+
+        check({name, ": rst low before row_rst"}, rst === 1'b0);
+        away_from_edges({name, ", rise"});
+        clear_log();
+        rise_edges = clock_edges;
+        rise_want = rise_edges + 2;
+        row_rst = 1'b1;
+        fork
+            begin
+                #1ps check({name, ": rst waits for the clock"}, rst === 1'b0);
+                #(width - 1ps);
+                away_from_edges({name, ", fall"});
+                fall_edges = clock_edges;
+                row_rst = 1'b0;
+            end
+            if (restore_pixel) begin
+                wait (clock_edges >= rise_want);
+                #100ns vpixel = PixelDark;
+            end
+        join
+        check($sformatf("%s: row_rst high at %0d edges, at least 2", name, fall_edges - rise_edges),
+              fall_edges - rise_edges >= 2);
+
+        fall_want = (fall_edges + 1 > rise_want + RowClocks) ? fall_edges + 1 : rise_want + RowClocks;
+        wait (clock_edges >= fall_want);
+        #1ns;
+        check({name, ": rst rises and falls once"}, rst_changes == 2 && rst === 1'b0);
+        check($sformatf("%s: rst rises on edge %0d after row_rst, seen %0d", name, 2, rst_rise_edge - rise_edges),
+              rst_rise_edge == rise_want);
+        check($sformatf("%s: rst falls on edge %0d after row_rst, seen %0d", name, fall_want - rise_edges,
+                        rst_fall_edge - rise_edges), rst_fall_edge == fall_want);
+        check($sformatf("%s: rst high for %0d clocks, at least %0d", name, rst_fall_edge - rst_rise_edge, RowClocks),
+              rst_fall_edge - rst_rise_edge >= RowClocks);
+        check($sformatf("%s: rst high for %.3g us, at least 1.5 us", name, (rst_fall_time - rst_rise_time) / 1000.0),
+              rst_fall_time - rst_rise_time >= ShortestRowReset);
+        expect_near({name, ": output at the reset level at the release"}, vout_at_release, reset_level(), ResetBand);
+        expect_idle({name, ": idle after the release"});
+        $display("%s: row_rst high for %.3g us, rst high for %0d clocks", name, width / 1000.0,
+                 rst_fall_edge - rst_rise_edge);
     endtask
 
-    task automatic row_reset(input string name, input bit restore_pixel = 1'b0);
-        set_row_rst({name, ", rise"}, 1'b1);
-        if (restore_pixel)
-            #100ns vpixel = PixelDark;
-        #(RowResetTime - 1ps - (restore_pixel ? 100ns : 0ns));
-        expect_near({name, ": output at the reset level before the release"}, vout, reset_level(), ResetBand);
-        set_row_rst({name, ", release"}, 1'b0);
-        check($sformatf("%s: rst high for %.3g us, at least 1.5 us", name, (rst_time - rst_rise_time) / 1000.0),
-              rst_time - rst_rise_time >= ShortestRowReset);
+    // A row_rst held through the wake holds rst past ready, up to the first edge that sees row_rst low
+    task automatic end_held_reset(input string name);
+        int fall_edges;
+        check({name, ": rst held with row_rst"}, rst === 1'b1 && row_rst === 1'b1);
+        away_from_edges(name);
+        clear_log();
+        fall_edges = clock_edges;
+        row_rst = 1'b0;
+        #1ps check({name, ": rst waits for the clock"}, rst === 1'b1);
+        wait (clock_edges >= fall_edges + 1);
+        #1ns;
+        check({name, ": rst falls once, on the next edge"}, rst_changes == 1 && rst_fall_edge == fall_edges + 1);
+        expect_idle(name);
+    endtask
+
+    // A pulse shorter than a clock period is seen at one edge at most and must leave rst low. It is placed
+    // after a falling edge, either clear of the next rising edge or centred on it.
+    task automatic short_pulse(input string name, input time width, input bit across_edge);
+        int edges_before;
+        @(negedge clk);
+        #(across_edge ? Period / 2 - width / 2 : Period / 2 + 10ns);
+        check({name, ": rst low before the pulse"}, rst === 1'b0);
+        away_from_edges({name, ", rise"});
+        clear_log();
+        edges_before = clock_edges;
+        row_rst = 1'b1;
+        #(width);
+        away_from_edges({name, ", fall"});
+        row_rst = 1'b0;
+        check($sformatf("%s: %0d rising edges inside the pulse", name, clock_edges - edges_before),
+              clock_edges - edges_before == (across_edge ? 1 : 0));
+        repeat (3) @(posedge clk);
+        #1ns;
+        check({name, ": rst never moves"}, rst_changes == 0 && rst === 1'b0);
+        expect_idle(name);
+    endtask
+
+    // A second pulse inside the count neither restarts nor stretches it
+    task automatic pulse_during_count(input string name);
+        int rise_edges;
+        check({name, ": rst low before row_rst"}, rst === 1'b0);
+        away_from_edges(name);
+        clear_log();
+        rise_edges = clock_edges;
+        row_rst = 1'b1;
+        #200ns row_rst = 1'b0;
+        #400ns row_rst = 1'b1;
+        #200ns row_rst = 1'b0;
+        wait (clock_edges >= rise_edges + 2 + RowClocks);
+        #1ns;
+        check({name, ": rst rises and falls once"}, rst_changes == 2 && rst === 1'b0);
+        check($sformatf("%s: rst high for %0d clocks from the first pulse, %0d wanted", name,
+                        rst_fall_edge - rst_rise_edge, RowClocks),
+              rst_rise_edge == rise_edges + 2 && rst_fall_edge == rise_edges + 2 + RowClocks);
     endtask
 
     // Read
@@ -315,7 +420,7 @@ module logic_tb;
               read_settle_ns <= SettleLimit / 1ns);
         check({name, ": no output moves during the read"},
               en_changes == 0 && rst_changes == 0 && clamp_changes == 0 && ready_changes == 0);
-        expect_ready({name, ": ready after the read"});
+        expect_idle({name, ": ready after the read"});
         $display("%s: step %.4f V, settled in %.0f ns", name, read_step, read_settle_ns);
     endtask
 
@@ -339,17 +444,27 @@ module logic_tb;
         #23ns power_down("power-up");
         sleep("first sleep", 30);
 
-        // Wake with row_rst held, then row resets, then a read
+        // Wake with row_rst held, which holds rst past ready
         row_rst = 1'b1;
         @(negedge clk) #17ns wake("first wake", 1'b0);
-        #15ns set_row_rst("row_rst low once ready", 1'b0);
-        #29ns set_row_rst("row_rst high once ready", 1'b1);
-        #129ns set_row_rst("row_rst low again", 1'b0);
-        #61ns row_reset("first row reset");
+        #15ns end_held_reset("row_rst low once ready");
+
+        // Glitches and pulses shorter than a clock period
+        short_pulse("30 ns glitch between edges", 30ns, 1'b0);
+        short_pulse("30 ns glitch across an edge", 30ns, 1'b1);
+        short_pulse("80 ns pulse across an edge", 80ns, 1'b1);
+
+        // Row resets from 0.2 us to longer than the count, then a read
+        @(negedge clk) #20ns row_reset("0.2 us row reset", 200ns);
+        @(negedge clk) #37ns row_reset("1.5 us row reset", 1500ns);
+        @(negedge clk) #20ns row_reset("1.6 us row reset", 1600ns);
+        @(negedge clk) #81ns row_reset("2.5 us row reset", 2500ns);
+        @(negedge clk) #20ns pulse_during_count("second pulse during the count");
+        @(negedge clk) #61ns row_reset("first row reset", 200ns);
         read("first read");
 
         // Power-down during a read, with the clock parked
-        #9ns row_reset("second row reset", 1'b1);
+        #9ns row_reset("second row reset", 200ns, 1'b1);
         #400ns;
         park_clock();
         #20ns fork
@@ -374,8 +489,8 @@ module logic_tb;
         // A new wake works as the first
         row_rst = 1'b1;
         @(negedge clk) #31ns wake("wake after the power-down", 1'b0);
-        #43ns set_row_rst("row_rst low after the new wake", 1'b0);
-        #150ns row_reset("row reset after the new wake", 1'b1);
+        #43ns end_held_reset("row_rst low after the new wake");
+        @(negedge clk) #30ns row_reset("row reset after the new wake", 200ns, 1'b1);
         read("read after the new wake");
 
         // Short pd pulses: in the low phase, across a rising edge, in the high phase
@@ -399,10 +514,13 @@ module logic_tb;
         // row_rst toggling all through a wake
         @(negedge clk) #10ns power_down("before the toggled wake");
         #200ns wake("wake with row_rst toggling", 1'b1);
-        #7ns row_rst = 1'b0;
-        #20ns row_reset("row reset after the toggled wake", 1'b1);
+        row_rst = 1'b0;
+        repeat (RowClocks + 2) @(posedge clk);
+        #1ns check("rst low 17 edges after the toggling stops", rst === 1'b0);
+        @(negedge clk) #20ns row_reset("row reset after the toggled wake", 200ns, 1'b1);
         read("read after the toggled wake");
 
+        check($sformatf("rst moved %0d times off the clock's edges and pd", rst_off_edge), rst_off_edge == 0);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

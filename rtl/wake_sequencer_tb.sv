@@ -6,6 +6,7 @@ module wake_sequencer_tb;
     localparam time Period = 100ns;
     localparam int ClampClocks = 12;
     localparam int ResetClocks = 16;
+    localparam int RowClocks = 15;
 
     logic clk = 1'b0;
     logic clk_run = 1'b1;
@@ -38,6 +39,17 @@ module wake_sequencer_tb;
     always @(negedge clamp) clamp_fall = $time;
     always @(posedge ready) ready_rise = $time;
     always @(posedge dut.clk_gated) gated_edges++;
+
+    time rst_rise, rst_fall;
+    int rst_changes = 0;
+
+    always @(rst) begin
+        rst_changes++;
+        if (rst === 1'b1)
+            rst_rise = $time;
+        else if (rst === 1'b0)
+            rst_fall = $time;
+    end
 
     // No X once pd has been asserted
     // The sample waits 10 ps so that the rst gate has settled. The reduction
@@ -98,6 +110,26 @@ module wake_sequencer_tb;
         clk_run = 1'b1;
     endtask
 
+    // Pulse row_rst, starting a delay after a falling clock edge, and check how many clocks rst is then high
+    // for. None means that rst must not move at all.
+    task automatic row_pulse(input string name, input time delay, input time width, input int clocks);
+        @(negedge clk);
+        rst_changes = 0;
+        #(delay) row_rst = 1'b1;
+        #(width) row_rst = 1'b0;
+        #(RowClocks * Period + 300ns);
+        if (clocks == 0)
+            check({name, ": rst never moves"}, rst_changes == 0 && rst === 1'b0);
+        else begin
+            check({name, ": rst rises and falls once"}, rst_changes == 2 && rst === 1'b0);
+            check($sformatf("%s: rst high for %0d clocks, seen %0.2f", name, clocks,
+                            real'(rst_fall - rst_rise) / Period),
+                  rst_fall - rst_rise == clocks * Period);
+            check({name, ": rst moves on rising clock edges"}, rst_rise % Period == Period / 2);
+        end
+        expect_outputs({name, ": ready"}, 1'b1, 1'b0, 1'b0, 1'b1);
+    endtask
+
     // Release pd 20 ns into a low clock phase and follow the sequence for a
     // number of edges, checking after every edge and in every low phase.
     // Returns the edge on which en rose.
@@ -130,17 +162,17 @@ module wake_sequencer_tb;
         end
         check("no edge on the gated clock in sleep", gated_edges == 0);
 
-        // Wake, then follow row_rst
+        // Wake, then row resets. The rising edges fall 50 ns after the falling ones.
         wake(ResetClocks + 6, 2, first);
         check("en rises on the second edge after release", first == 2);
         check("clamp released 12 clocks after en", clamp_fall - en_rise == ClampClocks * Period);
         check("ready 16 clocks after en", ready_rise - en_rise == ResetClocks * Period);
-        for (int i = 0; i < 6; i++) begin
-            #37ns row_rst = ~row_rst;
-            #1ns check("rst follows row_rst once ready", rst === row_rst);
-            expect_outputs("ready state", 1'b1, 1'b0, row_rst, 1'b1);
-        end
-        row_rst = 1'b0;
+        row_pulse("0.2 us pulse", 20ns, 200ns, RowClocks);
+        row_pulse("1.5 us pulse", 20ns, 1500ns, RowClocks);
+        row_pulse("2.5 us pulse", 20ns, 2500ns, 24);
+        row_pulse("30 ns glitch between edges", 60ns, 30ns, 0);
+        row_pulse("30 ns glitch across an edge", 35ns, 30ns, 0);
+        row_pulse("90 ns pulse across an edge", 5ns, 90ns, 0);
 
         // pd mid-sequence, clock parked low
         pd = 1'b1;

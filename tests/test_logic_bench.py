@@ -86,6 +86,21 @@ def test_planted_late_clamp_is_caught(tmp_path, capsys):
     assert found["unknown_outputs"] == 0
 
 
+@pytest.mark.parametrize("original, mutant, message", [
+    ("RowLast = 4'd14", "RowLast = 4'd13", "0.2 us row reset: rst high for 14 clocks, at least 15"),
+    ("row_rst && row_seen;", "row_rst;", "30 ns glitch across an edge: rst never moves"),
+])
+def test_short_or_unfiltered_row_reset_is_caught(tmp_path, capsys, original, mutant, message):
+    tools_present()
+    changed = tmp_path / "wake_sequencer.sv"
+    text = RTL.read_text()
+    assert original in text
+    changed.write_text(text.replace(original, mutant))
+    status, found, _, err = run_runner(tmp_path, capsys, "--rtl", str(changed))
+    assert found["failures"] > 0
+    assert message in err
+
+
 def test_reset_test_counts_unknown_outputs(tmp_path):
     # The stand-in's clamp is unknown in both sleeps of 2 us: 40 clock edges each, the sample just after
     # the first pd and the output change at the second.

@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "wake_sequencer.sv"
 BENCH = ROOT / "rtl" / "wake_sequencer_tb.sv"
@@ -63,6 +65,21 @@ def test_bench_catches_an_early_clamp(tmp_path):
     assert "ClampLast = 4'd11" in text
     early.write_text(text.replace("ClampLast = 4'd11", "ClampLast = 4'd10"))
     result, passed, failed = run_bench(tmp_path, [early])
+    assert failed > 0
+    assert result.returncode != 0
+    assert "FAIL" in result.stdout
+
+
+@pytest.mark.parametrize("original, mutant", [
+    ("RowLast = 4'd14", "RowLast = 4'd13"),
+    ("row_rst && row_seen;", "row_rst;"),
+])
+def test_bench_catches_a_short_or_unfiltered_row_reset(tmp_path, original, mutant):
+    changed = tmp_path / "wake_sequencer.sv"
+    text = RTL.read_text()
+    assert original in text
+    changed.write_text(text.replace(original, mutant))
+    result, passed, failed = run_bench(tmp_path, [changed])
     assert failed > 0
     assert result.returncode != 0
     assert "FAIL" in result.stdout

@@ -1,4 +1,6 @@
-// Stand-in sequencer that follows pd at once and leaves clamp unknown while asleep
+// Stand-in sequencer that follows pd at once, holds rst 1.5 us past row_rst and leaves clamp unknown while asleep
+`timescale 1ns / 1ps
+
 module wake_sequencer (
     input  logic clk,
     input  logic pd,
@@ -9,9 +11,16 @@ module wake_sequencer (
     output logic ready
 );
 
+    logic held = 1'b0;
+
+    always @(negedge row_rst) begin
+        held = 1'b1;
+        #1500ns held = 1'b0;
+    end
+
     assign en = ~pd;
     assign ready = ~pd;
     assign clamp = pd ? 1'bx : 1'b0;
-    assign rst = pd ? 1'b1 : row_rst;
+    assign rst = pd | row_rst | held;
 
 endmodule
