@@ -1,4 +1,4 @@
-# Wake sequencer: 10 MHz clock, asynchronous power-down, one combinational port path
+# Wake sequencer: 10 MHz clock, asynchronous power-down, every timed port path registered
 
 current_design wake_sequencer
 
@@ -16,9 +16,11 @@ set_load 0.01 [all_outputs]
 # timed.
 set_false_path -from [get_ports pd]
 
-# row_rst reaches rst through one mux (rst = ready ? row_rst : 1). The column
-# controller launches row_rst from a flop on this clock and rst drives only the
-# reset switch's buffer, so 20 ns on each side is far more than either needs
-# and still leaves 60 ns of the period to the mux.
-set_input_delay 20 -clock clk [get_ports row_rst]
+# row_rst lands only on flops, and every output is a flop's Q. The column
+# controller launches row_rst from a flop on this clock, so it can change just
+# after the edge, and the zero minimum delay makes the flow pad its hold at our
+# flops. 20 ns is far more than the controller's flop and wire need, and 20 ns
+# of output delay still leaves 80 ns of the period for clock to output.
+set_input_delay -max 20 -clock clk [get_ports row_rst]
+set_input_delay -min 0 -clock clk [get_ports row_rst]
 set_output_delay 20 -clock clk [all_outputs]
