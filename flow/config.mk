@@ -23,6 +23,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
+# The stock tree arguments, without the dummy load that the tree adds to balance
+# its two branches: an inverter hanging on the gated clock only burns clock power
+# in a 25-cell block whose skew has room to spare.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
 # Timing repair waits for the built tree, so that the port budgets see its latency
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DESIGN_DIR)/post_cts.tcl
