@@ -176,6 +176,55 @@ def sequence_clocks(table, period):
     return (clamp - enable) / period, (ready - enable) / period
 
 
+def staircase_levels(table, node, source, start, hold, window=50e-9):
+    """Resting output before the first step, and each step's fall of the source with the output it settled to,
+    from averages over the window that ends each level."""
+    times = column(table, column_name(table, 0))
+    output, pixel = column(table, node), column(table, source)
+    if not 0 < window < hold:
+        raise MeasureError(f"each step must be held longer than the {window:g} s window, not {hold:g} s")
+    rest_out = average(times, output, start - 2 * window, start)
+    rest_in = average(times, pixel, start - 2 * window, start)
+    # a step that ends within a picosecond of the run's end still counts, despite rounding
+    count = math.floor((times[-1] - start + 1e-12) / hold)
+    levels = []
+    for step in range(1, count + 1):
+        stop = min(start + step * hold, times[-1])
+        levels.append((rest_in - average(times, pixel, stop - window, stop), average(times, output, stop - window, stop)))
+    if len(levels) < 2:
+        raise MeasureError(f"the run holds {len(levels)} whole steps after {start:g} s, not two or more")
+    falls = [fall for fall, _ in levels]
+    if falls[0] <= 0 or any(later <= earlier for earlier, later in zip(falls, falls[1:])):
+        raise MeasureError("the input does not fall further at every step")
+    return rest_out, levels
+
+
+def input_range(rest, levels, reference, band):
+    """Secant gain at the reference fall, interpolated between steps, and the fall at which the secant gain first
+    leaves the band around it, interpolated between the last step inside and the first outside."""
+    falls = [fall for fall, _ in levels]
+    gains = [(level - rest) / fall for fall, level in levels]
+    # 1 uV of slack, so that a reference on the first or last step passes despite rounding
+    if not falls[0] - 1e-6 <= reference <= falls[-1] + 1e-6:
+        raise MeasureError(f"the reference fall of {reference * 1e3:g} mV lies outside the staircase "
+                           f"({falls[0] * 1e3:g} to {falls[-1] * 1e3:g} mV)")
+    reference = min(max(reference, falls[0]), falls[-1])
+    for (f0, g0), (f1, g1) in zip(zip(falls, gains), zip(falls[1:], gains[1:])):
+        if f0 <= reference <= f1:
+            small = g0 + (g1 - g0) * (reference - f0) / (f1 - f0)
+            break
+    if small < 1:
+        raise MeasureError(f"the output moves by {small:.3g} times the fall at {reference * 1e3:g} mV, so it does not follow the input")
+    errors = [gain / small - 1 for gain in gains]
+    if abs(errors[0]) > band:
+        raise MeasureError(f"the gain at the first step is {errors[0] * 100:+.3g} % off the reference already")
+    for (f0, e0), (f1, e1) in zip(zip(falls, errors), zip(falls[1:], errors[1:])):
+        if abs(e1) > band:
+            edge = math.copysign(band, e1)
+            return small, f0 + (f1 - f0) * (edge - e0) / (e1 - e0)
+    raise MeasureError(f"the gain stays within {band * 100:g} % up to the last fall of {falls[-1] * 1e3:g} mV, so the staircase is too short")
+
+
 def column_name(table, index):
     return list(table)[index]
 
@@ -249,6 +298,13 @@ def main(argv=None):
     reference.add_argument("--start", type=float, required=True)
     reference.add_argument("--stop", type=float, help="end of the window (default: the end of the run)")
     reference.add_argument("--event", required=True, help="logic signal that must switch inside the window")
+    linear = commands.add_parser("range", help="range_mv, the largest fall of a staircase whose gain stays within 0.5 % of the small-fall gain")
+    linear.add_argument("file")
+    linear.add_argument("--node", default="v(vout)")
+    linear.add_argument("--source", default="v(pixel)")
+    linear.add_argument("--start", type=float, required=True, help="time of the first step")
+    linear.add_argument("--hold", type=float, required=True, help="time each level is held")
+    linear.add_argument("--reference", type=float, default=20e-3, help="fall of the reference gain (default 20 mV)")
     corner = commands.add_parser("corner", help="corner_khz, where the own noise density falls to twice its floor")
     corner.add_argument("file")
     sequence = commands.add_parser("sequence", help="clamp_clocks and reset_clocks of the sequencer, which must be 12 and 16")
@@ -283,6 +339,12 @@ def main(argv=None):
         peak, charge = charge_event(times, column(table, args.current), start, stop)
         print(f"vref_peak_ua = {peak * 1e6:.6g}")
         print(f"vref_charge_pc = {charge * 1e12:.6g}")
+    elif args.command == "range":
+        rest, levels = staircase_levels(table, args.node, args.source, args.start, args.hold)
+        small, fall = input_range(rest, levels, args.reference, 5e-3)
+        print(f"rest_v = {rest:.6g}")
+        print(f"gain_small = {small:.6g}")
+        print(f"range_mv = {fall * 1e3:.6g}")
     elif args.command == "corner":
         frequencies = column(table, column_name(table, 0))
         print(f"corner_khz = {flicker_corner(frequencies, column(table, 'own2')) / 1e3:.6g}")

@@ -373,3 +373,71 @@ def test_pedestal_bad_input_fails(case):
                            "--edge", "2e-6", "--release", "1e-6"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "Error:" in done.stderr
+
+
+def run_range(folder, case, *options):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "--folder", str(folder), "range", case,
+                           "--start", "2e-6", "--hold", "1e-6", *options], capture_output=True, text=True)
+
+
+def figures_of(done):
+    assert done.returncode == 0, done.stderr
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in done.stdout.splitlines())}
+
+
+def test_range_of_a_clipping_staircase():
+    # gains 8.016, 8.000, then 8.008 up to 100 mV, 7.98 at 110 mV and 7.94 at 120 mV: against the 20 mV
+    # gain the error goes from -0.25 % to -0.75 %, so the 0.5 % edge lies halfway, at 115 mV
+    figures = figures_of(run_range(CASES, "range_clipping.txt"))
+    assert figures["rest_v"] == pytest.approx(0.47, abs=1e-9)
+    assert figures["gain_small"] == pytest.approx(8.0, rel=1e-7)
+    assert figures["range_mv"] == pytest.approx(115.0, abs=1e-3)
+
+
+def test_range_against_the_first_step_instead():
+    # 8.016 as the reference puts the errors at -0.449 % and -0.948 %
+    figures = figures_of(run_range(CASES, "range_clipping.txt", "--reference", "10e-3"))
+    assert figures["gain_small"] == pytest.approx(8.016, rel=1e-7)
+    assert figures["range_mv"] == pytest.approx(110 + 10 * (0.5 - 0.44910) / (0.94810 - 0.44910), abs=2e-3)
+
+
+@pytest.mark.parametrize("case, message", [("range_in_band.txt", "too short"), ("range_flat_output.txt", "does not follow"),
+                                           ("range_no_output.txt", "v(vout)"), ("range_garbled.txt", "not a number"),
+                                           ("missing.txt", "cannot read")])
+def test_range_bad_input_fails(case, message):
+    done = run_range(CASES, case)
+    assert done.returncode != 0 and message in done.stderr
+    assert "range_mv" not in done.stdout
+
+
+def staircase_table(path, gains, rest=0.47, pixel=1.1, step=10e-3):
+    rows = [(0.0, pixel, rest), (2e-6, pixel, rest)]
+    for index, gain in enumerate(gains):
+        fall = (index + 1) * step
+        rows += [(2.02e-6 + index * 1e-6, pixel - fall, rest + gain * fall), (3e-6 + index * 1e-6, pixel - fall, rest + gain * fall)]
+    return write_table(path, ["time", "v(pixel)", "v(vout)"], rows)
+
+
+@pytest.mark.parametrize("gains, expected", [([8.0, 8.0, 8.0, 8.06, 8.0, 8.0, 8.0, 7.88], 30 + 10 * 0.5 / 0.75),
+                                             ([8.0, 8.0, 8.0, 7.92, 8.0, 8.0, 8.0, 8.12], 30 + 10 * 0.5 / 1.0)])
+def test_range_ends_at_the_first_exit_on_either_side(tmp_path, gains, expected):
+    staircase_table(tmp_path / "range.txt", gains)
+    assert figures_of(run_range(tmp_path, "range.txt"))["range_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_range_of_a_falling_output_fails(tmp_path):
+    staircase_table(tmp_path / "range.txt", [-8.0] * 6 + [-7.0, -6.0])
+    done = run_range(tmp_path, "range.txt")
+    assert done.returncode != 0 and "does not follow" in done.stderr
+
+
+def test_range_of_a_rising_input_fails(tmp_path):
+    staircase_table(tmp_path / "range.txt", [8.0] * 6 + [7.0, 6.0], step=-10e-3)
+    done = run_range(tmp_path, "range.txt")
+    assert done.returncode != 0 and "does not fall" in done.stderr
+
+
+def test_range_out_of_band_at_the_first_step_fails(tmp_path):
+    staircase_table(tmp_path / "range.txt", [8.1] + [8.0] * 5 + [7.0, 6.0])
+    done = run_range(tmp_path, "range.txt")
+    assert done.returncode != 0 and "first step" in done.stderr
