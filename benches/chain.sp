@@ -63,7 +63,7 @@ print sleep_low_v sleep_high_v
 
 wrdata chain.txt v(vout)
 wrdata sequence.txt v(vddd) v(en) v(clamp) v(ready)
-wrdata reference.txt i(vref) v(clamp)
+wrdata reference.txt i(vref) v(clamp) v(rst)
 rusage tranpoints accept rejected traniter trantime
 .endc
 .end

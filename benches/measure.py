@@ -298,6 +298,7 @@ def main(argv=None):
     reference.add_argument("--start", type=float, required=True)
     reference.add_argument("--stop", type=float, help="end of the window (default: the end of the run)")
     reference.add_argument("--event", required=True, help="logic signal that must switch inside the window")
+    reference.add_argument("--prefix", default="")
     linear = commands.add_parser("range", help="range_mv, the largest fall of a staircase whose gain stays within 0.5 % of the small-fall gain")
     linear.add_argument("file")
     linear.add_argument("--node", default="v(vout)")
@@ -337,8 +338,8 @@ def main(argv=None):
         if not any(start <= time <= stop for time in edges(times, column(table, args.event))):
             raise MeasureError(f"{args.event} does not switch between {start:g} and {stop:g} s, so the window misses the event")
         peak, charge = charge_event(times, column(table, args.current), start, stop)
-        print(f"vref_peak_ua = {peak * 1e6:.6g}")
-        print(f"vref_charge_pc = {charge * 1e12:.6g}")
+        print(f"{args.prefix}vref_peak_ua = {peak * 1e6:.6g}")
+        print(f"{args.prefix}vref_charge_pc = {charge * 1e12:.6g}")
     elif args.command == "range":
         rest, levels = staircase_levels(table, args.node, args.source, args.start, args.hold)
         small, fall = input_range(rest, levels, args.reference, 5e-3)

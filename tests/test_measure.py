@@ -283,6 +283,17 @@ def test_reference_from_a_wrdata_file(tmp_path):
     assert run_cli("reference", str(path), "--start", "100e-9", "--event", "v(en)") == figures
 
 
+def test_reference_with_a_prefix_and_a_window_around_the_event(tmp_path):
+    # a second pulse after the window must not count
+    times, first = triangle(-30e-6, 200e-9, 100e-9)
+    _, second = triangle(45e-6, 600e-9, 100e-9)
+    path = reference_table(tmp_path / "reference.txt", times, [a + b for a, b in zip(first, second)], 150e-9)
+    figures = run_cli("reference", str(path), "--start", "100e-9", "--stop", "400e-9", "--event", "v(en)", "--prefix", "release_")
+    assert figures == {"release_vref_peak_ua": pytest.approx(30, rel=1e-6), "release_vref_charge_pc": pytest.approx(1.5, rel=1e-6)}
+    figures = run_cli("reference", str(path), "--start", "100e-9", "--event", "v(en)")
+    assert figures == {"vref_peak_ua": pytest.approx(45, rel=1e-6), "vref_charge_pc": pytest.approx(3.75, rel=1e-6)}
+
+
 def test_reference_window_that_misses_the_event_fails(tmp_path):
     times, current = triangle(-30e-6, 200e-9, 100e-9)
     path = reference_table(tmp_path / "reference.txt", times, current, 150e-9)
