@@ -341,3 +341,28 @@ net and the coupling does not exist. The bench now holds the op-amp's output too
 capacitances and the reset switch, and lets it go for the gain, the bias node and the output range. At tt the
 model then gives Cf 0.524 pF and a read step of 0.7968 V against 0.7968 V, and settles within 2.4 %
 (`signoff sim signoff/preamp.toml model --corner tt`).
+
+## A short row reset left the last read on Cf
+
+The sequencer passed `row_rst` straight to `rst`, so a 0.2 us pulse from the column controller closed the weak
+reset switch for 0.2 us, and at slow 162 mV of the last read stayed on Cf. The switch needs about 1.5 us to drain
+it there. `rst` is now a flop's output: a row reset starts when `row_rst` is high at two successive clock edges,
+and the wake counter then holds `rst` for 15 clocks, or longer while `row_rst` stays high. A glitch or a pulse
+shorter than a clock period is seen at one edge at most and leaves `rst` low. The logic bench's cases "0.2 us row
+reset", "30 ns glitch between edges", "30 ns glitch across an edge", "80 ns pulse across an edge" and "second
+pulse during the count" check both (`signoff sim signoff/preamp.toml logic --corner tt`: 0 failed checks of 646).
+
+## Dummy inverter on the gated clock
+
+With the row reset filter the sequencer has 10 flops, and the flow's clock tree added a dummy load to balance its
+two branches, this time a clkinv_1 whose output is left open. The clock-gate check walks only buffers, so it
+stopped at `clkload0` and `make flow` failed. An inverter on the gated clock only burns clock power in a block
+this small, so the flow now passes the tree its stock arguments with `-dont_use_dummy_load`. The check then finds
+10 flops behind one and2, and `signoff sim signoff/preamp.toml flow --corner tt` gives 0 violations and
+0.695 and 0.208 ns of slack at slow and fast.
+
+## Pin levels set before the first analysis
+
+The pin capacitance bench first set each control's level with `alter ... dc=$digital`, taken from `v(vddd)`
+before any analysis had run. The vector was empty then, so the controls sat at 0 V and the bench measured the
+wrong state. The bench now runs an operating point first and reads `vddd` from it.
