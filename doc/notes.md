@@ -366,3 +366,12 @@ this small, so the flow now passes the tree its stock arguments with `-dont_use_
 The pin capacitance bench first set each control's level with `alter ... dc=$digital`, taken from `v(vddd)`
 before any analysis had run. The vector was empty then, so the controls sat at 0 V and the bench measured the
 wrong state. The bench now runs an operating point first and reads `vddd` from it.
+
+## Datasheet figures from benches that no row ran
+
+The datasheet's input range, `vref` gains and pin capacitances came from the range, feed and pins benches, which
+`signoff sim` runs on request. `signoff run` runs only the benches that a row reads, so after a full sign-off
+`make datasheet` found no run of the pins bench and stopped. Each of the three benches now has a row of its own
+with a limit that a chip relies on: the input range at gain 8 is 100 mV or more (the read rows' fall), the gain
+from `vref` to the output is 9.5 or less (the noise gain, which bounds the summing node's parasitic), and `rst`
+loads its driver with 100 fF a column or less.
