@@ -140,17 +140,22 @@ Rows marked open stay open until the part named in them is built.
    * - One ``vref`` line for a row of columns. The gain from ``vref`` to the output is about 9, and 640 columns
        draw 16 mA and 2.1 nC from it at each wake-up. Nothing told an integrator how to size its driver.
      - High
-     - Open. The datasheet gets a table of what the chip supplies, with the peak current and charge on
-       ``vref`` for 256 and 640 columns and the noise that ``vref`` and the ``ibias`` sink may have, with the
-       integrator's views.
-     - The per-column figures: rows vref_wake_peak, vref_wake_charge, vref_down_peak and vref_down_charge, on
-       the extracted leaves and on the whole macro extracted.
+     - The datasheet's table "What the chip supplies" gives, for rows of 256 and 640 columns, the peak current
+       and charge on ``vref`` at wake-up, power-down and a row reset's release, and the noise that ``vref`` and
+       the ``ibias`` sink may have, from the feed bench's gains. A row reset's release has its own rows,
+       vref_release_peak (50 uA or less) and vref_release_charge (5 pC or less).
+     - Rows vref_wake_peak, vref_wake_charge, vref_down_peak, vref_down_charge, vref_release_peak and
+       vref_release_charge, on the extracted leaves and on the whole macro extracted, and the feed bench's
+       ``vref_gain`` and ``ibias_input_kohm``. At tt in the clean CI run a wake-up drew 25.3 uA at peak and
+       3.08 pC, a power-down 19.1 uA and 1.08 pC, and a row reset's release 18.4 uA and 0.0049 pC, with a
+       ``vref_gain`` of 9.19.
    * - Supply straps. 640 columns at 358 uA draw 229 mA, and the core's only rails were 1.7 um strips of
        metal 1, about 4.7 Ohm across one column.
      - High
      - ``vdda`` and ``vss`` are 3 um metal5 straps across the whole width at both ends of the macro, joined by
        metal4 lines along its sides and pinned in the LEF, so that the chip's grid meets every column. The
-       straps' resistance goes into the datasheet with the integrator's views (open).
+       datasheet's table "What the chip supplies" gives each strap's resistance across one column and the
+       current a column draws. Feeding a row at every column stays open for the redraw at 32 um.
      - ``signoff/colpreamp.toml``: LVS of the macro and of four abutted columns, and the LEF check.
    * - Pitch. At 64 um a column, 640 columns span 41 mm.
      - High
@@ -160,14 +165,21 @@ Rows marked open stay open until the part named in them is built.
    * - Input range at gain 8, slow, 1.62 V. The output rests near 0.46 V and meets the rail near 1.6 V, so the
        gain stays within 0.5 % only up to a fall of about 130 mV.
      - Medium
-     - Open. The gain modes 4 and 2 take 200 and 400 mV falls, and the datasheet states each mode's input range
-       at each corner.
-     - ``make model-linearity`` records the gain against the fall on the model (``doc/model_runs.md``).
+     - The range bench measures the input range at gain 8 at every corner: the largest fall whose gain stays
+       within 0.5 % of a small fall's, with the pedestal already on the output. The datasheet's table "Input
+       range" states it. Open: the gain modes 4 and 2 take 200 and 400 mV falls.
+     - The range bench's ``range_mv`` at every corner, 156 mV at tt, 135 mV at slow and 176 mV at fast in the
+       clean CI run.
    * - A short row reset, slow. A ``row_rst`` pulse of 0.2 us leaves 162 mV of the last read on Cf, because the
        sequencer passes ``row_rst`` straight to ``rst`` and the weak switch drains Cf slowly.
      - Medium
-     - Open. The sequencer stretches ``rst`` to a counted 15 clocks or more and ignores a glitch.
-     - Open: a logic bench case for a short pulse and a glitch comes with that change.
+     - ``rst`` is a flop's output. A row reset starts when ``row_rst`` is high at two successive clock edges,
+       and the wake counter holds ``rst`` for 15 clocks or more, so a glitch never closes the switch and a
+       0.2 us pulse still drains Cf.
+     - The logic bench's cases "0.2 us row reset", "30 ns glitch between edges", "30 ns glitch across an
+       edge", "80 ns pulse across an edge" and "second pulse during the count", with 0 failed checks of 646
+       and 0 unknown outputs on the RTL and on the netlist. The flow and every transistor bench run the new
+       netlist.
    * - Reset pedestal, which follows ``vddd``: 13.8 mV at slow, 21.7 at tt and 31.7 at fast on the core alone.
        It moves the output in the signal's direction, so it costs input range.
      - Minor

@@ -159,8 +159,12 @@ def number(value, digits=3):
         return "0"
     if abs(value) >= 10 ** digits:
         return f"{value:.0f}"
-    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
-    text = f"{round(value, places):.{places}f}"
+    # The decade is the rounded figure's, so 0.99999 reads 1.00 and not 1.000.
+    rounded = float(f"{value:.{digits}g}")
+    if abs(rounded) >= 10 ** digits:
+        return f"{rounded:.0f}"
+    places = max(0, digits - 1 - math.floor(math.log10(abs(rounded))))
+    text = f"{rounded:.{places}f}"
     return "0" if float(text) == 0 else text
 
 

@@ -36,7 +36,8 @@ def signed_off(root, name="preamp", verdict="PASS", rows="", runs=None, config=N
 # figures as the tables write them
 
 @pytest.mark.parametrize("value, text", [(0.79685, "0.797"), (17.088, "17.1"), (1234.5, "1234"), (-2.5285, "-2.53"),
-                                         (0.000123456, "0.000123"), (0, "0"), (358.0, "358")])
+                                         (0.000123456, "0.000123"), (0, "0"), (358.0, "358"),
+                                         (0.99999, "1.00"), (-9.9996, "-10.0"), (999.7, "1000")])
 def test_number_keeps_three_digits(value, text):
     assert datasheet.number(value) == text
 

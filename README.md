@@ -67,7 +67,7 @@ blocks at each corner through the sign-off's header and netlist, with the core e
 capacitances of the feedback network and the summing node, the op-amp's gain against the output level, its
 gain-bandwidth and slew rate, the reset switch, the bias node and the clamp from transfer functions and node
 voltages. It writes them to a parameter file, runs the model's read in Icarus with its noise off, runs the
-transistor read itself and prints `settle_error_pct`: 3.4, 2.4 and 4.2 % at tt, slow and fast. `make
+transistor read itself and prints `settle_error_pct`: 2.4, 1.6 and 2.9 % at tt, slow and fast. `make
 model-params` copies its parameter files into `model/params`, where the logic bench and the long runs read them.
 
 ## Logic bench
@@ -80,7 +80,7 @@ parameter file can be regenerated without touching it. The reset test (`rtl/logi
 sequencer with every flop and input unknown, asserts pd once and counts the samples in which an output is X or Z
 through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
 the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out
-of 573 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's three reads a step of
+of 646 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's three reads a step of
 0.7991 V settled to 0.1 % in 587 ns, with the model's parameters at tt.
 
 ## Sequencer flow
@@ -95,13 +95,15 @@ netlist with every cell, taps and fill included, which `scripts/verilog_to_spice
 `build/flow/wake_sequencer.spice`. The wake, sleep, active and chain benches include that file. The Yosys-only
 netlist of `make sequencer` is kept for the tests.
 
-The routed block is 60 um square. It holds the 25 cells of synthesis, three clock buffers and a dummy clock load
-from the clock tree, six port buffers, 30 taps and 266 fill cells. `signoff sim signoff/preamp.toml flow` times
-it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF and a 5 % derate, and adds the
-router's violations to those of KLayout's DRC of the GDS. It prints 0 violations and a worst slack of 0.67 ns at
-slow and 0.20 ns at fast, both on hold paths. The flow took 57 to 73 s on 3 cores. With the routed netlist the
-sleep current at fast is 7.4 nA against 3.3 nA with the Yosys netlist, the rest being the leakage of the buffers
-that the flow adds, and the active current at tt is 358 uA against 356 uA.
+The routed block is 60 um square. It holds the 36 cells of synthesis (10 flops), three clock buffers from the
+clock tree, six port buffers, one hold buffer on `row_rst`, 30 taps and 271 fill cells. `signoff sim
+signoff/preamp.toml flow` times it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF
+and a 5 % derate, and adds the router's violations to those of KLayout's DRC of the GDS. It prints 0 violations
+and a worst slack of 0.70 ns at slow and 0.21 ns at fast, both on hold paths. The flow took 72 s on 3 cores in
+`make build`. With the routed netlist the sleep current at fast is 7.27 nA, against 3.3 nA with the Yosys netlist
+in an earlier run of the sleep bench, the rest being the leakage of the buffers that the flow adds. At slow the
+routed netlist draws 37.9 nA asleep, nearly all of it through the hold buffer's `pfet_01v8_hvt`, whose ss model
+leaks far more at -20 C than the tt model does (see `doc/notes.md`).
 
 ## Using the repository
 
@@ -115,18 +117,20 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
 layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
-`signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty HOME
-took 677 s on 8 cores, against the 30 minutes that CI aims at: the flow 73 s, the 166 tests 34 s, the whole macro's
-rows 203 s and its fault 16 s, the channel's rows 189 s and its two faults 87 s, and the three leaves about a
-minute together. Every configuration ended SIGNOFF PASS. `make sizing` and `make polarity` run the input-pair
-sizing sweep and the comparison of the two pair polarities, which write `doc/plots/sizing.png` and
-`doc/plots/polarity.png`. `make noise-shares` prints the noise of the device groups on the schematic, and `make
-crossings` runs the channel's benches at the crossings of the specification's ranges. `make model-noise` and `make
-model-linearity` run the channel's real-number model in Icarus at tt, slow and fast: a noise record of 4 ms
-compared with the .noise figure of each corner's parameter file, and a sweep of pixel falls up to and past the
-output's limit. They read `model/params` at run time, take about three minutes and 20 s a corner, run two corners
-at once with `make -j2`, and write their figures to `doc/model_runs.md` with plots in `doc/plots`. `make
-model-noise` fails when the model's noise differs from .noise by more than 15 %.
+`signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty
+HOME took 770 s on 8 cores, against the 30 minutes that CI aims at: the flow 69 s, the 232 tests 49 s, the
+whole macro's rows 262 s and its fault 17 s, the channel's rows 231 s and its two faults 77 s, and the three
+leaves about a minute together. Every configuration ended SIGNOFF PASS. The clone had no locked limits beside
+it, so the sign-off's lock item was not applicable there. It passed in `make signoff` in the working tree.
+`make sizing` and `make polarity` run the input-pair sizing sweep and the comparison of the two pair
+polarities, which write `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the
+noise of the device groups on the schematic, and `make crossings` runs the channel's benches at the crossings
+of the specification's ranges. `make model-noise` and `make model-linearity` run the channel's real-number
+model in Icarus at tt, slow and fast: a noise record of 4 ms compared with the .noise figure of each corner's
+parameter file, and a sweep of pixel falls up to and past the output's limit. They read `model/params` at run
+time, take about three minutes and 20 s a corner, run two corners at once with `make -j2`, and write their
+figures to `doc/model_runs.md` with plots in `doc/plots`. `make model-noise` fails when the model's noise
+differs from .noise by more than 15 %.
 
 The benches are limited by their count of time points, never by seconds. The table gives each bench's points and
 wall time at tt, run alone with `signoff sim CONFIG BENCH --corner tt` on the extracted leaves (the whole macro
@@ -136,15 +140,18 @@ whose edges set their count at about 1350 points a microsecond. Why their counts
 
 | Bench | Configuration | Analysis | Points | Seconds |
 |---|---|---|---|---|
-| read | preamp, colpreamp | transient | 3057 | 8.2 |
+| read | preamp, colpreamp | transient | 3057 | 7.7 |
 | noise | preamp, preamp_core | .op, .noise and one .ac point | 504 frequencies | 5.5 |
 | loop | preamp | .ac, amplify and reset | 482 frequencies | 9.8 |
 | offset | preamp | .op, 30 mismatch samples | 30 | 7.1 |
 | gain | preamp | one .ac point, 30 mismatch samples | 30 | 7.5 |
-| wake | preamp, colpreamp | transient | 8638 | 89.7 |
+| wake | preamp, colpreamp | transient | 8418 | 120.1 |
 | sleep | preamp | transient | 2190 | 29.7 |
-| active | preamp | transient | 5868 | 72.9 |
-| chain | preamp, colpreamp | transient | 12191 | 116.2 |
+| active | preamp | transient | 5732 | 79.9 |
+| chain | preamp, colpreamp | transient | 11949 | 169.2 |
+| range | preamp | transient, a staircase of 25 falls of 10 mV | 13701 | 17.8 |
+| feed | preamp | .op and three .ac points at 10 kHz | 3 | 5.2 |
+| pins | colpreamp | eight .op runs with one .ac point each, extracted flat | 8 | 6.5 |
 | model | preamp | .ac, .noise, two transients (4642 and 3057 points), Icarus | | 38.7 |
 | start | preamp_bias | transient | 1561 | 8.8 |
 | clamp_sweep | preamp_clamp | transient | 897 | 2.5 |

@@ -375,3 +375,15 @@ The datasheet's input range, `vref` gains and pin capacitances came from the ran
 with a limit that a chip relies on: the input range at gain 8 is 100 mV or more (the read rows' fall), the gain
 from `vref` to the output is 9.5 or less (the noise gain, which bounds the summing node's parasitic), and `rst`
 loads its driver with 100 fF a column or less.
+
+## Sleep current at slow from one hold buffer
+
+After the flow's hold repair put a delay buffer (sky130_fd_sc_hd__dlygate4sd3_1) on `row_rst`, the sleep row read
+37.9 nA at slow against 0.26 nA at tt. With the clock stopped the slow operating point still draws 38 nA from
+vddd, and 37.7 nA of it flows through one pfet_01v8_hvt of W 0.42 um and L 0.5 um in that buffer, whose gate sits
+at its source. A lone device of that size at the kit's ss corner leaks 38 nA at -20 C and 140 nA at 27 C with no
+gate drive, against 1.8 pA at tt, and the same device at L 0.15 um leaks 2.3 pA at ss. That ss model bin fails
+ngspice's parameter check (Dsub and Pclm negative), which the sign-off's runs switch off. A finer time step, a
+tighter tolerance and a later window all give 37.8 to 38.1 nA, so the figure is the model's and not the
+integration's. The row holds it against 200 nA, so the sequencer keeps the buffer, and the datasheet states where
+the slow figure comes from.
