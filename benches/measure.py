@@ -1,14 +1,48 @@
 #!/usr/bin/env python3
-"""Figures that the benches take from waveforms and spectra written by ngspice's wrdata."""
+"""Figures that the benches take from waveforms and spectra written by ngspice's wrdata, and the ngspice run
+that the Python benches share."""
 
 import argparse
 import math
 import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 
 class MeasureError(Exception):
     pass
+
+
+# An operating point that fails falls back on a transient one without an error, so its notes stop a bench too.
+NGSPICE_FAILURES = re.compile(
+    r"^\s*(error|fatal)|no such vector|simulation\(s\) aborted|transient op started|singular matrix", re.I)
+
+
+def run_ngspice(folder, deck_name, timeout=3600):
+    """Runs a deck in folder and returns its log. Any error or failed operating point stops the bench."""
+    log = Path(folder) / (Path(deck_name).stem + ".log")
+    if log.exists():
+        log.unlink()
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck_name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice did not finish {deck_name} in {timeout} s")
+    text = log.read_text() if log.exists() else ""
+    problems = [line.strip() for line in text.splitlines() if NGSPICE_FAILURES.search(line)]
+    if result.returncode != 0 or problems or not text:
+        detail = (problems or [result.stderr.strip() or f"exit {result.returncode}, no log"])[0]
+        raise MeasureError(f"ngspice failed on {deck_name}: {detail}")
+    return text
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; the bench runs under signoff")
+    return value
 
 
 def read_table(path):

@@ -3,11 +3,11 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from measure import MeasureError as BenchError, environment, run_ngspice
 
 FREQUENCY = 100e3
 MIN_PHASE_DEG = 85.0
@@ -108,10 +108,6 @@ DECK_END = """.endc
 """
 
 
-class BenchError(Exception):
-    pass
-
-
 def write_deck(header, netlist, frequency=FREQUENCY):
     levels = {"high": "$digital", "low": "0"}
     deck = DECK_TOP.format(header=header, netlist=netlist, frequency=frequency)
@@ -123,25 +119,6 @@ def write_deck(header, netlist, frequency=FREQUENCY):
             ac_vout=drives["vout"], sampler="1e-3" if output == "sampler" else "1e12",
             drive="1e-3" if output == "drive" else "1e12", frequency=frequency, source=SOURCES[pin])
     return deck + DECK_END
-
-
-# An operating point that fails falls back on a transient one without an error, so its notes stop the bench too.
-FAILURES = re.compile(r"^\s*(error|fatal)|no such vector|simulation\(s\) aborted|transient op started|singular matrix",
-                      re.I)
-
-
-def run_ngspice(folder, deck_name):
-    """Runs a deck in folder and returns its log; any error or failed operating point stops the bench."""
-    log = Path(folder) / (Path(deck_name).stem + ".log")
-    if log.exists():
-        log.unlink()
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck_name], cwd=folder, capture_output=True, text=True)
-    text = log.read_text() if log.exists() else ""
-    problems = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or problems or not text:
-        detail = (problems or [result.stderr.strip() or f"exit {result.returncode}, no log"])[0]
-        raise BenchError(f"ngspice failed on {deck_name}: {detail}")
-    return text
 
 
 def read_numbers(words, count, line):
@@ -265,13 +242,6 @@ def net_capacitance(text, cell, net):
     if count == 0:
         raise BenchError(f"{cell} has no extracted capacitor on {net}")
     return total * 1e15
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
 
 
 def main(argv=None):

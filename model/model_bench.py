@@ -4,7 +4,6 @@ compared with the transistors' read."""
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+from measure import environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
@@ -28,8 +28,7 @@ PARAMETERS = (
 )
 
 
-class BenchError(Exception):
-    pass
+BenchError = measure.MeasureError
 
 
 def prepare_deck(source, header, netlist):
@@ -89,13 +88,7 @@ def run_spice(deck_name, folder, header, netlist, names, lines=None):
     that begin with that word."""
     deck = folder / deck_name
     deck.write_text(prepare_deck(deck_path(deck_name), header, netlist))
-    log = folder / (deck.stem + ".log")
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=3600)
-    text = log.read_text() if log.exists() else ""
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck_name}: {(errors or [result.stderr.strip()])[0]}")
+    text = measure.run_ngspice(folder, deck.name)
     if lines is None:
         return read_figures(text, names)
     return read_figures(text, names), [line.split()[1:] for line in text.splitlines() if line.startswith(lines + " ")]
@@ -197,13 +190,6 @@ def read_step(path):
     return measure.step_response(measure.read_table(path), "v(vout)", 2e-6, 100e-9, 200e-9, 1e-3)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
@@ -260,5 +246,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError) as error:
         sys.exit(f"Error: {error}")

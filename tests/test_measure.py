@@ -1,4 +1,5 @@
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -452,3 +453,17 @@ def test_range_out_of_band_at_the_first_step_fails(tmp_path):
     staircase_table(tmp_path / "range.txt", [8.1] + [8.0] * 5 + [7.0, 6.0])
     done = run_range(tmp_path, "range.txt")
     assert done.returncode != 0 and "first step" in done.stderr
+
+
+@pytest.mark.parametrize("deck, message", [("pins_unknown_cell.sp", "unknown subckt"),
+                                           ("pins_no_dc_path.sp", "singular matrix|transient op")])
+def test_a_failed_simulation_stops_the_bench(tmp_path, deck, message):
+    shutil.copy(CASES / deck, tmp_path)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.run_ngspice(tmp_path, deck)
+
+
+def test_a_missing_setting_of_the_sign_off_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_CORNER"):
+        measure.environment("SIGNOFF_CORNER")

@@ -119,14 +119,6 @@ def test_a_simulated_capacitor_reads_back(tmp_path):
     assert levels[("en", "high")] == pytest.approx([0.45, 0.45])
 
 
-@pytest.mark.parametrize("deck, message", [("pins_unknown_cell.sp", "unknown subckt"),
-                                           ("pins_no_dc_path.sp", "singular matrix|transient op")])
-def test_a_failed_simulation_fails(tmp_path, deck, message):
-    shutil.copy(CASES / deck, tmp_path)
-    with pytest.raises(pins.BenchError, match=message):
-        pins.run_ngspice(tmp_path, deck)
-
-
 def test_the_bench_needs_the_sign_off_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(pins.BenchError, match="SIGNOFF_DIR"):

@@ -100,10 +100,9 @@ clock tree, six port buffers, one hold buffer on `row_rst`, 30 taps and 271 fill
 signoff/preamp.toml flow` times it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF
 and a 5 % derate, and adds the router's violations to those of KLayout's DRC of the GDS. It prints 0 violations
 and a worst slack of 0.70 ns at slow and 0.21 ns at fast, both on hold paths. The flow took 72 s on 3 cores in
-`make build`. With the routed netlist the sleep current at fast is 7.27 nA, against 3.3 nA with the Yosys netlist
-in an earlier run of the sleep bench, the rest being the leakage of the buffers that the flow adds. At slow the
-routed netlist draws 37.9 nA asleep, nearly all of it through the hold buffer's `pfet_01v8_hvt`, whose ss model
-leaks far more at -20 C than the tt model does (see `doc/notes.md`).
+`make build`. With the routed netlist and the leaves extracted, the sign-off of the clean CI run gives a sleep
+current of 0.26 nA at tt, 37.9 nA at slow and 7.27 nA at fast. At slow nearly all of it flows through the hold
+buffer's `pfet_01v8_hvt`, whose ss model leaks far more at -20 C than the tt model does (see `doc/notes.md`).
 
 ## Using the repository
 

@@ -145,8 +145,11 @@ column.
 
 A wake-up starts when `pd` falls. The release passes a two-stage synchroniser, so `en` rises on the second
 rising clock edge after it (the first, if `pd` falls while the clock is high). The clamp opens 12 clocks and
-`ready` rises 16 clocks after `en`, 1.7 to 1.8 us after the release at 10 MHz. The output settles to its reset
-level well before `ready`.
+`ready` rises 16 clocks after `en`, 1.7 to 1.8 us after the release at 10 MHz. While the clamp is still
+closed, the output swings once across most of the supply as the op-amp comes up. In the chain bench of the clean
+CI run's sign-off, with the leaves extracted, it reaches 1.13 to 1.23 V about 0.2 us after `en` and 0.02 to
+0.04 V about 0.1 us later over the three corners, so a sampler must wait for `ready`. The output settles to its
+reset level well before `ready`.
 
 Once `ready` is high, the sequencer starts a row reset when it sees `row_rst` high at two successive rising
 clock edges, so a glitch shorter than a clock period never closes the reset switch. `rst` then stays high for at
