@@ -117,8 +117,8 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
 layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
 `signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty
-HOME took 770 s on 8 cores, against the 30 minutes that CI aims at: the flow 69 s, the 232 tests 49 s, the
-whole macro's rows 262 s and its fault 17 s, the channel's rows 231 s and its two faults 77 s, and the three
+HOME took 748 s on 8 cores, against the 30 minutes that CI aims at: the flow 71 s, the 233 tests 46 s, the
+whole macro's rows 257 s and its fault 19 s, the channel's rows 225 s and its two faults 78 s, and the three
 leaves about a minute together. Every configuration ended SIGNOFF PASS. The clone had no locked limits beside
 it, so the sign-off's lock item was not applicable there. It passed in `make signoff` in the working tree.
 `make sizing` and `make polarity` run the input-pair sizing sweep and the comparison of the two pair
