@@ -17,8 +17,10 @@ xload_o x1 d1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=16 nf=12 ad=13.92 as=16.24 
 xgain out x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 
-* Miller capacitor, 3 pF
-xcomp cz out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* Miller capacitor, 7.7 pF on one footprint: at the cap-low corner it still narrows the loop enough that
+* the noise over the sampler's whole band stays under 40 uV at fast. The outer plates are the output.
+xcomp_low cz out sky130_fd_pr__cap_mim_m3_1 w=24 l=80
+xcomp_high out cz sky130_fd_pr__cap_mim_m3_2 w=23.8 l=80
 * nulling resistor, about 1/gm of the second stage
 xnull x1 cz vss sky130_fd_pr__res_high_po w=1.41 l=3.1
 

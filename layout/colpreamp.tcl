@@ -65,12 +65,13 @@ read_cell preamp_clamp {out vref clamp vss}
 foreach {cell name} {preamp_bias vbp preamp_bias sleep preamp_clamp out} {need_layer $cell $name metal3}
 foreach {cell name} {preamp_bias en preamp_bias ibias preamp_bias vdda preamp_bias vss
                      preamp_clamp vref preamp_clamp clamp preamp_clamp vss} {need_layer $cell $name metal3}
-foreach name {vin vref amp out rst sleep} {need_layer preamp_core $name metal3}
+foreach name {vdda vss vin vref amp out rst sleep} {need_layer preamp_core $name metal3}
 need_layer preamp_core vbp metal2
 
 # ---------------------------------------------------------------------------
-# floorplan, bottom up: control rails under the lower supply straps, the bias mirror and the clamp, the core
-# turned upside down so that its MIM array and vin face the top edge, and the upper supply straps
+# floorplan, bottom up: the supply and reference pins on the bottom edge, the control rails under the supply
+# straps, the clamp and the bias mirror side by side, and the core turned upside down so that its MIM array and
+# vin face the top edge
 load colpreamp
 snap internal
 drc off
@@ -88,38 +89,40 @@ set rail(shield2) {6.0 6.6}
 set rail(clamp)   {7.2 8.2}
 set rail(en)      {8.8 9.8}
 
-# metal5 straps at both ends, and the metal4 lines at the sides that join them
-set strap_low(vss)  {0.6 3.8}
-set strap_low(vdda) {5.4 9.8}
-set side(vss)  {0.25 1.55}
-set side(vdda) [list [expr {$width - 1.55}] [expr {$width - 0.25}]]
+# metal5 straps across the width, joined by abutment
+set strap(vss)  {0.6 3.8}
+set strap(vdda) {5.4 9.8}
 
 # The core's own lanes reach its op-amp edge here, and the leaves keep clear of them.
-set core_lane_rst  [pin_x preamp_core rst 0]
+set core_lane_rst   [pin_x preamp_core rst 0]
 set core_lane_sleep [pin_x preamp_core sleep 0]
-set core_lane_vbp  [pin_x preamp_core vbp 0]
-set core_lane_vref [pin_span preamp_core vref 0]
-set core_vout [list [lindex [pin_span preamp_core amp 0] 0] [lindex [pin_span preamp_core out 0] 1]]
+set core_lane_vbp   [pin_x preamp_core vbp 0]
+set core_lane_vref  [pin_span preamp_core vref 0]
+set core_lane_amp   [pin_span preamp_core amp 0]
+set core_lane_out   [pin_span preamp_core out 0]
+set core_vdda [pin_span preamp_core vdda 0]
+set core_vss  [pin_span preamp_core vss 0]
 
+# the clamp on the left, under the core's supply lanes, and the bias mirror beside it, left of the vref lane
 set leaf_y 11.0
-set bias_x 2.6
-set clamp_x [expr {[lindex $core_lane_vref 0] - 0.8 - [width_of preamp_clamp]}]
-if {$bias_x + [width_of preamp_bias] + 1.0 > $clamp_x} {error "the bias mirror and the clamp do not fit side by side"}
+set clamp_x 0.9
+set bias_x [expr {$clamp_x + [width_of preamp_clamp] + 0.8}]
+if {$bias_x + [width_of preamp_bias] + 0.8 > [lindex $core_lane_vref 0]} {
+    error "the clamp and the bias mirror do not fit side by side left of the core's vref lane"
+}
 set leaf_top [expr {$leaf_y + max([height_of preamp_bias], [height_of preamp_clamp])}]
 
-# two metal2 tracks between the leaves and the core for the short jogs
+# three metal2 tracks between the leaves and the core for the short jogs
 set track_low [expr {$leaf_top + 1.2}]
-set track_high [expr {$leaf_top + 2.4}]
-set core_y [expr {$leaf_top + 3.6}]
+set track_mid [expr {$leaf_top + 2.4}]
+set track_high [expr {$leaf_top + 3.6}]
+set core_y [expr {$leaf_top + 4.8}]
 set core_top [expr {$core_y + $core_h}]
-
-set strap_high(vss)  [list [expr {$core_top - 1.6}] [expr {$core_top + 1.4}]]
-set strap_high(vdda) [list [expr {$core_top + 3.0}] [expr {$core_top + 6.0}]]
-set height [expr {$core_top + 6.0}]
+set height $core_top
 
 place preamp_core xcore 0 $core_y v
-place preamp_bias xbias $bias_x $leaf_y
 place preamp_clamp xclamp $clamp_x $leaf_y
+place preamp_bias xbias $bias_x $leaf_y
 
 proc leaf_top_of {cell} {global leaf_y; return [expr {$leaf_y + [height_of $cell]}]}
 
@@ -141,21 +144,16 @@ drop {*}$core_lane_vref $core_y vref
 drop [expr {$core_lane_rst - 0.2}] [expr {$core_lane_rst + 0.2}] $core_y rst
 
 # ---------------------------------------------------------------------------
-# supplies: metal5 straps at both ends, metal4 side lines, leaf pins down to the lower straps
+# supplies: metal5 straps, the leaves' pins down to them, and metal4 feeds from the core's supply pins down to
+# the bottom edge, where a bus below the bank meets them
 foreach net {vdda vss} {
-    rect m5 0 [lindex $strap_low($net) 0] $width [lindex $strap_low($net) 1]
-    rect m5 0 [lindex $strap_high($net) 0] $width [lindex $strap_high($net) 1]
-    rect m4 [lindex $side($net) 0] [lindex $strap_low(vss) 0] [lindex $side($net) 1] [lindex $strap_high(vdda) 1]
-    set x [expr {([lindex $side($net) 0] + [lindex $side($net) 1]) / 2.0}]
-    foreach strap [list $strap_low($net) $strap_high($net)] {
-        set y [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
-        via4 $x $y
-    }
+    rect m5 0 [lindex $strap($net) 0] $width [lindex $strap($net) 1]
 }
+proc strap_y {net} {global strap; return [expr {([lindex $strap($net) 0] + [lindex $strap($net) 1]) / 2.0}]}
 proc supply_drop {cell name x net} {
-    global strap_low leaf_y
+    global leaf_y
     lassign [pin_span $cell $name $x] x1 x2
-    set y [expr {([lindex $strap_low($net) 0] + [lindex $strap_low($net) 1]) / 2.0}]
+    set y [strap_y $net]
     rect m3 $x1 $y-0.6 $x2 $leaf_y
     for {set via_x [expr {$x1 + 0.6}]} {$via_x + 0.6 <= $x2} {set via_x [expr {$via_x + 1.7}]} {
         via3 $via_x $y
@@ -163,38 +161,49 @@ proc supply_drop {cell name x net} {
     }
 }
 supply_drop preamp_bias vdda $bias_x vdda
+supply_drop preamp_bias vss $bias_x vss
+
+# The feeds run over the clamp, which has no metal4, and each meets its own strap only. vdda's feed passes
+# under the vss strap.
+set feed(vdda) [list [expr {[lindex $core_vdda 0] - 0.1}] [expr {[lindex $core_vdda 1] + 0.6}]]
+set feed(vss)  [list [lindex $core_vss 0] [expr {$bias_x - 0.2}]]
+foreach net {vdda vss} {
+    lassign $feed($net) x1 x2
+    rect m4 $x1 0 $x2 $core_y+3.0
+    for {set y [expr {$core_y + 0.5}]} {$y < $core_y + 2.6} {set y [expr {$y + 0.8}]} {
+        for {set x [expr {$x1 + 0.45}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.8}]} {via3 $x $y}
+    }
+}
+# vdda's feed meets its strap under its pin; vss's feed meets its strap beside its pin, where it also takes the
+# bias mirror's vss drop, so that the pin's metal4 holds no via
+via4 [expr {[lindex $feed(vdda) 0] + 0.7}] [strap_y vdda]
+set x2 [expr {[lindex [pin_span preamp_bias vss $bias_x] 1] + 0.8}]
+rect m4 [lindex $feed(vss) 1]-0.5 [lindex $strap(vss) 0] $x2 [lindex $strap(vss) 1]
+via4 $x2-0.6 [strap_y vss]
+
+# the clamp's vss pin lies over vss's feed and joins it above the strap
+lassign [pin_span preamp_clamp vss $clamp_x] x1 x2
+set y [expr {[lindex $strap(vss) 1] + 1.2}]
+rect m3 $x1 $y-0.4 $x2 $leaf_y
+for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.8}]} {via3 $x $y}
+
+# vref's feed: a metal4 stub from the bottom edge to its rail, right of the bias mirror
+set feed(vref) [list [expr {[lindex $core_lane_vref 1] + 0.6}] [expr {[lindex $core_lane_vref 1] + 2.6}]]
+lassign $feed(vref) x1 x2
+rect m4 $x1 0 $x2 [lindex $rail(vref) 1]
+set y [expr {([lindex $rail(vref) 0] + [lindex $rail(vref) 1]) / 2.0}]
+foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
+    via2 $x $y
+    via3 $x $y
+}
 
 # the shields up to the vss strap, clear of the drops
-set y [expr {([lindex $strap_low(vss) 0] + [lindex $strap_low(vss) 1]) / 2.0}]
-foreach x {20.0 32.0 44.0} {
+set y [strap_y vss]
+foreach x {17.0 19.5} {
     foreach net {shield shield2} {via2 $x [expr {([lindex $rail($net) 0] + [lindex $rail($net) 1]) / 2.0}]}
     rect m3 $x-0.25 $y $x+0.25 [lindex $rail(shield2) 1]
     via3 $x $y
     via4 $x $y
-}
-supply_drop preamp_bias vss $bias_x vss
-supply_drop preamp_clamp vss $clamp_x vss
-
-# core vdda rail (its op-amp edge, now at the bottom) to the vdda side line on metal4, with stacks where
-# the core's own metal2 vdda straps meet the rail
-set rail_y [expr {$core_y + 0.85}]
-rect m4 14.5 $rail_y-0.5 [lindex $side(vdda) 1] $rail_y+0.5
-foreach x {15.0 40.0} {
-    via2 $x $rail_y
-    via3 $x $rail_y
-}
-set x [expr {$width - 0.9}]
-via1 $x $rail_y
-via2 $x $rail_y
-via3 $x $rail_y
-
-# core vss rail (its array edge, now at the top) to the upper vss strap and the vss side line
-set rail_y [expr {$core_top - 0.8}]
-foreach x [list 0.9 20.0 32.0 44.0] {
-    via1 $x $rail_y
-    via2 $x $rail_y
-    via3 $x $rail_y
-    if {$x > 10} {via4 $x $rail_y}
 }
 
 # ---------------------------------------------------------------------------
@@ -209,41 +218,44 @@ proc rise {cell name x track} {
     return $x
 }
 
-# sleep: bias top pin to the core's sleep lane, on the low track
-set x [rise preamp_bias sleep $bias_x $track_low]
-rect m2 $core_lane_sleep $track_low-0.2 $x $track_low+0.2
-via2 $core_lane_sleep $track_low
-rect m3 $core_lane_sleep-0.2 $track_low $core_lane_sleep+0.2 $core_y
+# sleep: bias top pin to the core's sleep lane, on the middle track
+set x [rise preamp_bias sleep $bias_x $track_mid]
+rect m2 $x $track_mid-0.2 $core_lane_sleep $track_mid+0.2
+via2 $core_lane_sleep $track_mid
+rect m3 $core_lane_sleep-0.2 $track_mid $core_lane_sleep+0.2 $core_y
 
 # vbp: bias top pin to the core's metal2 vbp, on the high track
 set x [rise preamp_bias vbp $bias_x $track_high]
-rect m2 $core_lane_vbp $track_high-0.2 $x $track_high+0.2
+rect m2 $x $track_high-0.2 $core_lane_vbp $track_high+0.2
 rect m2 $core_lane_vbp-0.2 $track_high-0.2 $core_lane_vbp+0.2 $core_y
 
-# vout: amp and out lanes of the core joined into one metal3 trunk down to the bottom edge, with the clamp
-# joined on the low track
-lassign $core_vout vout_x1 vout_x2
-rect m3 $vout_x1 $track_low-0.25 $vout_x2 $core_y
-
-# Below the leaves the trunk narrows to 0.8 um, because each crossing of a control rail couples its edges into
-# the output (0.45 fF from the clamp rail at 2.4 um, 0.26 fF at 0.8 um).
-set pin_x [expr {($vout_x1 + $vout_x2) / 2.0}]
-set vout_x1 [expr {$pin_x - 0.4}]
-set vout_x2 [expr {$pin_x + 0.4}]
+# amp and out: the core's two output lanes joined on the high track, out's lane down to the bottom edge as
+# vout, with the clamp joined on the low track
+set amp_x [expr {([lindex $core_lane_amp 0] + [lindex $core_lane_amp 1]) / 2.0}]
+set out_x [expr {([lindex $core_lane_out 0] + [lindex $core_lane_out 1]) / 2.0}]
+rect m3 {*}[lrange $core_lane_amp 0 0] $track_high-0.25 [lindex $core_lane_amp 1] $core_y
+via2 $amp_x $track_high
+rect m2 $amp_x $track_high-0.2 $out_x $track_high+0.2
+via2 $out_x $track_high
+set vout_x1 [lindex $core_lane_out 0]
+set vout_x2 [lindex $core_lane_out 1]
+rect m3 $vout_x1 $track_low $vout_x2 $core_y
 set x [rise preamp_clamp out $clamp_x $track_low]
-rect m2 $x $track_low-0.2 $pin_x $track_low+0.2
-via2 $pin_x $track_low
+rect m2 $x $track_low-0.2 $out_x $track_low+0.2
+via2 $out_x $track_low
 
 # ---------------------------------------------------------------------------
-# macro pins: vin alone on the top edge, vout and ibias on the bottom edge, rails and straps full width
-pin vdda m5 0 [lindex $strap_low(vdda) 0] $width [lindex $strap_low(vdda) 1] 1 inout power
-pin vdda m5 0 [lindex $strap_high(vdda) 0] $width [lindex $strap_high(vdda) 1] 1 inout power
-pin vss m5 0 [lindex $strap_low(vss) 0] $width [lindex $strap_low(vss) 1] 2 inout ground
-pin vss m5 0 [lindex $strap_high(vss) 0] $width [lindex $strap_high(vss) 1] 2 inout ground
+# macro pins: vin alone on the top edge; vout, ibias and the supply and reference feeds on the bottom edge;
+# the rails and straps across the whole width
+pin vdda m5 0 [lindex $strap(vdda) 0] $width [lindex $strap(vdda) 1] 1 inout power
+pin vdda m4 {*}[lrange $feed(vdda) 0 0] 0 [lindex $feed(vdda) 1] [lindex $strap(vdda) 1] 1 inout power
+pin vss m5 0 [lindex $strap(vss) 0] $width [lindex $strap(vss) 1] 2 inout ground
+pin vss m4 {*}[lrange $feed(vss) 0 0] 0 [lindex $feed(vss) 1] [lindex $strap(vss) 1] 2 inout ground
 lassign [pin_span preamp_core vin 0] x1 x2
 pin vin m3 $x1 $core_top-0.8 $x2 $height 3 input analog
 pin vout m3 $vout_x1 0 $vout_x2 $track_low 4 output analog
 pin vref m2 0 [lindex $rail(vref) 0] $width [lindex $rail(vref) 1] 5 input analog
+pin vref m4 [lindex $feed(vref) 0] 0 [lindex $feed(vref) 1] [lindex $rail(vref) 1] 5 input analog
 lassign [pin_span preamp_bias ibias $bias_x] x1 x2
 pin ibias m3 $x1 0 $x2 $leaf_y 6 input analog
 pin en m2 0 [lindex $rail(en) 0] $width [lindex $rail(en) 1] 7 input signal
@@ -268,7 +280,7 @@ if {$view eq "macro"} {
 load colpreamp_array$columns
 snap internal
 set index 1
-foreach {net layer band} [list vdda m5 $strap_low(vdda) vss m5 $strap_low(vss) vref m2 $rail(vref) \
+foreach {net layer band} [list vdda m5 $strap(vdda) vss m5 $strap(vss) vref m2 $rail(vref) \
         en m2 $rail(en) rst m2 $rail(rst) clamp m2 $rail(clamp)] {
     rect $layer 0 [lindex $band 0] 1.0 [lindex $band 1]
     label $net c $layer

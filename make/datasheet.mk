@@ -5,14 +5,18 @@ DATASHEET_OUT ?= $(DATASHEET)
 DATASHEET_TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 DATASHEET_RUNS = $(BUILD)/signoff/preamp.sim.read+noise/spec
 
-.PHONY: datasheet datasheet-plots
+.PHONY: datasheet datasheet-plots pin-resistance
 
 # The tables come from build/signoff, so make signoff runs first.
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(DATASHEET) --runs $(BUILD)/signoff --lef $(BUILD)/layout/colpreamp.lef \
-	  --tech-lef $(DATASHEET_TECH_LEF) --output $(DATASHEET_OUT)
+	  --tech-lef $(DATASHEET_TECH_LEF) --output $(DATASHEET_OUT) --row-folder $(BUILD)/row_drop
 
 datasheet-plots: build
 	$(SIGNOFF) sim signoff/preamp.toml read noise --corner tt,slow,fast
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) --read doc/plots/read_step.png \
 	  --noise doc/plots/noise_spectrum.png
+
+# Resistance inside one column from each bottom pin to the devices it feeds, by Magic's resistance extraction
+pin-resistance:
+	$(PYTHON) scripts/pin_resistance.py --gds $(BUILD)/layout/colpreamp.gds --folder $(BUILD)/pin_resistance

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the input pair sizing and polarity sweeps."""
+"""Plots of the input pair sizing and polarity sweeps and of the Miller capacitor sweep."""
 
 import argparse
 import csv
@@ -17,6 +17,8 @@ SIZING_COLUMNS = ("corner", "w_um", "l_um", "nf", "vsg_v", "vsd_tail_v", "gm_ms"
                   "amp_uv", "pair_uv", "mirror_uv", "source_uv", "total_uv")
 SPECTRUM_COLUMNS = ("polarity", "frequency_hz", "density_nv", "flicker_nv", "white_nv")
 SUMMARY_COLUMNS = ("polarity", "w_um", "l_um", "nf", "id_ua", "vin_v", "noise_uv", "corner_khz")
+MILLER_COLUMNS = ("cc_pf", "side_um", "noise_wide_uvrms", "noise_uvrms", "settle_us", "pm_deg", "pm_reset_deg",
+                  "vref_charge_pc")
 TEXT_COLUMNS = ("corner", "polarity")
 
 MIN_TAIL_V = 0.2
@@ -25,6 +27,14 @@ MAX_CP_PF = 2.0
 # the bias noise on the tail reaches the summing node through the pair's gate capacitance, which this sweep leaves out.
 DESIGN = (600.0, 0.25)
 FIGURE_SIZE = (6.4, 4.2)
+MILLER_FIGURE_SIZE = (7.2, 5.4)
+# The drawn Miller capacitance of the stacked pair, and the rows that the sweep is read against
+MILLER_DESIGN_PF = 7.73
+NOISE_ROW_UV = 40.0
+SETTLE_ROW_US = 1.5
+MARGIN_ROW_DEG = 60.0
+MARGIN_RESET_ROW_DEG = 45.0
+CHARGE_ROW_PC = 5.0
 DPI = 100
 
 
@@ -197,6 +207,66 @@ def plot_polarity(output, spectrum_path, summary_path):
     save_small(figure, output)
 
 
+def miller_points(path):
+    """Rows of the Miller sweep's CSV in order of capacitance, each capacitance once."""
+    rows = sorted(read_table(path, MILLER_COLUMNS), key=lambda row: row["cc_pf"])
+    values = [row["cc_pf"] for row in rows]
+    if len(set(values)) != len(values):
+        raise TableError(f"{path}: a Miller capacitance appears twice")
+    if len(rows) < 2:
+        raise TableError(f"{path}: fewer than two points")
+    return rows
+
+
+def plot_miller(output, path):
+    rows = miller_points(path)
+    cc = [row["cc_pf"] for row in rows]
+
+    figure, axes = plt.subplots(2, 2, figsize=MILLER_FIGURE_SIZE, dpi=DPI, sharex=True)
+    panels = (
+        (axes[0][0], "input-referred noise (uVrms)", [
+            ("noise_wide_uvrms", "1 kHz to 100 MHz", "-", "tab:blue"),
+            ("noise_uvrms", "1 kHz to 1 MHz", "--", "tab:blue")], [(NOISE_ROW_UV, "40 uV")]),
+        (axes[0][1], "read settling to 0.1 % (us)", [
+            ("settle_us", None, "-", "tab:green")], [(SETTLE_ROW_US, "1.5 us")]),
+        (axes[1][0], "phase margin (deg)", [
+            ("pm_deg", "amplify", "-", "tab:purple"),
+            ("pm_reset_deg", "reset", "--", "tab:purple")], [(MARGIN_ROW_DEG, "60 deg, amplify"),
+                                                            (MARGIN_RESET_ROW_DEG, "45 deg, reset")]),
+        (axes[1][1], "vref charge at wake-up (pC)", [
+            ("vref_charge_pc", None, "-", "tab:orange")], [(CHARGE_ROW_PC, "5 pC")]),
+    )
+    for panel, label, curves, limits in panels:
+        for column, name, style, color in curves:
+            panel.plot(cc, [row[column] for row in rows], style, marker="o", ms=3.5, color=color, lw=1.3,
+                       label=name)
+        for value, name in limits:
+            panel.axhline(value, color="crimson", lw=0.9, ls=":")
+            panel.annotate(name, (cc[-1], value), xytext=(-2, 2), textcoords="offset points", fontsize=7,
+                           color="crimson", ha="right")
+        panel.axvline(MILLER_DESIGN_PF, color="black", lw=0.8, ls="-.")
+        low, high = panel.get_ylim()
+        panel.set_ylim(min(low, min(value for value, _ in limits) * 0.95),
+                       max(high, max(value for value, _ in limits) * 1.05))
+        panel.set_ylabel(label, fontsize=8)
+        panel.tick_params(labelsize=7.5)
+        panel.grid(True, lw=0.3, alpha=0.6)
+        if any(name for _, name, _, _ in curves):
+            panel.legend(fontsize=7, loc="upper right" if panel is axes[0][0] else "center right")
+    for panel in axes[1]:
+        panel.set_xlabel("drawn Miller capacitance (pF)", fontsize=8)
+    axes[0][1].text(MILLER_DESIGN_PF, 0.8, f"design {MILLER_DESIGN_PF:g} pF ", fontsize=7, ha="right",
+                    transform=axes[0][1].get_xaxis_transform())
+
+    figure.suptitle("Miller capacitor at the fast corner (ff, 1.98 V, 85 C, cap low), on the schematic",
+                    fontsize=9.5)
+    figure.text(0.01, 0.01, "make miller: sweeps/miller.toml, the read, noise, loop and wake benches through "
+                "signoff sim, red dotted the rows", fontsize=6.5, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 0.97))
+    save_small(figure, output)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -207,10 +277,15 @@ def main(argv=None):
     polarity.add_argument("output")
     polarity.add_argument("spectra")
     polarity.add_argument("summary")
+    miller = commands.add_parser("miller", help="noise, settling, margins and vref charge against Cc")
+    miller.add_argument("output")
+    miller.add_argument("table")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "sizing":
             plot_sizing(arguments.output, arguments.tables)
+        elif arguments.command == "miller":
+            plot_miller(arguments.output, arguments.table)
         else:
             plot_polarity(arguments.output, arguments.spectra, arguments.summary)
     except TableError as error:

@@ -79,3 +79,47 @@ def test_command_exits_nonzero(tmp_path, table):
     assert result.returncode != 0
     assert "plot.py:" in result.stderr
     assert not (tmp_path / "out.png").exists()
+
+
+def test_miller_points_in_order():
+    rows = plot.miller_points(CASES / "sweeps_miller.csv")
+    assert [row["cc_pf"] for row in rows] == [3, 4, 5, 6, 7, 7.8, 8, 10]
+    assert rows[5]["noise_wide_uvrms"] == pytest.approx(35.592)
+    assert rows[5]["pm_reset_deg"] == pytest.approx(55.574)
+    assert rows[0]["vref_charge_pc"] == pytest.approx(2.9603)
+    assert rows[-1]["settle_us"] == pytest.approx(0.8355)
+
+
+def test_miller_garbled_table_fails():
+    with pytest.raises(plot.TableError, match="noise_wide_uvrms is not a number"):
+        plot.miller_points(CASES / "sweeps_miller_garbled.csv")
+
+
+def test_miller_repeated_point_fails(tmp_path):
+    table = tmp_path / "twice.csv"
+    lines = (CASES / "sweeps_miller.csv").read_text().splitlines()
+    table.write_text("\n".join(lines + [lines[1]]) + "\n")
+    with pytest.raises(plot.TableError, match="appears twice"):
+        plot.miller_points(table)
+
+
+def test_miller_single_point_fails(tmp_path):
+    table = tmp_path / "one.csv"
+    table.write_text("\n".join((CASES / "sweeps_miller.csv").read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(plot.TableError, match="fewer than two"):
+        plot.miller_points(table)
+
+
+def test_miller_plot_written(tmp_path):
+    output = tmp_path / "miller.png"
+    assert plot.main(["miller", str(output), str(CASES / "sweeps_miller.csv")]) == 0
+    assert 0 < output.stat().st_size < 100_000
+
+
+@pytest.mark.parametrize("table", ["sweeps_miller_garbled.csv", "sweeps_sizing_small.csv", "no_such_table.csv"])
+def test_miller_command_exits_nonzero(tmp_path, table):
+    result = subprocess.run([sys.executable, str(SCRIPT), "miller", str(tmp_path / "out.png"), str(CASES / table)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "plot.py:" in result.stderr
+    assert not (tmp_path / "out.png").exists()

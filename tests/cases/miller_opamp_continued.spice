@@ -1,0 +1,10 @@
+* Two-stage op-amp with its Miller capacitor written over two lines
+
+.subckt miller_opamp vdda vss inp inn out vbp sleep
+xgain out x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Miller capacitor, 3 pF
+xcomp cz out sky130_fd_pr__cap_mim_m3_1
++ w=38.6 l=38.6
+xnull x1 cz vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+.ends miller_opamp

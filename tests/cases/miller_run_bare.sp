@@ -1,0 +1,4 @@
+* run at ff, 1.98 V, 85 C, res low, cap low
+.include /nokit/sky130A/libs.tech/combined/corners/ff.spice
+vdda vdda 0 {vdd}
+.end

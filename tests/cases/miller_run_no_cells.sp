@@ -1,0 +1,5 @@
+* run at ff, 1.98 V, 85 C, res low, cap low
+.include /nokit/sky130A/libs.tech/combined/corners/ff.spice
+.include miller_no_such_cells.spice
+vdda vdda 0 {vdd}
+.end
