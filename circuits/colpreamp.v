@@ -2,14 +2,14 @@
 
 (* blackbox *)
 module colpreamp (
-    inout  wire vdda,
-    inout  wire vss,
-    input  wire vin,
-    output wire vout,
-    input  wire vref,
-    input  wire ibias,
-    input  wire en,
-    input  wire rst,
-    input  wire clamp
+    inout  wire vdda,   // met5 strap across the width and a met4 pin at the bottom edge of every column
+    inout  wire vss,    // met5 strap across the width and a met4 pin at the bottom edge of every column
+    input  wire vin,    // met3, top edge
+    output wire vout,   // met3, bottom edge
+    input  wire vref,   // met2 rail across the width and a met4 pin at the bottom edge of every column
+    input  wire ibias,  // met3, bottom edge
+    input  wire en,     // met2 rail across the width
+    input  wire rst,    // met2 rail across the width
+    input  wire clamp   // met2 rail across the width
 );
 endmodule

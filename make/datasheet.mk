@@ -8,9 +8,10 @@ DATASHEET_RUNS = $(BUILD)/signoff/preamp.sim.read+noise/spec
 .PHONY: datasheet datasheet-plots pin-resistance
 
 # The tables come from build/signoff, so make signoff runs first.
-datasheet:
+datasheet: pin-resistance
 	$(PYTHON) scripts/datasheet.py $(DATASHEET) --runs $(BUILD)/signoff --lef $(BUILD)/layout/colpreamp.lef \
-	  --tech-lef $(DATASHEET_TECH_LEF) --output $(DATASHEET_OUT) --row-folder $(BUILD)/row_drop
+	  --tech-lef $(DATASHEET_TECH_LEF) --output $(DATASHEET_OUT) --row-folder $(BUILD)/row_drop \
+	  --pin-resistance $(PIN_RESISTANCE)
 
 datasheet-plots: build
 	$(SIGNOFF) sim signoff/preamp.toml read noise --corner tt,slow,fast
@@ -18,5 +19,11 @@ datasheet-plots: build
 	  --noise doc/plots/noise_spectrum.png
 
 # Resistance inside one column from each bottom pin to the devices it feeds, by Magic's resistance extraction
+PIN_RESISTANCE = $(BUILD)/pin_resistance/figures.txt
+
 pin-resistance:
-	$(PYTHON) scripts/pin_resistance.py --gds $(BUILD)/layout/colpreamp.gds --folder $(BUILD)/pin_resistance
+	@mkdir -p $(dir $(PIN_RESISTANCE))
+	$(PYTHON) scripts/pin_resistance.py --gds $(BUILD)/layout/colpreamp.gds --folder $(BUILD)/pin_resistance \
+	  > $(PIN_RESISTANCE).part
+	mv $(PIN_RESISTANCE).part $(PIN_RESISTANCE)
+	@cat $(PIN_RESISTANCE)

@@ -30,8 +30,10 @@ vline vin 0 pwl(0 {vpix} 1u {vpix} 1.001u {vpix + 0.3} 1.8u {vpix + 0.3} 1.801u 
 xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* At slow the clamp passes about 4 uA into the output and the Miller capacitor, so its pull-back takes 1.7 us
+* to 1/e, and the run goes on for 3.5 us after power-down.
 .option method=gear trtol=1
-.tran 1n 4.5u
+.tran 1n 6.5u
 
 .control
 run

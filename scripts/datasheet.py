@@ -78,10 +78,10 @@ class Report:
         return found
 
     def limit(self, key):
-        """The bound of the row that judges a figure, as the table writes it."""
-        for spec in self.config["spec"]:
-            if spec["figure"] == key:
-                return limit_text(spec)
+        """The bounds of the rows that judge a figure, as the table writes them."""
+        texts = [limit_text(spec) for spec in self.config["spec"] if spec["figure"] == key]
+        if texts:
+            return "; ".join(text for text in texts if text)
         return ""
 
 
@@ -290,6 +290,7 @@ ELECTRICAL = [
     ("Whole macro: lowest `sleep` over the chain (V)", "colpreamp", "chain.sleep_low_v", "macro", CORNERS),
     ("Whole macro: highest `sleep` over the chain (V)", "colpreamp", "chain.sleep_high_v", "macro", CORNERS),
     ("Core alone: input-referred noise, 1 kHz to 1 MHz (uVrms)", "preamp_core", "noise.noise_uvrms", "extracted, .noise", CORNERS),
+    ("Core alone: input-referred noise, 1 kHz to 100 MHz (uVrms)", "preamp_core", "noise.noise_wide_uvrms", "extracted, .noise", CORNERS),
     ("Bias mirror: `vbp` to 0.1 % after `en`, into the core (us)", "preamp_bias", "start.vbp_settle_us", "extracted", CORNERS),
     ("Clamp: largest current with `out` swept over the supply (uA)", "preamp_clamp", "clamp_sweep.clamp_peak_ua", "extracted", CORNERS),
 ]
@@ -457,7 +458,31 @@ def supply(reports, lef, sheet):
     return table(["Quantity", "Min", "Typ", "Max", "Unit"], rows)
 
 
-def feed(reports, lef, tech, folder):
+def read_pin_resistance(path, nets=("vdda", "vss", "vref")):
+    """Each net's resistance from its bottom pin to its devices, as printed by scripts/pin_resistance.py."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path} does not exist (make pin-resistance)")
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"(\w+)_pin_ohm = ([\d.eE+-]+)", line.strip())
+        if not match or match.group(1) not in nets or match.group(1) in figures:
+            raise DatasheetError(f"{path}: cannot read the line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}: cannot read the line {line.strip()!r}") from None
+        if not value > 0:
+            raise DatasheetError(f"{path}: {match.group(1)} has a resistance of {value:g} Ohm")
+        figures[match.group(1)] = value
+    missing = [net for net in nets if net not in figures]
+    if missing:
+        raise DatasheetError(f"{path} gives no resistance for " + ", ".join(missing))
+    return figures
+
+
+def feed(reports, lef, tech, folder, pins=None):
     awake = reports["preamp"].figure("active.analog_ua", "tt")
     wake = max(reports["colpreamp"].figure("wake.vref_peak_ua", corner) for corner in CORNERS)
     currents = {"vdda": awake * 1e-6, "vss": awake * 1e-6, "vref": wake * 1e-6}
@@ -473,14 +498,14 @@ def feed(reports, lef, tech, folder):
         rows.append([f"Widest feed spacing for a `{name}` {change} under {FEED_LIMIT_MV:g} mV",
                      str(figures[f"{name}_spacing"]), "columns"])
         rows.append([f"`{name}` {change} at that spacing", number(figures[f"{name}_spacing_mv"]), "mV"])
-    for name, change in (("vdda", "drop"), ("vss", "rise")):
-        rows.append([f"`{name}` {change}, {FEED_COLUMNS} columns fed only at both ends, on the bottom straps alone",
-                     number(figures[f"{name}_ends_{change}_mv"]), "mV"])
     for name, net in nets.items():
         along = "rail" if name == "vref" else "bottom straps"
         rows.append([f"`{name}` {along} across a column", number(net.segment), "Ohm"])
         for stub in net.stubs:
             rows.append([f"`{name}` bottom stub, {stub.describe()}", number(stub.resistance), "Ohm"])
+        if pins is not None:
+            rows.append([f"`{name}` from its bottom pin to the devices it feeds, inside a column", number(pins[name]),
+                         "Ohm"])
     return table(["Quantity", "Value", "Unit"], rows)
 
 
@@ -496,8 +521,12 @@ def ranges(reports):
 
 
 def size(reports, lef):
-    return table(["Macro", "Value"], [["Size (um)", f"{number(lef['width'], 4)} by {number(lef['height'], 6)}"],
-                                      ["Pitch of abutted columns (um)", number(lef["width"], 4)]])
+    rows = [["Size (um)", f"{number(lef['width'], 4)} by {number(lef['height'], 6)}"],
+            ["Pitch of abutted columns (um)", number(lef["width"], 4)],
+            ["Height of a bank, the macro's height (um)", number(lef["height"], 6)]]
+    for columns in ARRAYS:
+        rows.append([f"Width of a bank of {columns} columns (mm)", number(lef["width"] * columns / 1e3, 4)])
+    return table(["Macro", "Value"], rows)
 
 
 WRITERS = {
@@ -551,6 +580,7 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT))
     parser.add_argument("--output", help="where to write (default: the document itself)")
     parser.add_argument("--row-folder", default=str(ROOT / "build" / "row_drop"), help="where the row's decks run")
+    parser.add_argument("--pin-resistance", required=True, help="the figures that scripts/pin_resistance.py printed")
     args = parser.parse_args(argv)
     document = Path(args.document)
     if not document.is_file():
@@ -563,7 +593,7 @@ def main(argv=None):
         tech = row_drop.read_tech(args.tech_lef)
     except row_drop.RowDropError as error:
         raise DatasheetError(str(error)) from error
-    tables["feed"] = feed(reports, lef, tech, Path(args.row_folder))
+    tables["feed"] = feed(reports, lef, tech, Path(args.row_folder), read_pin_resistance(args.pin_resistance))
     Path(args.output or document).write_text(rewrite(document.read_text(), tables))
 
 

@@ -247,3 +247,28 @@ def test_rewrite_refuses_unknown_missing_or_open_tables():
         datasheet.rewrite(text, {"first": "x", "second": "y", "third": "z"})
     with pytest.raises(DatasheetError, match="no end mark"):
         datasheet.rewrite(text.replace(datasheet.END + "\n\nProse between.", "Prose between."), {"first": "x", "second": "y"})
+
+
+def test_pin_resistance_read(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("* vdda: pin metal4\nvdda_pin_ohm = 1.83\n* vss\nvss_pin_ohm = 0.301\nvref_pin_ohm = 18.1\n")
+    assert datasheet.read_pin_resistance(path) == {"vdda": 1.83, "vss": 0.301, "vref": 18.1}
+
+
+@pytest.mark.parametrize("text", [
+    "vdda_pin_ohm = 1.83\nvss_pin_ohm = 0.301\n",
+    "vdda_pin_ohm = 1.83\nvss_pin_ohm = 0.301\nvref_pin_ohm = 18.1\nvdda_pin_ohm = 2.0\n",
+    "vdda_pin_ohm = 1.83\nvss_pin_ohm = lots\nvref_pin_ohm = 18.1\n",
+    "vdda_pin_ohm = 1.83\nvss_pin_ohm = 0\nvref_pin_ohm = 18.1\n",
+    "vdda_pin_ohm = 1.83\nvss_pin_ohm = 0.301\nvref_pin_ohm = 18.1\nError: extraction failed\n",
+])
+def test_pin_resistance_refuses(tmp_path, text):
+    path = tmp_path / "figures.txt"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pin_resistance(path)
+
+
+def test_pin_resistance_missing(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pin_resistance(tmp_path / "none.txt")

@@ -122,7 +122,13 @@ whole macro's rows 257 s and its fault 19 s, the channel's rows 225 s and its tw
 leaves about a minute together. Every configuration ended SIGNOFF PASS. The clone had no locked limits beside
 it, so the sign-off's lock item was not applicable there. It passed in `make signoff` in the working tree.
 `make sizing` and `make polarity` run the input-pair sizing sweep and the comparison of the two pair
-polarities, which write `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make noise-shares` prints the
+polarities, which write `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make miller` sweeps the Miller
+capacitor at the fast corner: it runs the read, noise, loop and wake benches through `signoff sim
+sweeps/miller.toml` on copies of the schematic in which the stacked capacitor is replaced by one square
+cap_mim_m3_1 of 3 to 10 pF, checks that each run simulated its own copy, and draws `doc/plots/miller.png`. It
+takes about four minutes on three cores. `make pin-resistance` extracts the macro's resistance with Magic and
+prints the resistance from each bottom supply pin to the devices that it feeds, which `make datasheet` runs
+first. `make noise-shares` prints the
 noise of the device groups on the schematic, and `make crossings` runs the channel's benches at the crossings
 of the specification's ranges. `make model-noise` and `make model-linearity` run the channel's real-number
 model in Icarus at tt, slow and fast: a noise record of 4 ms compared with the .noise figure of each corner's
@@ -172,15 +178,19 @@ whose edges set their count at about 1350 points a microsecond. Why their counts
 ## Layout of the core
 
 The core (op-amp, the nine 0.5 pF MIM units and the reset switch) is drawn by `layout/preamp_core.tcl`, a Magic
-script that places the kit's device generators and paints the wiring. It is 64.0 um wide and 234.4 um tall, so
-channels sit side by side at the column pitch. From the top, the tail and the second-stage source share an n-well
-on `vdda`, the input pair sits in its own n-well on the common source as a common centroid (ABBA over BAAB) with
-end dummies, the mirror's 24 units (W 8 um, L 16 um) are interdigitated in four rows between dummies in a ring of
-substrate taps with the second stage, and the Miller capacitor and the 3 by 3 MIM array close the stack, with Cf
-in the centre of the array. Every port is a labelled pin on metal, `vdda` along the top and `vss` along the
-bottom. The op-amp's output `amp` and the feedback node `out` are separate pins that the macro joins, each in a
-metal3 lane of its own up to the op-amp's edge, where `rst`, `sleep`, `vbp` and `vref` also arrive, and the
-script names the lane and metal of every net that crosses the core.
+script that places the kit's device generators and paints the wiring. It is 32.0 um wide, so channels sit side by
+side at a 32 um column pitch, and the script prints its height. From the vin edge, the nine MIM units (12.2 by
+20 um) stand in two columns of five rows with Cf alone in the middle row, on the centroid of the eight Cin
+units. The reset switch follows, then the input pair in four rows (ABBA down and across, each row ending in a
+dummy finger) in its own n-well on the common source, then the mirror's 24 units (W 8 um, L 16 um) in eight rows
+of three, interdigitated from row to row between narrow dummies, with the second stage, the nulling resistor and
+the sleep switch in one ring of substrate taps. The Miller capacitor comes next, a cap_mim_m3_2 over a
+cap_mim_m3_1 on one footprint with the metal4 between them as the shared plate (cz) and the outer plates on the
+op-amp's output, and the tail and the second-stage source close the stack in two rows of one n-well on `vdda`.
+Every net that crosses the core runs in a lane of its own, on metal3 over the devices and on metal2 under the
+Miller capacitor, and the script names the lane of each. `vdda`, `vss`, `rst`, `sleep`, `vbp`, `vref`, `amp` and
+`out` all arrive at the op-amp's edge, and `vss` leaves the nfets by a metal3 plane over them and a metal2 plane
+under the Miller capacitor.
 `make layout` writes `build/layout/preamp_core.gds` and `make layout-png` draws the pictures below.
 
 The bias mirror (`layout/preamp_bias.tcl`, 15.0 by 22.4 um) has its reference diode drawn as one unit of the
@@ -193,24 +203,26 @@ clamp passes 50 uA or less with `vref` at its value and `out` swept from 0 to vd
 
 ## The macro
 
-`layout/colpreamp.tcl` places the three drawn cells as instances and wires them into the macro, 64.0 um wide
-(the column pitch) and 279.4 um tall by its LEF. It reads each cell's size and pin rectangles from its GDS and paints only
-straight wires, vias and labels, so a redrawn cell moves nothing by hand. The core is turned upside down, so its
-MIM array and `vin` face the top edge, and its op-amp edge, where `rst`, `sleep`, `vbp`, `vref`, `amp` and `out`
-arrive in lanes of their own, faces the bias mirror and the clamp below it. `vbp` and `sleep` run from the
-mirror to the core on short metal2 jogs, and `amp` and `out` join in one metal3 trunk that picks up the clamp
-and runs down to the `vout` pin. `rst` reaches the reset switch in metal3 over the op-amp, and no control line
+`layout/colpreamp.tcl` places the three drawn cells as instances and wires them into the macro. Its width is the
+core's, which sets the column pitch, and the datasheet takes the size from the LEF. The script reads each cell's
+size and pin rectangles from its GDS and paints only straight wires, vias and labels, so a redrawn cell moves
+nothing by hand. The core is turned upside down, so its MIM array and `vin` face the top edge, and its op-amp
+edge faces the clamp and the bias mirror, which sit side by side below it. `vbp` and `sleep` run from the mirror
+to the core on short metal2 jogs, `amp` joins `out` on another, and `out`'s lane runs down to the `vout` pin
+with the clamp joined on the way. `rst` reaches the reset switch in metal3 over the op-amp, and no control line
 crosses the MIM array.
 
-Along the bottom, the four control rails cross the whole width on metal2 under the two metal5 supply straps, and
-two more straps close the top end. Metal4 lines down both sides join the straps of each supply, so the chip's
-grid can feed an array from either end, and columns abut with nothing drawn between them. The LEF
-(`build/layout/colpreamp.lef`, written by Magic in the same run) is CLASS BLOCK with SYMMETRY X Y, so a bank
-below the pixel array can be flipped to face it. Its pins carry their direction and use, and every other metal
-from metal1 to metal4 lies under one obstruction a layer, with cut-outs only where a pin is reached, so the
-chip's router never runs over the MIM array. Metal5 is free but for the straps, for the chip's supply grid. The
-same script, run a second time, writes four abutted columns (`build/layout/colpreamp_array4.gds`), which
-`signoff/colpreamp.toml` checks for DRC and LVS as a cell of its own.
+Along the bottom, the four control rails cross the whole width on metal2 under two metal5 straps, one of `vss`
+and one of `vdda`, so columns abut with nothing drawn between them. `vdda`, `vss` and `vref` also each have a
+metal4 pin at the bottom edge of every column, which runs up to its own strap or rail, so that a chip can feed a
+bank from buses below it at every column (see the datasheet's "Feeding a row"). The feeds of `vdda` and `vss`
+continue up over the clamp to the core's supply pins. The LEF (`build/layout/colpreamp.lef`, written by Magic in
+the same run) is CLASS BLOCK with SYMMETRY X Y, so a bank below the pixel array can be flipped to face it. Its
+pins carry their direction and use, and every other metal from metal1 to metal4 lies under one obstruction a
+layer, with cut-outs only where a pin is reached, so the chip's router never runs over the MIM array. Metal5 is
+free but for the bottom straps and the Miller capacitor's upper plate. The same script, run a second time, writes
+four abutted columns (`build/layout/colpreamp_array4.gds`), which `signoff/colpreamp.toml` checks for DRC and LVS
+as a cell of its own.
 
 | Core | Macro | Four columns |
 |---|---|---|

@@ -15,9 +15,9 @@ failures below, are kept here.
 | input pair | W 600 um, L 0.25 um | On the flat floor of the sizing sweep (0.55 pF at the summing node against Cin = 4 pF), short for headroom (0.23 V left to the tail at slow). No wider, because the bias noise on the tail couples into the summing node through the pair's gate capacitance (see "Wider pair gave more noise in the channel"). |
 | mirror load | W 96 um, L 16 um | 1536 um2 a device for the 1/f corner. A W/L of 6 keeps Vov near 0.3 V and gm_n/gm_p at 0.36, and the systematic offset where a shorter, narrower mirror put it. |
 | second stage | nfet W 40 um, L 1 um; pfet W 400 um, L 1 um | 200 uA. L 1 um keeps the x1 node light for the non-dominant pole. |
-| Miller capacitor and nulling resistor | 3 pF MIM, about 1 kOhm | The resistor is about 1/gm of the second stage. |
+| Miller capacitor and nulling resistor | 7.7 pF, a cap_mim_m3_2 of 23.8 by 80 um over a cap_mim_m3_1 of 24 by 80 um; about 1 kOhm | A sampler behind the channel integrates the whole closed-loop band, and the op-amp's share of that noise goes as kT over Cc. At the fast corner, where the cap-low corner makes the drawn capacitor 11 % smaller (6.8 pF), it leaves 35.4 uV over 1 kHz to 100 MHz against 40 uV (`make miller`: 40.2 uV at 6 pF on the schematic). Stacked on one footprint, because its value and not its matching counts. The resistor is about 1/gm of the second stage. |
 | sleep switch on x1 | W 1 um, L 0.15 um | Pulls the first-stage output low, so the second stage is off. |
-| Cin and Cf | nine 0.5 pF MIM units, 15.66 um square | Eight for Cin and one for Cf, so the ratio is set by matching alone. Top plates on the summing node, bottom plates on the driven nodes. |
+| Cin and Cf | nine 0.5 pF MIM units, 12.2 by 20 um | Eight for Cin and one for Cf, so the ratio is set by matching alone. Rectangles, because two square units need 33.1 um of metal3 side by side and the pitch is 32 um. Cf sits alone in the middle row, on the centroid of the eight Cin units. Top plates on the summing node, bottom plates on the driven nodes. |
 | reset switch | W 0.42 um, L 8 um | Weak on purpose: Ron is 117 kOhm at fast and 172 kOhm at slow (Ron Cf 86 ns), so Cf and not the switch carries the feedback at the loop's crossover in reset too. |
 | bias diode | W 20 um, L 1 um | One unit of the tail (15 units) and of the second-stage source (20 units) at 10 uA. |
 | bias reference switch | W 4 um, L 0.5 um | Wide enough that its drop leaves the chip's sink in saturation. |
@@ -387,3 +387,40 @@ ngspice's parameter check (Dsub and Pclm negative), which the sign-off's runs sw
 tighter tolerance and a later window all give 37.8 to 38.1 nA, so the figure is the model's and not the
 integration's. The row holds it against 200 nA, so the sequencer keeps the buffer, and the datasheet states where
 the slow figure comes from.
+
+## The core at a 32 um pitch
+
+The core was redrawn 32 um wide by the same script. The first passes failed as follows.
+
+- Three mirror units of 8 um a row with the script's 1.5 um end dummies span 31.05 um, over the 29.0 um that the
+  substrate ring leaves. The dummies are now W 0.42 um, the narrowest the kit allows (W 0.42 um at L 16 um has
+  its own model bin), and a row spans 28.89 um. The fit check now takes three units a row and an even number
+  of rows, so that d1 and x1 alternate from row to row.
+- The pair in four rows and the pfets in two rows each put fingers more than 15 um from an n-tap (LU.3). A tap
+  strip now runs between the pair's second and third rows and between the two pfet rows.
+- The out lane beside the array was 0.38 um from the array's metal3, which is wider than 3 um and needs 0.4 um
+  (met3.3d). The lane moved to x 29.75 um.
+- LVS found the Miller capacitor with both plates on amp. The nulling resistor's upper contact, which climbs to
+  the middle plate (cz), landed on the second stage's drain track on metal2. The resistor is now moved until
+  its centre sits between the drain and source tracks, so that each contact clears both.
+- LVS then found vdda shorted to vbp. The metal1 that joins the two pfet rows' gate bars crossed the new tap
+  strip between the rows. The strip now stops at the tail's end.
+- The first macro had the d1 lane end at the mirror's first row, since the old core had the mirror above the
+  pair, and the second stage's drain track end at the amp lane, which left two of its fingers open. Both now
+  run the whole length.
+
+## A LEF pin cut short at a via
+
+The first LEF of the macro gave the vss feed at the bottom edge as 1.6 um wide (x 4.6 to 6.21 um) although its
+metal4 is 4.4 um wide. Magic's LEF writer takes the pin as the metal under the label up to the first contact,
+and the clamp's vss drop had its via3 and via4 there. The clamp now joins the feed above the strap, and the
+feed meets its strap through a via4 beside the pin, so the pin holds no contact and the LEF gives all of it.
+
+## Clamp pull-back at slow outran the model bench
+
+With the 7.7 pF Miller capacitor the model bench failed at slow: its slew deck found no 1/e point of the
+clamp's pull-back after power-down within its 1.5 us. When the channel powers down, the sleep switch holds x1
+low, so the Miller capacitor hangs on the output beside the sampler's 1 pF. At slow the clamp's minimum switch,
+with its source riding up on the resistor, passes about 4 uA from a full-scale output, and the pull-back from
+1.62 V took 1.69 us to 1/e, against well under 1 us with 3 pF. The deck now runs 3.5 us past power-down. The
+chain bench's power-down rows still hold, because the clamp moves the output and not `vref`.
