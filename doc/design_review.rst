@@ -133,10 +133,12 @@ Rows marked open stay open until the part named in them is built.
        it: 44.0 uV at the input over 1 kHz to 100 MHz on the schematic, against 40 uV in the specification's
        own band.
      - High
-     - Open. The bandwidth is matched to the settling (a larger Miller capacitor or a lower bandwidth in every
-       mode) with the gain modes, and a row of our own then bounds the wide-band noise at 40 uV.
-     - The noise bench prints ``noise_wide_uvrms`` (1 kHz to 100 MHz) at every corner: 43.7, 35.6 and 53.5 uV at tt, slow and fast in the clean CI run. No row
-       holds it yet.
+     - The Miller capacitor is 7.7 pF as drawn (6.8 pF at cap low), a cap_mim_m3_2 over a cap_mim_m3_1 on one
+       footprint, chosen at the fast corner by ``make miller``. Rows of our own bound the input-referred noise
+       over 1 kHz to 100 MHz at 40 uV and the read settling at 1.5 us at every corner.
+     - Rows noise_wide and read_settle_margin of ``signoff/preamp.toml`` on the three leaves extracted, row
+       noise_wide of ``signoff/preamp_core.toml`` and row read_settle_margin of ``signoff/colpreamp.toml``:
+       24.6 to 35.4 uV (fast binds) and 0.75 to 0.83 us (slow binds) in ``make signoff``.
    * - One ``vref`` line for a row of columns. The gain from ``vref`` to the output is about 9, and 640 columns
        draw 16 mA and 2.1 nC from it at each wake-up. Nothing told an integrator how to size its driver.
      - High
@@ -152,16 +154,17 @@ Rows marked open stay open until the part named in them is built.
    * - Supply straps. 640 columns at 358 uA draw 229 mA, and the core's only rails were 1.7 um strips of
        metal 1, about 4.7 Ohm across one column.
      - High
-     - ``vdda`` and ``vss`` are 3 um metal5 straps across the whole width at both ends of the macro, joined by
-       metal4 lines along its sides and pinned in the LEF, so that the chip's grid meets every column. The
-       datasheet's table "What the chip supplies" gives each strap's resistance across one column and the
-       current a column draws. Feeding a row at every column stays open for the redraw at 32 um.
+     - ``vdda`` and ``vss`` are metal5 straps across the whole width at the bottom of the macro (4.4 and 3.2 um
+       by the LEF), pinned in the LEF and joined by abutment, and each also has a metal4 pin at the bottom edge
+       of every column (see the supplies' two rows below). The datasheet's table "What the chip supplies"
+       gives each strap's resistance across one column and the current a column draws.
      - ``signoff/colpreamp.toml``: LVS of the macro and of four abutted columns, and the LEF check.
    * - Pitch. At 64 um a column, 640 columns span 41 mm.
      - High
-     - The bias mirror and the clamp are drawn 15.0 and 7.5 um wide. Open: the core is redrawn at 32 um with
-       the gain modes' twelve MIM units.
-     - The macro's size in the LEF check of ``signoff/colpreamp.toml``.
+     - The core is redrawn 32.0 um wide and taller, with the nine MIM units as 12.2 by 20 um rectangles two
+       wide, and the macro takes its width from the core, so 640 columns span 20.5 mm.
+     - The macro's size in the LEF check of ``signoff/colpreamp.toml`` and the datasheet's size table, both
+       from the LEF: 32.0 by 497.58 um.
    * - Input range at gain 8, slow, 1.62 V. The output rests near 0.46 V and meets the rail near 1.6 V, so the
        gain stays within 0.5 % only up to a fall of about 130 mV.
      - Medium
@@ -214,3 +217,43 @@ Rows marked open stay open until the part named in them is built.
        prints the lowest and highest ``sleep``.
      - Rows wake, vref_wake_peak, vref_wake_charge, vref_down_peak and vref_down_charge of
        ``signoff/colpreamp.toml``: ``sleep`` stays between -0.13 and 1.89 V at tt, -0.11 and 1.69 V at slow and -0.16 and 2.09 V at fast in the clean CI run.
+   * - The supplies reach a column only from a row's ends. Both supplies were metal5 straps with metal4 under
+       one obstruction, so the centre of a 640-column row fed from both ends dropped volts, and a feed every
+       30 columns still left 10 mV.
+     - High
+     - ``vdda`` and ``vss`` each reach the bottom edge of every column as a metal4 pin, which meets its own
+       strap only (``vdda``'s runs under the ``vss`` strap) and runs on over the clamp to the core's supply
+       pins. The LEF's metal4 obstruction is opened over them. The datasheet's "Feeding a row" gives the drop
+       of a 640-column row fed at every column, the widest feed spacing for 10 mV, each stub's resistance and
+       the resistance from each pin to the devices it feeds.
+     - The LEF check and LVS of ``signoff/colpreamp.toml``, its planted fault
+       ``tests/faults/macro_vref_feed_on_vss_strap.patch`` (LVS), the row's deck that ``make datasheet`` runs
+       (``scripts/row_drop.py``, tested by ``tests/test_row_drop.py``) and ``make pin-resistance``.
+   * - ``vref`` reaches a column only from a row's ends: a 2 um metal2 rail under the ``vss`` strap, 4 Ohm a
+       column and 2.56 kOhm across 640 columns, with 640 pF of pair gates on it.
+     - High
+     - ``vref`` also has a metal4 pin at the bottom edge of every column, joined to its rail by two via stacks.
+       The datasheet gives the drop on ``vref`` of a 640-column row fed that way with every column at its
+       wake-up peak at once, and the resistance from the pin to the pair's gates.
+     - As the row above. The planted fault joins this pin to the ``vss`` strap, and LVS finds the short.
+   * - Records older than the drawn leaves. ``model/params``, ``doc/crossings.md`` and ``doc/model_runs.md``
+       came from runs made before the leaves were drawn, and the README and datasheet gave the macro's size
+       and straps by hand.
+     - Minor
+     - The three were rerun on the drawn leaves of the 32 um core, and each figure names its run. The datasheet
+       takes the size, the pin layers and widths and the straps from the LEF, and the README gives none of
+       them by hand.
+     - ``make datasheet`` (checked in CI against the committed datasheet), ``make model-params``,
+       ``make model-noise``, ``make model-linearity`` and ``make crossings``.
+   * - The height budget of the 32 um core. Two square units do not fit in 32 um, and three mirror units with
+       the old dummies spanned 31.05 um against the script's fit check.
+     - Medium
+     - The units are 12.2 by 20 um rectangles, the mirror has three units a row between W 0.42 um dummies in
+       eight rows, and its fit check takes that row. The core's script prints its height (457.4 um), and the
+       datasheet gives the bank's height from the LEF.
+     - The LEF check's size and the datasheet's size table.
+   * - A 6 pF Miller capacitor leaves no noise margin at fast: 39.98 uV against the 40 uV row.
+     - Minor
+     - 7.7 pF as drawn, 6.8 pF at cap low.
+     - Row noise_wide at every corner: 35.4 uV at fast in ``make signoff``, and ``make miller``'s sweep on the
+       schematic, which gives 40.2 uV at 6 pF.

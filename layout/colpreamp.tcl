@@ -176,7 +176,7 @@ foreach net {vdda vss} {
 }
 # vdda's feed meets its strap under its pin; vss's feed meets its strap beside its pin, where it also takes the
 # bias mirror's vss drop, so that the pin's metal4 holds no via
-via4 [expr {[lindex $feed(vdda) 0] + 0.7}] [strap_y vdda]
+foreach dy {-0.8 0.8} {via4 [expr {[lindex $feed(vdda) 0] + 1.0}] [strap_y vdda]+$dy}
 set x2 [expr {[lindex [pin_span preamp_bias vss $bias_x] 1] + 0.8}]
 rect m4 [lindex $feed(vss) 1]-0.5 [lindex $strap(vss) 0] $x2 [lindex $strap(vss) 1]
 via4 $x2-0.6 [strap_y vss]
@@ -193,8 +193,10 @@ lassign $feed(vref) x1 x2
 rect m4 $x1 0 $x2 [lindex $rail(vref) 1]
 set y [expr {([lindex $rail(vref) 0] + [lindex $rail(vref) 1]) / 2.0}]
 foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
-    via2 $x $y
-    via3 $x $y
+    foreach dy {-0.5 0.5} {
+        via2 $x $y+$dy
+        via3 $x $y+$dy
+    }
 }
 
 # the shields up to the vss strap, clear of the drops

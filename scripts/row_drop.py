@@ -104,7 +104,8 @@ class Stub:
     def describe(self):
         text = f"{self.layer}, {self.width:g} by {self.length:g} um"
         if self.cuts:
-            text += ", with " + " and ".join(f"{count} {name}" for name, count in self.cuts) + " cuts"
+            text += ", its overlap with the strap taken as full of cuts (" + \
+                ", ".join(f"{count} {name}" for name, count in self.cuts) + ")"
         return text
 
 

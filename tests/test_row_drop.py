@@ -276,13 +276,12 @@ def test_the_feed_table_of_a_640_column_row(tmp_path):
     # R I (K^2 - 1) / 8 + I Rs K is 9.55 mV at K = 25 and 10.2 mV at K = 26
     assert rows["Widest feed spacing for a `vdda` drop under 10 mV"] == "25"
     assert rows["Widest feed spacing for a `vss` rise under 10 mV"] == "24"
-    assert rows["`vdda` bottom stub, met4, 2 by 9.8 um, with 2 via4 cuts"] == "0.420"
-    assert rows["`vref` bottom stub, met4, 1 by 2.6 um, with 10 via2 and 10 via3 cuts"] == "0.804"
+    assert rows["`vdda` bottom stub, met4, 2 by 9.8 um, its overlap with the strap taken as full of cuts (2 via4)"] == "0.420"
+    assert rows["`vref` bottom stub, met4, 1 by 2.6 um, its overlap with the strap taken as full of cuts (10 via2, 10 via3)"] == "0.804"
     assert rows["`vss` bottom straps across a column"] == "0.285"
     assert rows["`vref` rail across a column"] == "2.00"
-    ends = 0.0285 * 32 / 4.4 * 358e-6 * (639 ** 2 - 1) / 8 + (0.047 * 9.8 / 2 + 0.19) * 358e-6 * 320
-    assert float(rows["`vdda` drop, 640 columns fed only at both ends, on the bottom straps alone"]) == pytest.approx(
-        ends * 1e3, rel=2e-3)
+    # the row fed at its ends alone is the supply table's, from the straps, and is not repeated here
+    assert not any("both ends" in label for label in rows)
 
 
 @pytest.mark.parametrize("peaks", [{"tt": 25.0, "slow": 20.0, "fast": 30.0}, {"tt": 25.0, "slow": 30.0, "fast": 20.0}])
@@ -324,3 +323,10 @@ def test_the_row_drop_command_exits_on_a_lef_without_stubs(tmp_path):
     with pytest.raises(SystemExit, match="vdda has no bottom stub"):
         row_drop.main(["--lef", str(CASES / "datasheet_macro.lef"), "--tech-lef", str(CASES / "row_drop_tech.lef"),
                        "--vdda-ua", "358", "--vref-ua", "30", "--folder", str(tmp_path)])
+
+
+def test_the_feed_table_gives_each_pin_to_device_resistance(tmp_path):
+    pins = {"vdda": 1.83, "vss": 0.301, "vref": 18.1}
+    rows = rows_of(datasheet.feed(reports({"tt": 25.0, "slow": 20.0, "fast": 30.0}), macro(), tech(), tmp_path, pins))
+    for name, ohms in pins.items():
+        assert rows[f"`{name}` from its bottom pin to the devices it feeds, inside a column"] == f"{ohms:.3g}"
