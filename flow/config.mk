@@ -35,14 +35,19 @@ export POST_CTS_TCL = $(FLOW_DESIGN_DIR)/post_cts.tcl
 # The clock gate must stay one static and2 or and2b with clk on a true input.
 # nor2b would put its B_N inverter on the clock in sleep, and the latch clock
 # gates leak and load the clock, so both are kept out with the power-domain
-# and probe cells.
+# and probe cells. The delay cells are kept out too, so that hold repair uses
+# buffers: their W 0.42 um, L 0.5 um pfet_01v8_hvt fails ngspice's parameter
+# check at ss and leaks 38 nA at -20 C and 1.62 V, and up to 625 nA at 1.98 V.
 export DONT_USE_CELLS = \
     sky130_fd_sc_hd__lpflow_* \
     sky130_fd_sc_hd__probe_* \
     sky130_fd_sc_hd__probec_* \
     sky130_fd_sc_hd__nor2b_* \
     sky130_fd_sc_hd__dlclkp_* \
-    sky130_fd_sc_hd__sdlclkp_*
+    sky130_fd_sc_hd__sdlclkp_* \
+    sky130_fd_sc_hd__dlygate4sd* \
+    sky130_fd_sc_hd__clkdlybuf4s* \
+    sky130_fd_sc_hd__clkinvlp_*
 
 # Floorplan: a 25-cell block, with room for two met4 and met5 straps of the grid
 export DIE_AREA = 0 0 60 60

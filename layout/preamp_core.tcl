@@ -93,7 +93,7 @@ set lane_vref  {25.3 25.8}; # vref, top edge to the pair's gate
 set lane_x1    {26.2 26.8}; # x1, pair to the mirror, the second stage, the nulling resistor and the sleep switch
 set lane_tail  {27.2 28.0}; # tail, tail pfet to the pair's sources and well
 set lane_out   {29.75 30.25}; # out, top edge to Cf and the reset switch, beside the array
-set lane_sleep {30.6 31.0}; # sleep, top edge to the sleep switch
+set lane_sleep {28.4 28.8}; # sleep, top edge to the sleep switch, a micrometre from out
 set lane_vdda  {1.1 2.4};   # vdda, metal3 pin over the pfets' metal2 supply strap
 
 # ---------------------------------------------------------------------------
@@ -360,10 +360,11 @@ for {set row 0} {$row < $mirror_rows} {incr row} {
         set x [expr {$x + $fw + 0.57 + $mirror_gap}]
     }
 
-    # gates on one bar, d1 and x1 out to their lanes, sources to the ring on both sides and up to the vss plane
-    set row_end [expr {$x - $mirror_gap}]
+    # Gates on one bar, d1 and x1 out to their lanes, sources to the ring on both sides and up to the vss plane.
+    # The bar and the tracks stop at the x1 lane, short of the out lane, since d1 and x1 swing with the summing
+    # node and any overlap with out reads as more Cf in the model bench.
     foreach track_y [list $gate $track(d1) $track(x1)] {
-        rect m2 $mirror_x $track_y-0.3 $row_end $track_y+0.3
+        rect m2 $mirror_x $track_y-0.3 [lindex $lane_x1 1] $track_y+0.3
     }
     via2 [mid $lane_d1] $gate
     via2 [mid $lane_d1] $track(d1)

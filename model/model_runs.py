@@ -498,6 +498,22 @@ def seconds(run):
     return f"{float(run['seconds']):.0f}" if "seconds" in run else "not recorded"
 
 
+def departure(ratios):
+    """How far the model's noise lies from .noise over the runs, for the record."""
+    low, high = min(ratios), max(ratios)
+
+    def span(first, second):
+        first, second = f"{first * 100:.1f}", f"{second * 100:.1f}"
+        return f"{first} %" if first == second else f"{first} to {second} %"
+
+    if high <= 1.0:
+        return f"therefore reads below .noise, here by {span(1.0 - high, 1.0 - low)}"
+    if low >= 1.0:
+        return f"should therefore read below .noise, but here it reads {span(low - 1.0, high - 1.0)} above it"
+    return (f"should therefore read below .noise, but here it reads from {(1.0 - low) * 100:.1f} % below to "
+            f"{(high - 1.0) * 100:.1f} % above it")
+
+
 def noise_section(results, histogram, density, doc):
     first = results[0]
     lines = [
@@ -512,7 +528,7 @@ def noise_section(results, histogram, density, doc):
         f"parameter file. A corner fails when the two differ by more than {NOISE_TOLERANCE * 100:g} %. The model adds its "
         f"noise at the pixel source, so the line and the loop roll it off towards 1 MHz as they roll off a signal, "
         f"while .noise refers the output noise back through that roll-off. Referred by the gain at DC, the model "
-        f"therefore reads a few per cent below .noise."),
+        f"{departure([result['ratio'] for result in results])}."),
         "",
         "| Corner | Seed | Parameters (SHA-256) | Run time (s) | Gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |",
         "|---|---|---|---|---|---|---|---|---|",

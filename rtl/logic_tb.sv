@@ -476,14 +476,18 @@ module logic_tb;
         pd_rise = $realtime;
         clear_log();
         power_down("power-down mid-read");
+        // The clamp pulls the output back with its own time constant, which the model takes from the
+        // transistors, so the checks wait one constant and then long enough to come within the sleep band.
         #500ns expect_asleep("asleep with the clock parked");
         check("no output moves with the clock parked",
               en_changes == 1 && rst_changes == 1 && clamp_changes == 1 && ready_changes == 1);
-        check($sformatf("output returning toward vref, %.4f V from it after 0.5 us", vout - vref),
+        if (model.clamp_tau_s > 500.0e-9) #(model.clamp_tau_s * 1.0e9 - 500.0);
+        check($sformatf("output returning toward vref, %.4f V from it after one clamp time constant", vout - vref),
               vout - vref < 0.5 * deviation && vout - vref > -SleepBand);
         run_clock();
         vpixel = PixelDark;
-        #2500ns expect_near("output at vref 3 us after the power-down", vout, vref, SleepBand);
+        #(model.clamp_tau_s * 1.0e9 * $ln(2.0 * deviation / SleepBand));
+        expect_near("output at vref after the clamp's pull-back", vout, vref, SleepBand);
         sleep("sleep after the power-down", 10);
 
         // A new wake works as the first

@@ -158,6 +158,27 @@ def test_noise_bad_parameters_fail(tmp_path, case):
     assert done.returncode != 0 and "Error:" in done.stderr
 
 
+@pytest.mark.parametrize("ratios, text", [
+    ([0.917, 0.912, 0.943], "therefore reads below .noise, here by 5.7 to 8.8 %"),
+    ([0.95], "therefore reads below .noise, here by 5.0 %"),
+    ([1.05, 1.1], "but here it reads 5.0 to 10.0 % above it"),
+    ([0.98, 1.02], "but here it reads from 2.0 % below to 2.0 % above it"),
+])
+def test_departure_from_noise_over_the_corners(ratios, text):
+    assert text in model_runs.departure(ratios)
+    assert text in model_runs.departure(ratios[::-1])
+
+
+def test_record_states_the_departure_of_its_own_runs(tmp_path):
+    noise_run(tmp_path / "runs")
+    write_params(tmp_path / "params", noise_uvrms=14.14 * 2)
+    noise_command(tmp_path)
+    record = (tmp_path / "doc" / "model_runs.md").read_text()
+    ratio = float(record.split("| 6.0000 |")[1].split("|")[2])
+    assert ratio == pytest.approx(0.5, rel=0.05)
+    assert f"here by {(1 - ratio) * 100:.1f} %" in " ".join(record.split())
+
+
 def test_noise_run_without_a_seed_fails(tmp_path):
     noise_run(tmp_path / "runs")
     (tmp_path / "runs" / "tt" / "run.txt").write_text("seconds 3\n")

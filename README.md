@@ -42,9 +42,11 @@ from the sign-off of the clean CI run recorded under Using the repository, are:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.1 | 15.0 | 19.8 |
-| Read settling to 0.1 % for a 100 mV fall (us) | 2 or less | 0.56 | 0.60 | 0.53 |
+| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.0 | 14.9 | 19.6 |
+| Input-referred noise, 1 kHz to 100 MHz, the sampler's band (uVrms) | 40 or less (own) | 29.4 | 24.6 | 35.4 |
+| Read settling to 0.1 % for a 100 mV fall (us) | 2 or less; 1.5 or less (own) | 0.79 | 0.83 | 0.75 |
 | Active current, both supplies and the reference (uA) | 500 or less at tt | 370 | | |
+| Macro size (um), by its LEF | | 32.0 by 497.58 | | |
 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the pins, what the chip supplies (currents, the
 `vref` driver's load for rows of 256 and 640 columns, the noise that `vref` and the bias sink may have, the
@@ -67,7 +69,10 @@ blocks at each corner through the sign-off's header and netlist, with the core e
 capacitances of the feedback network and the summing node, the op-amp's gain against the output level, its
 gain-bandwidth and slew rate, the reset switch, the bias node and the clamp from transfer functions and node
 voltages. It writes them to a parameter file, runs the model's read in Icarus with its noise off, runs the
-transistor read itself and prints `settle_error_pct`: 2.4, 1.6 and 2.9 % at tt, slow and fast. `make
+transistor read itself and prints `settle_error_pct`: 5.3, 3.6 and 6.7 % at tt, slow and fast, against the
+10 % row. With the 3 pF Miller capacitor of the 64 um core it was under 3 % at every corner. The rise follows
+the summing node's capacitance that the bench reads with the op-amp's output held, 0.37 pF at tt against about
+0.1 pF from the gain from `vref` (see `doc/notes.md`). `make
 model-params` copies its parameter files into `model/params`, where the logic bench and the long runs read them.
 
 ## Logic bench
@@ -96,7 +101,9 @@ netlist with every cell, taps and fill included, which `scripts/verilog_to_spice
 netlist of `make sequencer` is kept for the tests.
 
 The routed block is 60 um square. It holds the 36 cells of synthesis (10 flops), three clock buffers from the
-clock tree, six port buffers, one hold buffer on `row_rst`, 30 taps and 271 fill cells. `signoff sim
+clock tree, six port buffers, five hold buffers (buf_2) on `row_rst`, 30 taps and 276 fill cells. The flow keeps
+the kit's delay cells out of its repairs, because the ss model of their long pfets leaks tens to hundreds of
+nanoamperes in sleep (see `doc/notes.md`). `signoff sim
 signoff/preamp.toml flow` times it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF
 and a 5 % derate, and adds the router's violations to those of KLayout's DRC of the GDS. It prints 0 violations
 and a worst slack of 0.70 ns at slow and 0.21 ns at fast, both on hold paths. The flow took 72 s on 3 cores in
@@ -133,7 +140,7 @@ noise of the device groups on the schematic, and `make crossings` runs the chann
 of the specification's ranges. `make model-noise` and `make model-linearity` run the channel's real-number
 model in Icarus at tt, slow and fast: a noise record of 4 ms compared with the .noise figure of each corner's
 parameter file, and a sweep of pixel falls up to and past the output's limit. They read `model/params` at run
-time, take about three minutes and 20 s a corner, run two corners at once with `make -j2`, and write their
+time, take about five minutes and 50 s a corner, run two corners at once with `make -j2`, and write their
 figures to `doc/model_runs.md` with plots in `doc/plots`. `make model-noise` fails when the model's noise
 differs from .noise by more than 15 %.
 

@@ -2,9 +2,19 @@
 
 These runs exercise the real-number model of the channel (`model/colpreamp_model.sv`) in Icarus at the corners
 tt, slow and fast, over far longer times than a transistor bench can cover. Every figure below comes from the
-model, not from transistors, with its parameters read from `model/params` at the time of the run. The SHA-256
-prefix of each parameter file identifies the set that was used. Both targets were run with `make -j2`, which runs
-two corners at once, and the raw samples stay in `build/model`.
+model, with its parameters read from `model/params` at the time of the run, except the .noise figures, which the
+parameter files carry over from the transistors. The SHA-256 prefix of each parameter file identifies the set that
+was used. Both targets were run with `make -j2`, which runs two corners at once, and the raw samples stay in
+`build/model`.
+
+The sets 6eb28799 (tt), 1aa82bc0 (slow) and a3cab1c7 (fast) were written by `make model-params`, which runs the
+model bench with `signoff sim signoff/preamp.toml model --corner tt,slow,fast`. Its block runs and its .noise run
+are on transistors, with the core, the bias mirror and the clamp drawn and extracted (capacitance only). The core
+is the 32 um redraw with the stacked 7.7 pF Miller capacitor, which gives the op-amp a gain-bandwidth of 21.2, 21.5
+and 21.1 MHz and a slew rate of 16.2, 14.6 and 15.9 V/us at tt, slow and fast. In the same run the transistors'
+read gives a step of 0.799, 0.799 and 0.798 V and the model's read 0.780, 0.784 and 0.774 V, so the model's gain
+(7.80, 7.84 and 7.74 below) lies 1.9 to 3.0 % under the transistors'. The model's settling time differs from the
+transistors' by 5.3, 3.6 and 6.7 %, within the limit of 10 %.
 
 ## Noise in the amplify phase
 
@@ -15,13 +25,13 @@ which refers the output to the input. The record is detrended, put under a Hann 
 1 MHz, and its rms is compared with the .noise figure of the corner's parameter file. A corner fails when the two
 differ by more than 15 %. The model adds its noise at the pixel source, so the line and the loop roll it off
 towards 1 MHz as they roll off a signal, while .noise refers the output noise back through that roll-off. Referred
-by the gain at DC, the model therefore reads a few per cent below .noise.
+by the gain at DC, the model therefore reads below .noise, here by 5.7 to 8.8 %.
 
 | Corner | Seed | Parameters (SHA-256) | Run time (s) | Gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 733ff7f1 | 242 | 7.9911 | 16.31 | 17.23 | 0.946 | met |
-| slow | 12 | 55d54988 | 237 | 7.9922 | 14.27 | 15.14 | 0.943 | met |
-| fast | 13 | 7a7fb41a | 223 | 7.9806 | 19.36 | 19.92 | 0.972 | met |
+| tt | 11 | 6eb28799 | 311 | 7.8011 | 15.63 | 17.06 | 0.917 | met |
+| slow | 12 | 1aa82bc0 | 298 | 7.8429 | 13.68 | 15.00 | 0.912 | met |
+| fast | 13 | a3cab1c7 | 296 | 7.7378 | 18.60 | 19.72 | 0.943 | met |
 
 The run's mean density over the claimed spectrum (white_v2_hz + flicker_v2/f) in each decade of the band shows
 whether the model's generators give the spectrum they claim. The lowest decade holds only 36 frequency bins of a
@@ -29,13 +39,13 @@ run, so its ratio scatters by about 20 % from one seed to another.
 
 | Corner | 1 kHz to 10 kHz | 10 kHz to 100 kHz | 100 kHz to 1 MHz |
 |---|---|---|---|
-| tt | 0.96 | 0.92 | 0.89 |
-| slow | 0.64 | 0.94 | 0.89 |
-| fast | 1.01 | 0.98 | 0.93 |
+| tt | 0.96 | 0.92 | 0.82 |
+| slow | 0.64 | 0.94 | 0.82 |
+| fast | 1.01 | 0.98 | 0.87 |
 
-The parameter files read at the run were marked: "Channel model parameters at fast, written by
-benches/model_bench.py from block runs"; "Channel model parameters at slow, written by benches/model_bench.py from
-block runs"; "Channel model parameters at tt, written by benches/model_bench.py from block runs".
+The parameter files read at the run were marked: "Channel model parameters at fast, written by model/model_bench.py
+from block runs"; "Channel model parameters at slow, written by model/model_bench.py from block runs"; "Channel
+model parameters at tt, written by model/model_bench.py from block runs".
 
 ![Histogram of the model's noise](plots/model_noise_histogram.png)
 
@@ -43,8 +53,8 @@ block runs"; "Channel model parameters at tt, written by benches/model_bench.py 
 
 ## Gain linearity
 
-`make model-linearity` runs `model/model_linearity_tb.sv` at each corner with the model's noise off. Every read
-is a reset of 5 us with the pixel at its level, a release, and 1 us later a pixel fall over 20 ns, as in the read
+`make model-linearity` runs `model/model_linearity_tb.sv` at each corner with the model's noise off. Every read is
+a reset of 5 us with the pixel at its level, a release, and 1 us later a pixel fall over 20 ns, as in the read
 bench. The falls run from a few mV to a little past the fall that takes the output from its reset level to
 out_high_v. The gain is the output step over the fall, from 0.5 us averages before the fall and at the end of the
 read. The small-signal gain is that of the smallest fall, and the ranges end where the gain error crosses its
@@ -52,8 +62,8 @@ tolerance, interpolated between two reads.
 
 | Corner | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) | out_high_v (V) | Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 733ff7f1 | 37 | 60 | 0.4476 | 1.6674 | 1.66738 | 7.98062 | 1 to 19.3 | 1 to 152.7 |
-| slow | 55d54988 | 37 | 60 | 0.4486 | 1.4958 | 1.49583 | 7.98997 | 1 to 112.1 | 1 to 131.8 |
-| fast | 7a7fb41a | 37 | 60 | 0.4456 | 1.8388 | 1.83882 | 7.95705 | 1 to 8.1 | 1 to 173.4 |
+| tt | 6eb28799 | 50 | 60 | 0.4475 | 1.6665 | 1.66647 | 7.79055 | 1 to 19.5 | 1 to 156.4 |
+| slow | 1aa82bc0 | 50 | 60 | 0.4485 | 1.4945 | 1.4945 | 7.84013 | 1 to 114.1 | 1 to 134.3 |
+| fast | a3cab1c7 | 50 | 60 | 0.4455 | 1.8379 | 1.83793 | 7.71500 | 1 to 8.3 | 1 to 178.9 |
 
 ![Gain error of the model](plots/model_linearity.png)

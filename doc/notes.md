@@ -385,8 +385,14 @@ at its source. A lone device of that size at the kit's ss corner leaks 38 nA at 
 gate drive, against 1.8 pA at tt, and the same device at L 0.15 um leaks 2.3 pA at ss. That ss model bin fails
 ngspice's parameter check (Dsub and Pclm negative), which the sign-off's runs switch off. A finer time step, a
 tighter tolerance and a later window all give 37.8 to 38.1 nA, so the figure is the model's and not the
-integration's. The row holds it against 200 nA, so the sequencer keeps the buffer, and the datasheet states where
-the slow figure comes from.
+integration's. The row holds it against 200 nA, so the sequencer first kept the buffer.
+
+The crossings run on the 32 um core then read 625, 390 and 465 nA at slow_cold_high, slow_hot_low and
+slow_passives_low, against 200 nA, nearly all of it through the same device at a higher supply or temperature.
+The flow now keeps the kit's delay cells (dlygate4sd, clkdlybuf4s and clkinvlp, the cells whose pfets are long)
+out of its repairs, so the hold repair puts five buf_2 on `row_rst` instead. The routed block still meets hold
+with 0.42 ns at slow and 0.14 ns at fast, and the sleep row reads 0.17 nA at slow
+(`signoff sim signoff/preamp.toml sleep --corner slow`).
 
 ## The core at a 32 um pitch
 
@@ -405,6 +411,9 @@ The core was redrawn 32 um wide by the same script. The first passes failed as f
   its centre sits between the drain and source tracks, so that each contact clears both.
 - LVS then found vdda shorted to vbp. The metal1 that joins the two pfet rows' gate bars crossed the new tap
   strip between the rows. The strip now stops at the tail's end.
+- The schematic kept the square 15.66 um units after the layout drew 12.2 by 20 um rectangles, and LVS passed,
+  since the two shapes differ by 0.5 % in area and netgen compares capacitors within its tolerance. Only the
+  schematic runs saw the old shape. `circuits/preamp_feedback.spice` now gives the drawn size.
 - The first macro had the d1 lane end at the mirror's first row, since the old core had the mirror above the
   pair, and the second stage's drain track end at the amp lane, which left two of its fingers open. Both now
   run the whole length.
@@ -424,3 +433,16 @@ low, so the Miller capacitor hangs on the output beside the sampler's 1 pF. At s
 with its source riding up on the resistor, passes about 4 uA from a full-scale output, and the pull-back from
 1.62 V took 1.69 us to 1/e, against well under 1 us with 3 pF. The deck now runs 3.5 us past power-down. The
 chain bench's power-down rows still hold, because the clamp moves the output and not `vref`.
+
+## Model settling error after the larger Miller capacitor
+
+With the 7.7 pF Miller capacitor the model bench's `settle_error_pct` rose from 2.4, 1.6 and 2.9 % to 5.3, 3.6
+and 6.7 % at tt, slow and fast (`make signoff`), still inside the 10 % row, and the model now reads slower than
+the transistors (0.834 against 0.791 us at tt). The bench's summing-node capacitance rose with it, from 0.17 to
+0.37 pF at tt, although the gain from `vref` (9.19 at tt, 1 + (Cin + Cp) / Cf) still gives about 0.1 pF. The
+bench reads Cp with the op-amp's output held at AC ground, and through the larger capacitor that hold also
+loads the first stage's output. How much of the 0.2 pF comes from that has not been traced. The lower
+feedback factor that follows slows the model's read. The bench also reads Cin / Cf as 7.83 at tt (Cin 4.177 pF,
+Cf 0.534 pF), so the model's read step is 0.780 V where the transistors give 0.799 V, although the transistors'
+own step says that the drawn ratio is 8. Both readings are left as they are for now, because the model's row is
+met and a new method needs its own tests against the transistors.
