@@ -79,9 +79,15 @@ class Report:
 
     def limit(self, key):
         """The bounds of the rows that judge a figure, as the table writes them."""
-        texts = [limit_text(spec) for spec in self.config["spec"] if spec["figure"] == key]
+        texts = []
+        for spec in self.config["spec"]:
+            text = limit_text(spec) if spec["figure"] == key else ""
+            if text and text not in texts:
+                texts.append(text)
+        # a bound held at some corners adds nothing beside the same bound held at every corner
+        texts = [text for text in texts if not any(text.startswith(other + " at ") for other in texts)]
         if texts:
-            return "; ".join(text for text in texts if text)
+            return "; ".join(texts)
         return ""
 
 

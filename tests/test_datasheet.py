@@ -272,3 +272,16 @@ def test_pin_resistance_refuses(tmp_path, text):
 def test_pin_resistance_missing(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_pin_resistance(tmp_path / "none.txt")
+
+
+def test_limit_joins_the_rows_of_one_figure():
+    report = datasheet.Report.__new__(datasheet.Report)
+    report.config = {"spec": [
+        {"name": "read_settle", "figure": "read.settle_us", "max": 2.0, "own": False},
+        {"name": "read_settle_margin", "figure": "read.settle_us", "max": 1.5, "own": True},
+        {"name": "chain_step", "figure": "chain.step_v", "min": 0.784, "max": 0.816, "own": False,
+         "corners": ["tt"]},
+        {"name": "chain_step_all", "figure": "chain.step_v", "min": 0.784, "max": 0.816, "own": False},
+    ]}
+    assert report.limit("read.settle_us") == "2 or less; 1.5 or less (own)"
+    assert report.limit("chain.step_v") == "0.784 to 0.816"

@@ -69,7 +69,7 @@ blocks at each corner through the sign-off's header and netlist, with the core e
 capacitances of the feedback network and the summing node, the op-amp's gain against the output level, its
 gain-bandwidth and slew rate, the reset switch, the bias node and the clamp from transfer functions and node
 voltages. It writes them to a parameter file, runs the model's read in Icarus with its noise off, runs the
-transistor read itself and prints `settle_error_pct`: 5.3, 3.6 and 6.7 % at tt, slow and fast, against the
+transistor read itself and prints `settle_error_pct`: 6.2, 4.3 and 7.9 % at tt, slow and fast, against the
 10 % row. With the 3 pF Miller capacitor of the 64 um core it was under 3 % at every corner. The rise follows
 the summing node's capacitance that the bench reads with the op-amp's output held, 0.37 pF at tt against about
 0.1 pF from the gain from `vref` (see `doc/notes.md`). `make
@@ -86,7 +86,7 @@ sequencer with every flop and input unknown, asserts pd once and counts the samp
 through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
 the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out
 of 646 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's three reads a step of
-0.7991 V settled to 0.1 % in 587 ns, with the model's parameters at tt.
+0.7924 V settled to 0.1 % in 839 ns, with the model's parameters at tt.
 
 ## Sequencer flow
 
@@ -106,10 +106,9 @@ the kit's delay cells out of its repairs, because the ss model of their long pfe
 nanoamperes in sleep (see `doc/notes.md`). `signoff sim
 signoff/preamp.toml flow` times it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF
 and a 5 % derate, and adds the router's violations to those of KLayout's DRC of the GDS. It prints 0 violations
-and a worst slack of 0.70 ns at slow and 0.21 ns at fast, both on hold paths. The flow took 72 s on 3 cores in
-`make build`. With the routed netlist and the leaves extracted, the sign-off of the clean CI run gives a sleep
-current of 0.26 nA at tt, 37.9 nA at slow and 7.27 nA at fast. At slow nearly all of it flows through the hold
-buffer's `pfet_01v8_hvt`, whose ss model leaks far more at -20 C than the tt model does (see `doc/notes.md`).
+and a worst slack of 0.42 ns at slow and 0.14 ns at fast. The flow took 89 s on 3 cores in `make flow`. With the
+routed netlist and the leaves extracted, the sign-off gives a sleep current of 0.26 nA at tt, 0.17 nA at slow
+and 7.13 nA at fast.
 
 ## Using the repository
 
@@ -152,21 +151,21 @@ whose edges set their count at about 1350 points a microsecond. Why their counts
 
 | Bench | Configuration | Analysis | Points | Seconds |
 |---|---|---|---|---|
-| read | preamp, colpreamp | transient | 3057 | 7.7 |
-| noise | preamp, preamp_core | .op, .noise and one .ac point | 504 frequencies | 5.5 |
-| loop | preamp | .ac, amplify and reset | 482 frequencies | 9.8 |
-| offset | preamp | .op, 30 mismatch samples | 30 | 7.1 |
-| gain | preamp | one .ac point, 30 mismatch samples | 30 | 7.5 |
-| wake | preamp, colpreamp | transient | 8418 | 120.1 |
-| sleep | preamp | transient | 2190 | 29.7 |
-| active | preamp | transient | 5732 | 79.9 |
-| chain | preamp, colpreamp | transient | 11949 | 169.2 |
-| range | preamp | transient, a staircase of 25 falls of 10 mV | 13701 | 17.8 |
-| feed | preamp | .op and three .ac points at 10 kHz | 3 | 5.2 |
-| pins | colpreamp | eight .op runs with one .ac point each, extracted flat | 8 | 6.5 |
-| model | preamp | .ac, .noise, two transients (4642 and 3057 points), Icarus | | 38.7 |
-| start | preamp_bias | transient | 1561 | 8.8 |
-| clamp_sweep | preamp_clamp | transient | 897 | 2.5 |
+| read | preamp, colpreamp | transient | 3057 | 9.5 |
+| noise | preamp, preamp_core | .op, .noise and one .ac point | 504 frequencies | 7.4 |
+| loop | preamp | .ac, amplify and reset | 482 frequencies | 8.9 |
+| offset | preamp | .op, 30 mismatch samples | 30 | 8.6 |
+| gain | preamp | one .ac point, 30 mismatch samples | 30 | 9.8 |
+| wake | preamp, colpreamp | transient | 8394 | 88.5 |
+| sleep | preamp | transient | 2190 | 21.1 |
+| active | preamp | transient | 5708 | 71.3 |
+| chain | preamp, colpreamp | transient | 11914 | 151.2 |
+| range | preamp | transient, a staircase of 25 falls of 10 mV | 13700 | 23.3 |
+| feed | preamp | .op and three .ac points at 10 kHz | 3 | 5.5 |
+| pins | colpreamp | eight .op runs with one .ac point each, extracted flat | 8 | 6.3 |
+| model | preamp | .ac, .noise, two transients (6643 and 3057 points), Icarus | | 41.2 |
+| start | preamp_bias | transient | 1563 | 7.9 |
+| clamp_sweep | preamp_clamp | transient | 897 | 2.1 |
 
 | Folder | Contents |
 |---|---|

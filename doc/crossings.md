@@ -33,32 +33,31 @@ and chain benches run the sequencer on the kit's cell netlists of its routed blo
 | `noise.noise_wide_uvrms` (uV) | 40 or less | 24.9 | 35.2 | 29.9 | 27.2 | 32.0 |
 | `noise.corner_khz` (kHz, stretch) | 20 or less | 38 | 25 | 26 | 32 | 31 |
 | `loop.pm_deg` (deg) | 60 or more | 102.3 | 94.6 | 99.5 | 102.0 | 94.2 |
-| `loop.pm_reset_deg` (deg) | 45 or more | 69.9 | 62.8 | 75.7 | 67.6 | 63.0 |
+| `loop.pm_reset_deg` (deg) | 45 or more | 69.9 | 62.8 | 75.8 | 67.6 | 63.1 |
 | `wake.wake_us` (us) | 5.0 or less | 1.32 | 1.40 | 1.90 | 1.54 | 1.31 |
-| `wake.vref_peak_ua` (uA) | 50 or less | 28.4 | 23.9 | 20.8 | 26.6 | 25.0 |
-| `wake.vref_charge_pc` (pC) | 5.0 or less | 3.87 | 4.37 | 4.22 | 3.70 | 4.75 |
+| `wake.vref_peak_ua` (uA) | 50 or less | 28.3 | 23.8 | 20.7 | 26.6 | 24.9 |
+| `wake.vref_charge_pc` (pC) | 5.0 or less | 3.89 | 4.39 | 4.24 | 3.71 | 4.77 |
 | `sleep.sleep_na` (nA) | 200 or less | 0.7 | 4.0 | 0.6 | -0.02 | 0.8 |
 | `chain.step_v` (V) | 0.784 to 0.816 | 0.799 | 0.797 | 0.798 | 0.798 | 0.799 |
-| `chain.vref_peak_ua` (uA) | 50 or less | 18.6 | 16.2 | 9.9 | 18.9 | 15.5 |
-| `chain.vref_charge_pc` (pC) | 5.0 or less | 1.12 | 1.36 | 1.56 | 1.37 | 1.16 |
-| `chain.release_vref_peak_ua` (uA) | 50 or less | 22.9 | 18.3 | 11.5 | 23.6 | 17.9 |
-| `chain.release_vref_charge_pc` (pC) | 5.0 or less | 0.0083 | 0.0065 | 0.0059 | 0.0073 | 0.0074 |
+| `chain.vref_peak_ua` (uA) | 50 or less | 19.2 | 16.4 | 9.8 | 19.3 | 15.7 |
+| `chain.vref_charge_pc` (pC) | 5.0 or less | 1.12 | 1.36 | 1.56 | 1.38 | 1.17 |
+| `chain.release_vref_peak_ua` (uA) | 50 or less | 22.8 | 18.1 | 11.5 | 23.5 | 17.9 |
+| `chain.release_vref_charge_pc` (pC) | 5.0 or less | 0.0083 | 0.0065 | 0.0058 | 0.0073 | 0.0074 |
 
-Every row is met at every crossing. The first run of this table on the 32 um core missed the sleep row at the
+Every row is met at every crossing. The first run of the crossings on the 32 um core missed the sleep row at the
 three crossings with slow devices (624.8 nA at slow_cold_high, 389.9 nA at slow_hot_low and 464.6 nA at
 slow_passives_low, against 200 nA). Nearly all of that current flowed through the flow's hold buffer on
 `row_rst` (sky130_fd_sc_hd__dlygate4sd3_1), whose long pfet_01v8_hvt leaks far more under the kit's ss model
 than under tt (Design notes, "Sleep current at slow from one hold buffer"). The flow now keeps the delay cells out
-of its repairs, and the sleep, wake and chain rows above were run again on the new routed block with
-`signoff sim sweeps/crossings.toml sleep` and `signoff sim sweeps/crossings.toml wake chain` at the five
-crossings. The 1/f corner misses its stretch row here as at the locked corners. Sleep currents below about 0.5 nA
-in magnitude are at the resolution of the transient average.
+of its repairs, and the table above is a second run of `make crossings` on the new routed block and on the core
+with its mirror tracks kept short of the out lane. The 1/f corner misses its stretch row here as at the locked
+corners. Sleep currents below about 0.5 nA in magnitude are at the resolution of the transient average.
 
 The read settles within 0.70 to 0.92 us, slowest at slow_hot_low, so it keeps the 1.5 us margin at every crossing.
 The wide-band noise comes closest to its limit at fast_hot_low (35.2 uV against 40 uV). The amplify loop keeps 94
 to 102 degrees, with its crossover between 2.0 and 3.0 MHz. The reset loop has its least margin at fast_hot_low
-(62.8 degrees) and slow_passives_low (63.0 degrees), and its most at slow_hot_low (75.7 degrees). The reference
-charge at wake-up is largest at slow_passives_low (4.75 pC against 5 pC), the nearest any met row comes to its
-limit. Almost all of it (99 %) moves within 0.85 us of `en`, while the op-amp comes up against the closed clamp and
-swings the output from about 0.9 V down to near ground and back. The wake-up itself is slowest at slow_hot_low
+(62.8 degrees) and slow_passives_low (63.1 degrees), and its most at slow_hot_low (75.8 degrees). The reference
+charge at wake-up is largest at slow_passives_low (4.77 pC against 5 pC), the nearest any met row comes to its
+limit. It moves while the op-amp comes up against the closed clamp and swings the output down to near ground and
+back, as at the locked corners. The wake-up itself is slowest at slow_hot_low
 (1.90 us against 5 us).

@@ -49,7 +49,7 @@ drives the pin.
 | `vdda` | inout | power | met5 rail across the width, bottom, 4.40 um; met4, bottom edge, 2.00 um |  |  |  | analog supply |
 | `vss` | inout | ground | met5 rail across the width, bottom, 3.20 um; met4, bottom edge, 4.40 um |  |  |  | ground |
 | `vin` | input | analog | met3, top edge, 2.00 um | 4259 | 4775 | amplify | column line, AC-coupled through Cin |
-| `vout` | output | analog | met3, bottom edge, 0.500 um | 8901 | 9899 | asleep, 615 fF of it wiring | amplified column signal, for a sampler of about 1 pF |
+| `vout` | output | analog | met3, bottom edge, 0.500 um | 8898 | 9896 | asleep, 612 fF of it wiring | amplified column signal, for a sampler of about 1 pF |
 | `vref` | input | analog | met2 rail across the width, bottom, 2.00 um; met4, bottom edge, 2.00 um |  |  |  | reset reference, shared by the row |
 | `ibias` | input | analog | met3, bottom edge, 0.500 um |  |  |  | bias current, sunk by the chip |
 | `en` | input | signal | met2 rail across the width, bottom, 1.00 um | 47.3 | 47.5 | the larger of both levels | bias enable, high awake |
@@ -94,27 +94,27 @@ column.
 | `vref`, reset reference |  | 0.450 |  | V |
 | `vdda` current a column, awake |  | 358 |  | uA |
 | `vddd` current a column's sequencer, awake |  | 2.54 |  | uA |
-| Both supplies a column, asleep with the clock running | 0.263 | 0.263 | 37.9 | nA |
+| Both supplies a column, asleep with the clock running | 0.167 | 0.256 | 7.13 | nA |
 | `ibias`, sunk by the chip |  | 10.0 |  | uA |
 | `ibias` pin voltage with 10 uA sunk | 0.415 | 0.673 | 0.944 | V |
-| `vref` peak current at wake-up, a column | 21.2 | 26.1 | 30.2 | uA |
-| `vref` peak current at wake-up, 256 columns | 5.44 | 6.68 | 7.74 | mA |
-| `vref` peak current at wake-up, 640 columns | 13.6 | 16.7 | 19.3 | mA |
-| `vref` charge at wake-up, a column | 3.98 | 4.22 | 4.26 | pC |
+| `vref` peak current at wake-up, a column | 21.2 | 26.0 | 30.3 | uA |
+| `vref` peak current at wake-up, 256 columns | 5.43 | 6.66 | 7.75 | mA |
+| `vref` peak current at wake-up, 640 columns | 13.6 | 16.6 | 19.4 | mA |
+| `vref` charge at wake-up, a column | 3.99 | 4.24 | 4.28 | pC |
 | `vref` charge at wake-up, 256 columns | 1.02 | 1.08 | 1.09 | nC |
-| `vref` charge at wake-up, 640 columns | 2.55 | 2.70 | 2.73 | nC |
-| `vref` peak current at power-down, a column | 12.5 | 16.9 | 27.0 | uA |
-| `vref` peak current at power-down, 256 columns | 3.21 | 4.32 | 6.90 | mA |
-| `vref` peak current at power-down, 640 columns | 8.02 | 10.8 | 17.3 | mA |
-| `vref` charge at power-down, a column | 1.24 | 1.27 | 1.39 | pC |
-| `vref` charge at power-down, 256 columns | 0.318 | 0.324 | 0.355 | nC |
-| `vref` charge at power-down, 640 columns | 0.796 | 0.811 | 0.887 | nC |
-| `vref` peak current at a row reset's release, a column | 13.3 | 20.5 | 28.1 | uA |
-| `vref` peak current at a row reset's release, 256 columns | 3.40 | 5.25 | 7.20 | mA |
-| `vref` peak current at a row reset's release, 640 columns | 8.50 | 13.1 | 18.0 | mA |
-| `vref` charge at a row reset's release, a column | 0.00691 | 0.00872 | 0.0106 | pC |
-| `vref` charge at a row reset's release, 256 columns | 0.00177 | 0.00223 | 0.00271 | nC |
-| `vref` charge at a row reset's release, 640 columns | 0.00442 | 0.00558 | 0.00677 | nC |
+| `vref` charge at wake-up, 640 columns | 2.56 | 2.71 | 2.74 | nC |
+| `vref` peak current at power-down, a column | 10.8 | 17.8 | 27.9 | uA |
+| `vref` peak current at power-down, 256 columns | 2.76 | 4.56 | 7.14 | mA |
+| `vref` peak current at power-down, 640 columns | 6.91 | 11.4 | 17.9 | mA |
+| `vref` charge at power-down, a column | 1.25 | 1.27 | 1.39 | pC |
+| `vref` charge at power-down, 256 columns | 0.319 | 0.325 | 0.355 | nC |
+| `vref` charge at power-down, 640 columns | 0.797 | 0.812 | 0.888 | nC |
+| `vref` peak current at a row reset's release, a column | 13.2 | 20.5 | 28.0 | uA |
+| `vref` peak current at a row reset's release, 256 columns | 3.39 | 5.25 | 7.18 | mA |
+| `vref` peak current at a row reset's release, 640 columns | 8.47 | 13.1 | 17.9 | mA |
+| `vref` charge at a row reset's release, a column | 0.00691 | 0.00865 | 0.0105 | pC |
+| `vref` charge at a row reset's release, 256 columns | 0.00177 | 0.00221 | 0.00269 | nC |
+| `vref` charge at a row reset's release, 640 columns | 0.00442 | 0.00553 | 0.00674 | nC |
 | `vref` noise, 1 kHz to 1 MHz, common to the row |  |  | 3.45 | uVrms |
 | `vref` noise density, white over that band |  |  | 3.45 | nV/rtHz |
 | `ibias` sink noise at the input, added to the channel's, 1 kHz to 1 MHz |  |  | 34.8 | uVrms |
@@ -197,8 +197,8 @@ A wake-up starts when `pd` falls. The release passes a two-stage synchroniser, s
 rising clock edge after it (the first, if `pd` falls while the clock is high). The clamp opens 12 clocks and
 `ready` rises 16 clocks after `en`, 1.7 to 1.8 us after the release at 10 MHz. While the clamp is still
 closed, the output swings once across most of the supply as the op-amp comes up. In the chain bench of the clean
-CI run's sign-off, with the leaves extracted, it reaches 1.13 to 1.23 V about 0.2 us after `en` and 0.02 to
-0.04 V about 0.1 us later over the three corners, so a sampler must wait for `ready`. The output settles to its
+CI run's sign-off, with the leaves extracted, it reaches 1.10 to 1.20 V about 0.2 us after `en` and 0.02 to
+0.05 V about 0.2 us later over the three corners, so a sampler must wait for `ready`. The output settles to its
 reset level well before `ready`.
 
 Once `ready` is high, the sequencer starts a row reset when it sees `row_rst` high at two successive rising
@@ -246,7 +246,7 @@ project's, outside the specification, and a stretch row gates nothing.
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Read step for a 100 mV fall (V) | 0.784 to 0.816 | 0.799 | 0.799 | 0.798 | extracted | read |
-| Read settling to 0.1 % (us) | 2 or less; 1.5 or less (own) | 0.791 | 0.834 | 0.746 | extracted | read |
+| Read settling to 0.1 % (us) | 2 or less; 1.5 or less (own) | 0.792 | 0.834 | 0.746 | extracted | read |
 | Reset pedestal, 1 us after the release (mV) |  | 22.2 | 14.5 | 32.0 | extracted | read |
 | Input range, fall with the gain within 0.5 %, pedestal included (mV) | 100 or more (own) | 156 | 135 | 176 | extracted | range |
 | Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.0 | 14.9 | 19.6 | extracted, .noise | noise |
@@ -255,40 +255,40 @@ project's, outside the specification, and a stretch row gates nothing.
 | Input offset (mV) | 1.5 or less, sigma of 30 samples | 0.610 |  |  | extracted | offset |
 | Systematic input offset (mV) |  | -2.53 | -1.45 | -4.52 | extracted | noise |
 | Phase margin, gain of 8 (deg) | 60 or more | 98.2 | 102 | 94.7 | extracted | loop |
-| Phase margin, reset (deg) | 45 or more | 65.2 | 78.0 | 55.8 | extracted | loop |
+| Phase margin, reset (deg) | 45 or more | 65.3 | 78.0 | 55.8 | extracted | loop |
 | Wake to 0.1 % from the release of `pd` (us) | 5 or less | 1.35 | 1.64 | 1.34 | extracted | wake |
-| Sleep current, both supplies, clock running (nA) | 200 or less | 0.263 | 37.9 | 7.27 | extracted | sleep |
+| Sleep current, both supplies, clock running (nA) | 200 or less | 0.256 | 0.167 | 7.13 | extracted | sleep |
 | Active current, both supplies and the reference (uA) | 500 or less at tt | 370 |  |  | extracted | active |
-| Whole channel with the sequencer, read step (V) | 0.784 to 0.816 at tt; 0.784 to 0.816 | 0.799 | 0.799 | 0.798 | extracted | chain |
-| Reference current at wake-up, peak (uA) | 50 or less (own) | 26.0 | 21.2 | 30.2 | extracted | wake |
-| Reference charge at wake-up (pC) | 5 or less (own) | 4.22 | 3.98 | 4.26 | extracted | wake |
-| Reference current at power-down, peak (uA) | 50 or less (own) | 17.9 | 9.44 | 27.9 | extracted | chain |
-| Reference charge at power-down (pC) | 5 or less (own) | 1.25 | 1.37 | 1.23 | extracted | chain |
-| Reference current at a row reset's release, peak (uA) | 50 or less (own) | 20.5 | 13.2 | 28.1 | extracted | chain |
-| Reference charge at a row reset's release (pC) | 5 or less (own) | 0.00734 | 0.00576 | 0.00908 | extracted | chain |
+| Whole channel with the sequencer, read step (V) | 0.784 to 0.816 | 0.799 | 0.799 | 0.798 | extracted | chain |
+| Reference current at wake-up, peak (uA) | 50 or less (own) | 26.0 | 21.2 | 30.3 | extracted | wake |
+| Reference charge at wake-up (pC) | 5 or less (own) | 4.23 | 3.99 | 4.28 | extracted | wake |
+| Reference current at power-down, peak (uA) | 50 or less (own) | 18.2 | 9.29 | 28.3 | extracted | chain |
+| Reference charge at power-down (pC) | 5 or less (own) | 1.26 | 1.38 | 1.23 | extracted | chain |
+| Reference current at a row reset's release, peak (uA) | 50 or less (own) | 20.4 | 13.2 | 28.1 | extracted | chain |
+| Reference charge at a row reset's release (pC) | 5 or less (own) | 0.00730 | 0.00571 | 0.00903 | extracted | chain |
 | Gain mismatch, sigma over mean | 0.001 or less, sigma/mean of 30 samples (stretch) | 0.000282 |  |  | extracted | gain |
 | 1/f corner of the channel's own noise (kHz) | 20 or less (stretch) | 31.5 | 37.7 | 25.2 | extracted, .noise | noise |
-| Model settling against transistors (%) | 10 or less | 5.35 | 3.63 | 6.71 | model and extracted | model |
+| Model settling against transistors (%) | 10 or less | 6.21 | 4.26 | 7.87 | model and extracted | model |
 | Sequencer bench around the model, failed checks | 0 or less at tt | 0 |  |  | model and RTL | logic |
 | Unknown sequencer outputs after reset | 0 or less at tt | 0 |  |  | RTL and gate netlist | logic |
 | Sequencer routing and DRC violations | 0 or less at tt | 0 |  |  | routed block | flow |
 | Whole macro: read step (V) | 0.784 to 0.816 | 0.799 | 0.799 | 0.798 | macro | read |
-| Whole macro: read settling to 0.1 % (us) | 2 or less; 1.5 or less (own) | 0.791 | 0.834 | 0.746 | macro | read |
+| Whole macro: read settling to 0.1 % (us) | 2 or less; 1.5 or less (own) | 0.792 | 0.834 | 0.746 | macro | read |
 | Whole macro: reset pedestal (mV) | 35 or less (own) | 22.2 | 14.5 | 32.0 | macro | read |
 | Whole macro: wake to 0.1 % (us) | 5 or less (own) | 1.50 | 1.64 | 1.34 | macro | wake |
-| Whole macro: reference at wake-up, peak (uA) | 50 or less (own) | 26.1 | 21.2 | 30.2 | macro | wake |
-| Whole macro: reference at wake-up, charge (pC) | 5 or less (own) | 4.22 | 3.98 | 4.26 | macro | wake |
-| Whole macro: reference at power-down, peak (uA) | 50 or less (own) | 16.9 | 12.5 | 27.0 | macro | chain |
-| Whole macro: reference at power-down, charge (pC) | 5 or less (own) | 1.27 | 1.39 | 1.24 | macro | chain |
-| Whole macro: reference at a row reset's release, peak (uA) | 50 or less (own) | 20.5 | 13.3 | 28.1 | macro | chain |
-| Whole macro: reference at a row reset's release, charge (pC) | 5 or less (own) | 0.00872 | 0.00691 | 0.0106 | macro | chain |
-| Whole macro: lowest `sleep` over the chain (V) |  | -0.0787 | -0.0569 | -0.106 | macro | chain |
-| Whole macro: highest `sleep` over the chain (V) |  | 1.90 | 1.70 | 2.10 | macro | chain |
+| Whole macro: reference at wake-up, peak (uA) | 50 or less (own) | 26.0 | 21.2 | 30.3 | macro | wake |
+| Whole macro: reference at wake-up, charge (pC) | 5 or less (own) | 4.24 | 3.99 | 4.28 | macro | wake |
+| Whole macro: reference at power-down, peak (uA) | 50 or less (own) | 17.8 | 10.8 | 27.9 | macro | chain |
+| Whole macro: reference at power-down, charge (pC) | 5 or less (own) | 1.27 | 1.39 | 1.25 | macro | chain |
+| Whole macro: reference at a row reset's release, peak (uA) | 50 or less (own) | 20.5 | 13.2 | 28.0 | macro | chain |
+| Whole macro: reference at a row reset's release, charge (pC) | 5 or less (own) | 0.00865 | 0.00691 | 0.0105 | macro | chain |
+| Whole macro: lowest `sleep` over the chain (V) |  | -0.0746 | -0.0545 | -0.100 | macro | chain |
+| Whole macro: highest `sleep` over the chain (V) |  | 1.89 | 1.69 | 2.09 | macro | chain |
 | Core alone: input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.0 | 14.9 | 19.6 | extracted, .noise | noise |
 | Core alone: input-referred noise, 1 kHz to 100 MHz (uVrms) | 40 or less (own) | 29.4 | 24.6 | 35.4 | extracted, .noise | noise |
 | Bias mirror: `vbp` to 0.1 % after `en`, into the core (us) | 1.2 or less (own) | 0.620 | 0.702 | 0.558 | extracted | start |
 | Clamp: largest current with `out` swept over the supply (uA) | 50 or less (own) | 10.9 | 10.1 | 16.8 | extracted | clamp_sweep |
-| Sequencer worst slack, 5 % derate (ns) | 0 or more at slow and fast |  | 0.695 | 0.208 | routed block | flow |
+| Sequencer worst slack, 5 % derate (ns) | 0 or more at slow and fast |  | 0.421 | 0.135 | routed block | flow |
 <!-- end of generated table -->
 
 The reference rows are the project's because every column of a row hangs on one `vref` line, the macro's rows
@@ -351,20 +351,20 @@ its step is about 2.5 % low (see the design notes).
 | Parameter | tt | slow | fast |
 |---|---|---|---|
 | Op-amp gain-bandwidth (MHz) | 21.2 | 21.5 | 21.1 |
-| Loop gain at the reset level (dB) | 46.2 | 49.2 | 42.3 |
-| Feedback factor Cf / (Cin + Cf + Cp) | 0.105 | 0.105 | 0.106 |
-| Summing-node capacitance Cp (pF) | 0.365 | 0.409 | 0.307 |
+| Loop gain at the reset level (dB) | 46.1 | 49.1 | 42.2 |
+| Feedback factor Cf / (Cin + Cf + Cp) | 0.103 | 0.103 | 0.104 |
+| Summing-node capacitance Cp (pF) | 0.373 | 0.417 | 0.316 |
 | Slew rate, rising output (V/us) | 16.2 | 14.6 | 15.9 |
 | Input-referred white noise (nV/rtHz) | 16.2 | 14.2 | 18.7 |
 | Wake time constant of the bias node (us) | 0.0276 | 0.0261 | 0.0296 |
 | Lowest output with the gain above a tenth of its reset-level value (V) | 0.196 | 0.179 | 0.217 |
 | Highest output with the gain above a tenth of its reset-level value (V) | 1.67 | 1.49 | 1.84 |
-| Read settling of the model (us) | 0.834 | 0.864 | 0.796 |
-| Read settling of the transistors (us) | 0.791 | 0.834 | 0.746 |
+| Read settling of the model (us) | 0.841 | 0.869 | 0.804 |
+| Read settling of the transistors (us) | 0.792 | 0.834 | 0.746 |
 <!-- end of generated table -->
 
-The model's gain stays within 2 % of its small-signal value for falls up to 156 mV at tt, 134 mV at slow and
-179 mV at fast, and a 4 ms noise record of the model gives 15.6, 13.7 and 18.6 uVrms from 1 kHz to 1 MHz at tt,
+The model's gain stays within 2 % of its small-signal value for falls up to 154 mV at tt, 133 mV at slow and
+175 mV at fast, and a 4 ms noise record of the model gives 15.6, 13.7 and 18.6 uVrms from 1 kHz to 1 MHz at tt,
 slow and fast. Both come from the model's long runs on the parameter files in `model/params`
 (`make model-linearity` and `make model-noise`, recorded in `doc/model_runs.md`).
 

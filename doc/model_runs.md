@@ -7,14 +7,14 @@ parameter files carry over from the transistors. The SHA-256 prefix of each para
 was used. Both targets were run with `make -j2`, which runs two corners at once, and the raw samples stay in
 `build/model`.
 
-The sets 6eb28799 (tt), 1aa82bc0 (slow) and a3cab1c7 (fast) were written by `make model-params`, which runs the
+The sets d105b319 (tt), 2af9ecd0 (slow) and 3ecca991 (fast) were written by `make model-params`, which runs the
 model bench with `signoff sim signoff/preamp.toml model --corner tt,slow,fast`. Its block runs and its .noise run
 are on transistors, with the core, the bias mirror and the clamp drawn and extracted (capacitance only). The core
 is the 32 um redraw with the stacked 7.7 pF Miller capacitor, which gives the op-amp a gain-bandwidth of 21.2, 21.5
 and 21.1 MHz and a slew rate of 16.2, 14.6 and 15.9 V/us at tt, slow and fast. In the same run the transistors'
-read gives a step of 0.799, 0.799 and 0.798 V and the model's read 0.780, 0.784 and 0.774 V, so the model's gain
-(7.80, 7.84 and 7.74 below) lies 1.9 to 3.0 % under the transistors'. The model's settling time differs from the
-transistors' by 5.3, 3.6 and 6.7 %, within the limit of 10 %.
+read gives a step of 0.799, 0.799 and 0.798 V and the model's read 0.792, 0.794 and 0.789 V, so the model's gain
+lies 0.6 to 1.1 % under the transistors'. The model's settling time differs from the transistors' by 6.2, 4.3 and
+7.9 %, within the limit of 10 % (see the design notes on the model's summing-node capacitance).
 
 ## Noise in the amplify phase
 
@@ -25,13 +25,13 @@ which refers the output to the input. The record is detrended, put under a Hann 
 1 MHz, and its rms is compared with the .noise figure of the corner's parameter file. A corner fails when the two
 differ by more than 15 %. The model adds its noise at the pixel source, so the line and the loop roll it off
 towards 1 MHz as they roll off a signal, while .noise refers the output noise back through that roll-off. Referred
-by the gain at DC, the model therefore reads below .noise, here by 5.7 to 8.8 %.
+by the gain at DC, the model therefore reads below .noise, here by 5.8 to 8.8 %.
 
 | Corner | Seed | Parameters (SHA-256) | Run time (s) | Gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 6eb28799 | 311 | 7.8011 | 15.63 | 17.06 | 0.917 | met |
-| slow | 12 | 1aa82bc0 | 298 | 7.8429 | 13.68 | 15.00 | 0.912 | met |
-| fast | 13 | a3cab1c7 | 296 | 7.7378 | 18.60 | 19.72 | 0.943 | met |
+| tt | 11 | d105b319 | 269 | 7.9245 | 15.62 | 17.06 | 0.916 | met |
+| slow | 12 | 2af9ecd0 | 270 | 7.9417 | 13.67 | 15.00 | 0.912 | met |
+| fast | 13 | 3ecca991 | 266 | 7.8916 | 18.57 | 19.72 | 0.942 | met |
 
 The run's mean density over the claimed spectrum (white_v2_hz + flicker_v2/f) in each decade of the band shows
 whether the model's generators give the spectrum they claim. The lowest decade holds only 36 frequency bins of a
@@ -62,8 +62,8 @@ tolerance, interpolated between two reads.
 
 | Corner | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) | out_high_v (V) | Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6eb28799 | 50 | 60 | 0.4475 | 1.6665 | 1.66647 | 7.79055 | 1 to 19.5 | 1 to 156.4 |
-| slow | 1aa82bc0 | 50 | 60 | 0.4485 | 1.4945 | 1.4945 | 7.84013 | 1 to 114.1 | 1 to 134.3 |
-| fast | a3cab1c7 | 50 | 60 | 0.4455 | 1.8379 | 1.83793 | 7.71500 | 1 to 8.3 | 1 to 178.9 |
+| tt | d105b319 | 46 | 60 | 0.4475 | 1.6665 | 1.66647 | 7.91377 | 1 to 18.9 | 1 to 153.9 |
+| slow | 2af9ecd0 | 53 | 60 | 0.4485 | 1.4945 | 1.4945 | 7.93917 | 1 to 112.6 | 1 to 132.5 |
+| fast | 3ecca991 | 44 | 60 | 0.4455 | 1.8379 | 1.83793 | 7.86805 | 1 to 8.1 | 1 to 175.4 |
 
 ![Gain error of the model](plots/model_linearity.png)

@@ -437,12 +437,27 @@ chain bench's power-down rows still hold, because the clamp moves the output and
 ## Model settling error after the larger Miller capacitor
 
 With the 7.7 pF Miller capacitor the model bench's `settle_error_pct` rose from 2.4, 1.6 and 2.9 % to 5.3, 3.6
-and 6.7 % at tt, slow and fast (`make signoff`), still inside the 10 % row, and the model now reads slower than
-the transistors (0.834 against 0.791 us at tt). The bench's summing-node capacitance rose with it, from 0.17 to
-0.37 pF at tt, although the gain from `vref` (9.19 at tt, 1 + (Cin + Cp) / Cf) still gives about 0.1 pF. The
-bench reads Cp with the op-amp's output held at AC ground, and through the larger capacitor that hold also
-loads the first stage's output. How much of the 0.2 pF comes from that has not been traced. The lower
-feedback factor that follows slows the model's read. The bench also reads Cin / Cf as 7.83 at tt (Cin 4.177 pF,
-Cf 0.534 pF), so the model's read step is 0.780 V where the transistors give 0.799 V, although the transistors'
-own step says that the drawn ratio is 8. Both readings are left as they are for now, because the model's row is
-met and a new method needs its own tests against the transistors.
+and 6.7 % at tt, slow and fast, and the first parameter files it wrote gave a Cin / Cf of 7.83 at tt, so the
+model's read step was 0.780 V where the transistors give 0.799 V. The logic bench then failed its three reads
+against 8 times within 2 %. The bench reads Cf as the current into the held output for a drive on the summing
+node, with the op-amp's output held as well, and in that run the first stage's nodes swing by its gain. In the
+32 um core the mirror's d1 and x1 tracks ran on under the out lane, and the sleep lane ran 0.35 um beside it over
+the whole height. Magic's extraction of the flattened core gave 3.5 fF from d1 to out, 0.8 fF from x1 and 12.3 fF
+from sleep. The tracks now stop at the x1 lane and the sleep lane sits 0.95 um from out, which leaves 2.0, 0.04
+and 6.6 fF. The bench then reads Cf as 0.525 pF, and the model's step is 0.792 V against 0.799 V at tt
+(`make model-params`).
+
+The settling error stays at 6.2, 4.3 and 7.9 % (the same run), within the 10 % row. The bench also reads the
+summing node's capacitance as 0.37 pF at tt, although the gain from `vref` (9.19 at tt, 1 + (Cin + Cp) / Cf)
+gives about 0.1 pF, and the lower feedback factor slows the model's read. How much of that reading comes from the
+held output, which through the larger capacitor now also loads the first stage's output, has not been traced.
+The method is left as it is for now, because the row is met and a new one needs its own tests against the
+transistors.
+
+## Logic bench after the slower clamp pull-back
+
+With the new parameter files the logic bench failed its checks of the power-down in mid-read: the output was
+not yet half way back to `vref` 0.5 us after the power-down, nor within 2 mV of it 3 us after. The clamp's time
+constant that the model takes from the transistors is now 0.73 us at tt against 0.36 us before, because the
+Miller capacitor hangs on the output once the channel sleeps. The checks now wait one clamp time constant for
+the half-way check and then ln(2 x deviation / 2 mV) time constants more, from the model's own parameter.
