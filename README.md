@@ -46,14 +46,14 @@ from the sign-off of the clean CI run recorded under Using the repository, are:
 | Input-referred noise, 1 kHz to 100 MHz, the sampler's band (uVrms) | 40 or less (own) | 29.4 | 24.6 | 35.4 |
 | Read settling to 0.1 % for a 100 mV fall (us) | 2 or less; 1.5 or less (own) | 0.79 | 0.83 | 0.75 |
 | Active current, both supplies and the reference (uA) | 500 or less at tt | 370 | | |
-| Macro size (um), by its LEF | | 32.0 by 497.58 | | |
 
-The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the pins, what the chip supplies (currents, the
-`vref` driver's load for rows of 256 and 640 columns, the noise that `vref` and the bias sink may have, the
-straps' resistance), the input range, the timing, and every figure with its limit, its value at each corner, its
-source and its bench. `make datasheet` writes its tables from the last `make signoff`, and CI fails when the
-committed datasheet differs from what it writes. The 1/f corner of the channel's own noise, a stretch row, is
-missed after three attempts (`doc/notes.md`), and it is the only item of `signoff/pending`.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the macro's size and pitch from its LEF, the pins,
+what the chip supplies (currents, the `vref` driver's load for rows of 256 and 640 columns, the noise that `vref`
+and the bias sink may have, the straps' resistance, and the drops of a row fed from below), the input range,
+the timing, and every figure with its limit, its value at each corner, its source and its bench.
+`make datasheet` writes its tables from the last `make signoff`, and CI fails when the committed datasheet
+differs from what it writes. The 1/f corner of the channel's own noise, a stretch row, is missed after three
+attempts (`doc/notes.md`), and it is the only item of `signoff/pending`.
 
 ## Model
 
@@ -123,10 +123,11 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
 layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
 `signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty
-HOME took 748 s on 8 cores, against the 30 minutes that CI aims at: the flow 71 s, the 233 tests 46 s, the
-whole macro's rows 257 s and its fault 19 s, the channel's rows 225 s and its two faults 78 s, and the three
-leaves about a minute together. Every configuration ended SIGNOFF PASS. The clone had no locked limits beside
-it, so the sign-off's lock item was not applicable there. It passed in `make signoff` in the working tree.
+HOME took 872 s on 8 cores, against the 30 minutes that CI aims at: the flow 72 s, the 340 tests 70 s, the
+whole macro's rows 266 s and its two faults 24 s, the channel's rows 246 s and its two faults 106 s, and the
+three leaves under a minute together. Every configuration ended SIGNOFF PASS, and the committed datasheet matched
+what `make datasheet` wrote from that sign-off. The clone had no locked limits beside it, so the sign-off's lock
+item was not applicable there. It passed in `make signoff` in the working tree.
 `make sizing` and `make polarity` run the input-pair sizing sweep and the comparison of the two pair
 polarities, which write `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make miller` sweeps the Miller
 capacitor at the fast corner: it runs the read, noise, loop and wake benches through `signoff sim
