@@ -28,6 +28,8 @@ def run_ngspice(folder, deck_name, timeout=3600):
     try:
         result = subprocess.run(["ngspice", "-b", "-o", log.name, deck_name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice did not finish {deck_name} in {timeout} s")
     text = log.read_text() if log.exists() else ""

@@ -2,7 +2,7 @@
 
 .subckt preamp_feedback vin inn out rst vss
 
-* eight 0.5 pF units for Cin and one for Cf, top plates on inn
+* eight 0.5 pF units for Cin and one for Cf, top plates on inn; 12.2 by 20 um, so that two fit the 32 um pitch
 xcin1 inn vin sky130_fd_pr__cap_mim_m3_1 w=12.2 l=20
 xcin2 inn vin sky130_fd_pr__cap_mim_m3_1 w=12.2 l=20
 xcin3 inn vin sky130_fd_pr__cap_mim_m3_1 w=12.2 l=20

@@ -18,7 +18,9 @@ xgain out x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.1
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 
 * Miller capacitor, 7.7 pF on one footprint: at the cap-low corner it still narrows the loop enough that
-* the noise over the sampler's whole band stays under 40 uV at fast. The outer plates are the output.
+* the noise over the sampler's whole band stays under 40 uV at fast. 24 um wide, inside the 32 um pitch with
+* its plate contacts; the upper layer 0.2 um narrower, to keep 1.34 um from the lower one's contact.
+* The outer plates are the output.
 xcomp_low cz out sky130_fd_pr__cap_mim_m3_1 w=24 l=80
 xcomp_high out cz sky130_fd_pr__cap_mim_m3_2 w=23.8 l=80
 * nulling resistor, about 1/gm of the second stage

@@ -463,6 +463,13 @@ def test_a_failed_simulation_stops_the_bench(tmp_path, deck, message):
         measure.run_ngspice(tmp_path, deck)
 
 
+def test_a_missing_ngspice_stops_the_bench(tmp_path, monkeypatch):
+    shutil.copy(CASES / "pins_unknown_cell.sp", tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not on PATH"):
+        measure.run_ngspice(tmp_path, "pins_unknown_cell.sp")
+
+
 def test_a_missing_setting_of_the_sign_off_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(measure.MeasureError, match="SIGNOFF_CORNER"):

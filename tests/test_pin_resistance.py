@@ -45,8 +45,18 @@ def test_a_cell_without_a_pin_or_a_scale_fails():
         pin_resistance.keep_bottom_pins(text.replace("magscale 1 2\n", ""), pin_resistance.NETS)
 
 
+# a few lines in the form of Magic's resistance extraction (.res.ext), written for this test
+RES_EXT = """scale 1000 1 500000
+rnode "vdda.n0" 0 1859 8000 7962 0
+rnode "vdda" 0 1890.5 2000 0 0
+rnode "vss" 0 12.5 0 120 0
+rnode "vref" 0 3.2 0 120 0
+resist "vdda.n0" "vdda" 0.1
+"""
+
+
 def test_each_kept_pin_is_one_drive_point():
-    text = (CASES / "pin_resistance.res.ext").read_text()
+    text = RES_EXT
     kept = {"vdda": [("metal4", 10.0, 0.0, 12.0, 9.8)], "vss": [("metal5", 0, 0.6, 32, 3.8)]}
     assert pin_resistance.drive_points(text, kept) == {"vdda": [(2000, 0)], "vss": [(0, 120)]}
     with pytest.raises(PinError, match="2 drive points named vdda, not 1"):

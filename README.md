@@ -69,11 +69,12 @@ blocks at each corner through the sign-off's header and netlist, with the core e
 capacitances of the feedback network and the summing node, the op-amp's gain against the output level, its
 gain-bandwidth and slew rate, the reset switch, the bias node and the clamp from transfer functions and node
 voltages. It writes them to a parameter file, runs the model's read in Icarus with its noise off, runs the
-transistor read itself and prints `settle_error_pct`: 6.2, 4.3 and 7.9 % at tt, slow and fast, against the
-10 % row. With the 3 pF Miller capacitor of the 64 um core it was under 3 % at every corner. The rise follows
-the summing node's capacitance that the bench reads with the op-amp's output held, 0.37 pF at tt against about
-0.1 pF from the gain from `vref` (see `doc/notes.md`). `make
-model-params` copies its parameter files into `model/params`, where the logic bench and the long runs read them.
+transistor read itself and prints `settle_error_pct`: 6.2, 4.3 and 7.9 % at tt, slow and fast in the sign-off
+of the clean CI run, model against the extracted leaves, within the 10 % row. With the 3 pF Miller capacitor
+of the 64 um core it was under 3 % at every corner. The rise follows the summing node's capacitance that the
+bench reads with the op-amp's output held, 0.37 pF at tt against about 0.1 pF from the gain from `vref` (see
+`doc/notes.md`). `make model-params` copies its parameter files into `model/params`, where the logic bench and
+the long runs read them.
 
 ## Logic bench
 
@@ -107,7 +108,7 @@ nanoamperes in sleep (see `doc/notes.md`). `signoff sim
 signoff/preamp.toml flow` times it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF
 and a 5 % derate, and adds the router's violations to those of KLayout's DRC of the GDS. It prints 0 violations
 and a worst slack of 0.42 ns at slow and 0.14 ns at fast. The flow took 89 s on 3 cores in `make flow`. With the
-routed netlist and the leaves extracted, the sign-off gives a sleep current of 0.26 nA at tt, 0.17 nA at slow
+routed netlist and the leaves extracted, the sign-off of the clean CI run gives a sleep current of 0.26 nA at tt, 0.17 nA at slow
 and 7.13 nA at fast.
 
 ## Using the repository

@@ -293,12 +293,13 @@ project's, outside the specification, and a stretch row gates nothing.
 
 The reference rows are the project's because every column of a row hangs on one `vref` line, the macro's rows
 because its own wiring couples `rst` into the summing node and the controls into `vref` and `vout`, and the
-leaves' rows because each leaf is signed off on its own. The wake figure of the whole macro is set by a dip of
-about 1 mV for 0.3 ns that the clamp's release couples into the output, and the bench's driver gives that line a
-far faster edge than a chip's line across hundreds of columns. The `sleep` line goes a little past the rails at
+leaves' rows because each leaf is signed off on its own. The wake figure of the whole macro is set by the
+output's last excursion past the 0.1 % band, under 1 mV and about 50 ns long, within 0.3 us of the clamp's
+release at every corner (the macro's wake bench in the sign-off of the clean CI run). The bench's driver gives
+the clamp line a far faster edge than a chip's line across hundreds of columns. The `sleep` line goes a little past the rails at
 the edges of `en` and `rst`, which forward-biases no junction. The wide-band noise and the read settling
-against 1.5 us are the project's rows for the sampler behind the channel (see "The sampler's band"). The active current row of the
-specification holds at tt only. The offset and the gain mismatch are taken at tt with 30 fixed-seed mismatch
+against 1.5 us are the project's rows for the sampler behind the channel (see "The sampler's band"). The
+active current row of the specification holds at tt only. The offset and the gain mismatch are taken at tt with 30 fixed-seed mismatch
 samples. The logic rows have no process corner, and the flow's slacks are those of the kit's Liberty at ss,
 -40 C, 1.60 V and at ff, -40 C, 1.95 V. The sleep current is at the resolution of the transient average, which
 reads between -0.1 and 0.1 nA with no current at all, except at fast, where the hot junctions leak. The
@@ -386,8 +387,8 @@ spare. Every binding row of the specification is met.
 The core, the bias mirror and the clamp are drawn by their own Magic scripts, and the macro's script places them
 from their GDS: the core upside down with its MIM array and `vin` at the top, the clamp and the bias mirror side
 by side below its op-amp, and the rails, the straps and the feed pins of `vdda`, `vss` and `vref` across the
-bottom. The core's stacked Miller capacitor is the wide band between the mirror's rows and the pfets. The four columns on the right are the array that
-the sign-off checks for DRC and LVS, so that columns abut cleanly.
+bottom. The core's stacked Miller capacitor is the wide band between the mirror's rows and the pfets. The four
+columns on the right are the array that the sign-off checks for DRC and LVS, so that columns abut cleanly.
 
 | Core | Macro | Four columns |
 |---|---|---|
