@@ -124,8 +124,8 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
 layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
 `signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty
-HOME took 872 s on 8 cores, against the 30 minutes that CI aims at: the flow 72 s, the 340 tests 70 s, the
-whole macro's rows 266 s and its two faults 24 s, the channel's rows 246 s and its two faults 106 s, and the
+HOME took 928 s on 8 cores, against the 30 minutes that CI aims at: the flow 87 s, the 341 tests 80 s, the
+whole macro's rows 310 s and its two faults 22 s, the channel's rows 248 s and its two faults 94 s, and the
 three leaves under a minute together. Every configuration ended SIGNOFF PASS, and the committed datasheet matched
 what `make datasheet` wrote from that sign-off. The clone had no locked limits beside it, so the sign-off's lock
 item was not applicable there. It passed in `make signoff` in the working tree.
