@@ -30,6 +30,10 @@ xsequencer clk pd row_rst en_seq rst_seq clamp_seq ready vddd 0 wake_sequencer
 xbuf_en en_seq 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_rst rst_seq 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_seq 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
+vg4 g4_seq 0 0
+vg2 g2_seq 0 0
+xbuf_g4 g4_seq 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
+xbuf_g2 g2_seq 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
 xbuf_ready ready 0 0 vddd vddd ready_out sky130_fd_sc_hd__buf_2
 cready ready_out 0 5f
 
@@ -38,7 +42,7 @@ vpixel pixel 0 {vpix}
 rsource pixel vin 10k
 cline vin 0 2p
 
-xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
+xdut vdda 0 vin vout vref ibias en rst clamp g4 g2 colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * pd is released at 0.5 us and ready rises near 2.25 us. The current is averaged over 10 whole clock periods.

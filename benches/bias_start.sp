@@ -24,13 +24,19 @@ xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 
+* gain 8: both gain selects low
+vg4 g4_in 0 0
+vg2 g2_in 0 0
+xbuf_g4 g4_in 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
+xbuf_g2 g2_in 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
+
 * pixel at its reset level
 vpixel pixel 0 {vpix}
 rsource pixel vin 10k
 cline vin 0 2p
 
 xbias vdda 0 ibias en vbp sleep preamp_bias
-xcore vdda 0 vin vref inn vout vout vbp sleep rst preamp_core
+xcore vdda 0 vin vref inn vout vout vbp sleep rst g4 g2 preamp_core
 
 * sampler load, 1 pF on MIM
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

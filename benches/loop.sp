@@ -1,4 +1,4 @@
-* Loop bench: phase margin of the gain-of-8 loop (reset open) and of the reset loop, by Middlebrook's double injection
+* Loop bench: phase margin of the amplify loop (reset open) and of the reset loop in the gain mode, by Middlebrook's double injection
 
 .include ../circuits/preamp_core.spice
 .include ../circuits/preamp_bias.spice
@@ -22,6 +22,13 @@ xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 xbuf_rst_open rst_open_in 0 0 vddd vddd rst_a sky130_fd_sc_hd__buf_2
 xbuf_rst_closed rst_closed_in 0 0 vddd vddd rst_r sky130_fd_sc_hd__buf_2
 
+* gain mode: g4 for gains 4 and 2, g2 with it for gain 2, static through kit buffers as the sequencer drives them
+.param gmode=8
+vg4 g4_in 0 {gmode < 6 ? vddd : 0}
+vg2 g2_in 0 {gmode < 3 ? vddd : 0}
+xbuf_g4 g4_in 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
+xbuf_g2 g2_in 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
+
 * The probe sits between the core's two output pins, the op-amp output (amp_*) and the feedback node (out_*)
 * with everything it drives, which colpreamp joins.
 
@@ -34,11 +41,12 @@ rsource_a pixel_a vin_a 10k
 cline_a vin_a 0 2p
 xbias_a vdda 0 ibias_a en vbp_a sleep_a preamp_bias
 cwire_vbp_a vbp_a 0 50f
-xcore_a vdda 0 vin_a vref inn_a amp_a out_a vbp_a sleep_a rst_a preamp_core
+xcore_a vdda 0 vin_a vref inn_a amp_a out_a vbp_a sleep_a rst_a g4 g2 preamp_core
 xclamp_a out_a vref clamp 0 preamp_clamp
 xsampler_a out_a 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * The summing node has no DC path with reset open, so 10 GOhm ties it to the output.
 rdc_a inn_a out_a 10G
+ldc_a inn_a out_a 1T
 vz_a out_a amp_a dc 0 ac 1
 iz_a 0 out_a dc 0 ac 0
 
@@ -51,7 +59,7 @@ rsource_r pixel_r vin_r 10k
 cline_r vin_r 0 2p
 xbias_r vdda 0 ibias_r en vbp_r sleep_r preamp_bias
 cwire_vbp_r vbp_r 0 50f
-xcore_r vdda 0 vin_r vref inn_r amp_r out_r vbp_r sleep_r rst_r preamp_core
+xcore_r vdda 0 vin_r vref inn_r amp_r out_r vbp_r sleep_r rst_r g4 g2 preamp_core
 xclamp_r out_r vref clamp 0 preamp_clamp
 xsampler_r out_r 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vz_r out_r amp_r dc 0 ac 1

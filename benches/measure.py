@@ -341,7 +341,10 @@ def main(argv=None):
     linear.add_argument("--source", default="v(pixel)")
     linear.add_argument("--start", type=float, required=True, help="time of the first step")
     linear.add_argument("--hold", type=float, required=True, help="time each level is held")
-    linear.add_argument("--reference", type=float, default=20e-3, help="fall of the reference gain (default 20 mV)")
+    reference = linear.add_mutually_exclusive_group()
+    reference.add_argument("--reference", type=float, default=20e-3, help="fall of the reference gain (default 20 mV)")
+    reference.add_argument("--reference-step", type=int, help="take the reference gain at this step's fall instead, "
+                           "1 for the first, so that it follows a staircase scaled to the gain")
     corner = commands.add_parser("corner", help="corner_khz, where the own noise density falls to twice its floor")
     corner.add_argument("file")
     sequence = commands.add_parser("sequence", help="clamp_clocks and reset_clocks of the sequencer, which must be 12 and 16")
@@ -378,7 +381,12 @@ def main(argv=None):
         print(f"{args.prefix}vref_charge_pc = {charge * 1e12:.6g}")
     elif args.command == "range":
         rest, levels = staircase_levels(table, args.node, args.source, args.start, args.hold)
-        small, fall = input_range(rest, levels, args.reference, 5e-3)
+        reference = args.reference
+        if args.reference_step is not None:
+            if not 1 <= args.reference_step <= len(levels):
+                raise MeasureError(f"the staircase has {len(levels)} steps, so it has no step {args.reference_step}")
+            reference = levels[args.reference_step - 1][0]
+        small, fall = input_range(rest, levels, reference, 5e-3)
         print(f"rest_v = {rest:.6g}")
         print(f"gain_small = {small:.6g}")
         print(f"range_mv = {fall * 1e3:.6g}")

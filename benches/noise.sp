@@ -7,6 +7,11 @@
 * reset open
 vrst rst_in 0 0
 
+* gain mode: g4 for gains 4 and 2, g2 with it for gain 2, static through kit buffers as the sequencer drives them
+.param gmode=8
+vg4 g4_in 0 {gmode < 6 ? vddd : 0}
+vg2 g2_in 0 {gmode < 3 ? vddd : 0}
+
 .include amplify_channel.cir
 
 .control

@@ -7,6 +7,10 @@
 * reset closed
 vrst rst_in 0 {vddd}
 
+* gain 8: both gain selects low
+vg4 g4_in 0 0
+vg2 g2_in 0 0
+
 .include amplify_channel.cir
 
 .control

@@ -1,9 +1,10 @@
-* Range bench: reset released at 1 us, then the pixel falls in 25 steps of 10 mV, 1 us each, into the output's clipping
+* Range bench: reset released at 1 us, then the pixel falls in 25 steps of 80 mV over the gain, 1 us each, into the output's clipping
 
 .include ../circuits/colpreamp.spice
 
-* A 10 mV step settles to 0.05 % of itself in about 0.6 us, and the pedestal has settled 1 us after the release.
-.param trelease=1u tfirst=2u thold=1u tedge=20n vstep=10m tend=27u
+* An 80 mV output step settles to 0.05 % of itself in about 0.6 us, and the pedestal has settled 1 us after the
+* release.
+.param trelease=1u tfirst=2u thold=1u tedge=20n vstep={80m / gmode} tend=27u
 .param vpix={vdd - 0.7}
 
 * supplies
@@ -24,6 +25,13 @@ vrst rst_in 0 pwl(0 {vddd} {trelease} {vddd} {trelease + 2n} 0)
 xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+
+* gain mode: g4 for gains 4 and 2, g2 with it for gain 2, static through kit buffers as the sequencer drives them
+.param gmode=8
+vg4 g4_in 0 {gmode < 6 ? vddd : 0}
+vg2 g2_in 0 {gmode < 3 ? vddd : 0}
+xbuf_g4 g4_in 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
+xbuf_g2 g2_in 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
 
 * pixel source follower into a 2 pF column line, falling in a staircase
 vpixel pixel 0 pwl(0 {vpix} {tfirst} {vpix}
@@ -55,7 +63,7 @@ vpixel pixel 0 pwl(0 {vpix} {tfirst} {vpix}
 rsource pixel vin 10k
 cline vin 0 2p
 
-xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
+xdut vdda 0 vin vout vref ibias en rst clamp g4 g2 colpreamp
 
 * sampler load, 1 pF on MIM
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

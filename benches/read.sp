@@ -1,4 +1,4 @@
-* Read bench: reset, release, then a 100 mV pixel fall, gain 8 and settling to 0.1 %
+* Read bench: reset, release, then a pixel fall of 0.8 V over the mode's gain, the step and its settling to 0.1 %
 
 .include ../circuits/colpreamp.spice
 
@@ -24,12 +24,19 @@ xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 
-* pixel source follower: 10 kOhm into a 2 pF column line, 100 mV fall
-vpixel pixel 0 pwl(0 {vpix} {tstep} {vpix} {tstep + tedge} {vpix - 0.1})
+* gain mode: g4 for gains 4 and 2, g2 with it for gain 2, static through kit buffers as the sequencer drives them
+.param gmode=8
+vg4 g4_in 0 {gmode < 6 ? vddd : 0}
+vg2 g2_in 0 {gmode < 3 ? vddd : 0}
+xbuf_g4 g4_in 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
+xbuf_g2 g2_in 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
+
+* pixel source follower: 10 kOhm into a 2 pF column line; 100, 200 or 400 mV fall
+vpixel pixel 0 pwl(0 {vpix} {tstep} {vpix} {tstep + tedge} {vpix - 0.8 / gmode})
 rsource pixel vin 10k
 cline vin 0 2p
 
-xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
+xdut vdda 0 vin vout vref ibias en rst clamp g4 g2 colpreamp
 
 * sampler load, 1 pF on MIM
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -413,6 +413,22 @@ def test_range_against_the_first_step_instead():
     assert figures["range_mv"] == pytest.approx(110 + 10 * (0.5 - 0.44910) / (0.94810 - 0.44910), abs=2e-3)
 
 
+def test_range_reference_by_step():
+    # the second step falls 20 mV and the first 10 mV, so each matches the reference given as a fall
+    second = figures_of(run_range(CASES, "range_clipping.txt", "--reference-step", "2"))
+    first = figures_of(run_range(CASES, "range_clipping.txt", "--reference-step", "1"))
+    assert second["gain_small"] == pytest.approx(8.0, rel=1e-7)
+    assert second["range_mv"] == pytest.approx(115.0, abs=1e-3)
+    assert first["gain_small"] == pytest.approx(8.016, rel=1e-7)
+
+
+@pytest.mark.parametrize("step", ["0", "99"])
+def test_range_reference_step_outside_the_staircase_fails(step):
+    done = run_range(CASES, "range_clipping.txt", "--reference-step", step)
+    assert done.returncode != 0 and "no step" in done.stderr
+    assert "range_mv" not in done.stdout
+
+
 @pytest.mark.parametrize("case, message", [("range_in_band.txt", "too short"), ("range_flat_output.txt", "does not follow"),
                                            ("range_no_output.txt", "v(vout)"), ("range_garbled.txt", "not a number"),
                                            ("missing.txt", "cannot read")])
