@@ -18,6 +18,8 @@ module colpreamp_model #(
     input  logic en,
     input  logic rst,
     input  logic clamp,
+    input  logic g4,
+    input  logic g2,
     output real  vout
 );
 
