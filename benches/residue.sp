@@ -2,8 +2,9 @@
 
 .include ../circuits/colpreamp.spice
 
-* The first reset is long and sets the reference level. The pixel falls 0.8 V over the gain at 2 us and comes
-* back to its reset level as the next row's reset starts at 4 us, which ends 1.5 us later, as the sequencer's.
+* The first reset is long and sets the reference level. The pixel falls 0.8 V over the gain at 2 us and stays
+* there through the next row reset, from 4 us for 1.5 us as the sequencer's, so that the switches alone drain Cf
+* from 0.8 V. A pixel that came back to its reset level would undo the read through the loop instead.
 .param trelease=1u tstep=2u tedge=20n trow=4u treset=1.5u tend=6u
 .param vpix={vdd - 0.7}
 
@@ -34,9 +35,8 @@ vg2 g2_in 0 {gmode < 3 ? vddd : 0}
 xbuf_g4 g4_in 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
 xbuf_g2 g2_in 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
 
-* pixel source follower: 10 kOhm into a 2 pF column line, a full-scale fall and back
-vpixel pixel 0 pwl(0 {vpix} {tstep} {vpix} {tstep + tedge} {vpix - 0.8 / gmode} {trow} {vpix - 0.8 / gmode}
-+ {trow + tedge} {vpix})
+* pixel source follower: 10 kOhm into a 2 pF column line, a full-scale fall
+vpixel pixel 0 pwl(0 {vpix} {tstep} {vpix} {tstep + tedge} {vpix - 0.8 / gmode})
 rsource pixel vin 10k
 cline vin 0 2p
 

@@ -461,3 +461,27 @@ not yet half way back to `vref` 0.5 us after the power-down, nor within 2 mV of 
 constant that the model takes from the transistors is now 0.73 us at tt against 0.36 us before, because the
 Miller capacitor hangs on the output once the channel sleeps. The checks now wait one clamp time constant for
 the half-way check and then ln(2 x deviation / 2 mV) time constants more, from the model's own parameter.
+
+## Floating node between the second reset switch and its enables
+
+The first schematic of the gain modes put the L 3 um reset switch in series with two enables on `g4` and `g2`,
+on the summing node's side. In gain 8 the node between them floats with both enables off, and in the noise and
+loop benches at fast the operating point failed its own check: the output stood 40 to 50 mV from the summing
+node. The switch's gate is now `rst` and (`g4` or `g2`), from an OAI21 and an inverter in the core, and the
+switch runs straight from `inn` to `out`, so no node of the network floats in any mode.
+
+## Junction leakage on the summing node against the bench's tie
+
+With the select switches the summing node carries about 1.1 um2 of n+ junction against 0.12 um2 before, and at
+fast it leaks a few pA. Across the benches' 10 GOhm tie from `inn` to the output that is 20 to 30 mV, and the
+noise and loop benches stopped on their false-operating-point check. The leak is real but small in a read (3 pA
+for 2 us on 0.5 pF is 12 uV at the output). The AC benches now carry the DC by a 1 TH inductor beside the
+resistor, noiseless and open above a hertz, so the operating point is the reset level again.
+
+## A residue bench that undid the read
+
+The first residue bench brought the pixel back to its reset level as the row reset began. That undoes the read
+through the loop, and the bench left under 1 uV even with the second reset switch's gate tied low. The pixel now
+stays at its fallen level through the reset, so the switches alone drain Cf from 0.8 V. With the second switch's
+gate tied low on the schematic, gain 2 at slow then leaves 97.8 mV (12.2 % of the read), the failing case of the
+plan's review, and with it working 0.9 uV (`signoff sim signoff/preamp.toml residue --corner slow --schematic`).
