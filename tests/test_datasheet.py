@@ -285,3 +285,66 @@ def test_limit_joins_the_rows_of_one_figure():
     ]}
     assert report.limit("read.settle_us") == "2 or less; 1.5 or less (own)"
     assert report.limit("chain.step_v") == "0.784 to 0.816"
+
+
+MODE_CONFIG = (
+    '[[spec]]\nname = "read_step"\nfigure = "read.step_v"\nmin = 0.784\nmax = 0.816\n'
+    '[[spec]]\nname = "mode_read_step"\nfigure = "read.step_v"\nmin = 0.78\nmax = 0.82\nat = {gmode = [4, 2]}\n'
+    '[[spec]]\nname = "reset_residue"\nfigure = "residue.residue_mv"\nmax = 0.8\nat = {gmode = [8, 4, 2]}\n'
+    '[[corner]]\nname = "tt"\nvdd = 1.8\n')
+
+
+def mode_report(tmp_path):
+    rows = ("read_step,tt,0.791,V,layout\nmode_read_step,tt gmode=4,0.802,V,layout\n"
+            "mode_read_step,tt gmode=2,0.797,V,layout\nreset_residue,tt gmode=8,0.02,mV,layout\n"
+            "reset_residue,tt gmode=4,0.003,mV,layout\n")
+    runs = signed_off(tmp_path, rows=rows, config=MODE_CONFIG,
+                      runs={("read", "tt"): "pedestal_mv = 16\n", ("read", "tt_gmode_2"): "pedestal_mv = 4\n"})
+    return datasheet.Report(tmp_path, runs, "preamp")
+
+
+def test_mode_figures_come_from_each_modes_rows_and_runs(tmp_path):
+    report = mode_report(tmp_path)
+    assert report.mode_figure("read.step_v", "tt", 8) == 0.791
+    assert report.mode_figure("read.step_v", "tt", 4) == 0.802
+    assert report.mode_figure("read.step_v", "tt", 2) == 0.797
+    # gain 8 of a row that lists every mode, and printed figures of the plain and the mode's run
+    assert report.mode_figure("residue.residue_mv", "tt", 8) == 0.02
+    assert report.mode_figure("read.pedestal_mv", "tt", 8) == 16
+    assert report.mode_figure("read.pedestal_mv", "tt", 2) == 4
+    with pytest.raises(DatasheetError, match="gain 2"):
+        report.mode_figure("residue.residue_mv", "tt", 2)
+    with pytest.raises(DatasheetError, match="gain 4"):
+        report.mode_figure("read.pedestal_mv", "tt", 4)
+
+
+def test_mode_limits_follow_the_rows_of_each_mode(tmp_path):
+    report = mode_report(tmp_path)
+    assert report.mode_limit("read.step_v", 8) == "0.784 to 0.816 (own)"
+    assert report.mode_limit("read.step_v", 4) == "0.78 to 0.82 (own)"
+    assert report.mode_limit("residue.residue_mv", 2) == "0.8 or less (own)"
+    assert report.mode_limit("read.pedestal_mv", 2) == ""
+
+
+@pytest.mark.parametrize("modes", [3, [4, 3], "2"])
+def test_a_row_in_an_unknown_mode_fails(modes):
+    with pytest.raises(DatasheetError, match="gmode"):
+        datasheet.modes_of({"name": "odd", "at": {"gmode": modes}})
+
+
+class ModeFigures:
+    """Stands in for a report whose pedestal and range depend on the mode alone."""
+
+    def __init__(self, pedestal, fall):
+        self.pedestal, self.fall = pedestal, fall
+
+    def mode_figure(self, key, corner, mode):
+        return self.pedestal[mode] if key == "read.pedestal_mv" else self.fall[mode]
+
+
+def test_mode_ranges_refer_the_pedestal_by_each_modes_gain():
+    table = datasheet.ranges_by_mode({"preamp": ModeFigures({8: 16.0, 4: 12.0, 2: 2.0}, {8: 130, 4: 280, 2: 560})})
+    lines = table.splitlines()
+    assert lines[2] == "| 8 | 130 | 130 | 130 | 2.00 | 2.00 | 2.00 |"
+    assert lines[3] == "| 4 | 280 | 280 | 280 | 3.00 | 3.00 | 3.00 |"
+    assert lines[4] == "| 2 | 560 | 560 | 560 | 1.00 | 1.00 | 1.00 |"
