@@ -13,15 +13,19 @@ module logic_reset_tb;
     logic clk = 1'b0;
     logic pd;
     logic row_rst;
-    logic en, rst, clamp, ready;
+    logic [1:0] gsel;
+    logic en, rst, clamp, g4, g2, ready;
 
     wake_sequencer dut (
         .clk(clk),
         .pd(pd),
         .row_rst(row_rst),
+        .gsel(gsel),
         .en(en),
         .rst(rst),
         .clamp(clamp),
+        .g4(g4),
+        .g2(g2),
         .ready(ready)
     );
 
@@ -37,16 +41,19 @@ module logic_reset_tb;
         if (!armed)
             return;
         samples++;
-        if ($isunknown(en) || $isunknown(rst) || $isunknown(clamp) || $isunknown(ready)) begin
+        if ($isunknown(en) || $isunknown(rst) || $isunknown(clamp) || $isunknown(g4) || $isunknown(g2)
+            || $isunknown(ready)) begin
             unknown++;
-            $display("UNKNOWN %0t: %s (en=%b clamp=%b rst=%b ready=%b)", $time, where, en, clamp, rst, ready);
+            $display("UNKNOWN %0t: %s (en=%b clamp=%b rst=%b g4=%b g2=%b ready=%b)", $time, where, en, clamp, rst,
+                     g4, g2, ready);
         end
     endtask
 
-    always @(en or rst or clamp or ready) #1ps sample("output change");
+    always @(en or rst or clamp or g4 or g2 or ready) #1ps sample("output change");
     always @(clk) #(Settle) sample("clock edge");
 
-    // row_rst starts unknown and toggles off the clock's grid until the row reset
+    // row_rst and gsel start unknown. row_rst toggles off the clock's grid until the row reset, and gsel steps
+    // through every code, the invalid one too, from pd on.
     bit toggling = 1'b1;
 
     initial begin
@@ -55,6 +62,16 @@ module logic_reset_tb;
             #87ns;
             if (toggling)
                 row_rst = (row_rst === 1'b1) ? 1'b0 : 1'b1;
+        end
+    end
+
+    initial begin
+        wait (pd === 1'b1);
+        gsel = 2'b00;
+        while (toggling) begin
+            #131ns;
+            if (toggling)
+                gsel = gsel + 2'b01;
         end
     end
 
@@ -74,6 +91,7 @@ module logic_reset_tb;
         // The pulse then starts 25 ns before a rising edge.
         toggling = 1'b0;
         row_rst = 1'b0;
+        gsel = 2'b01;
         #1987ns row_rst = 1'b1;
         #200ns row_rst = 1'b0;
         #1us;
@@ -82,11 +100,13 @@ module logic_reset_tb;
         #4us;
         if (rst === 1'b1)
             $fatal(1, "logic_reset_tb: rst still high 5 us after row_rst fell");
+        if (g4 !== 1'b1 || g2 !== 1'b0)
+            $fatal(1, "logic_reset_tb: g4=%b g2=%b after a row reset at gain 4", g4, g2);
 
         // Back to sleep
         pd = 1'b1;
         #2us;
-        if (en === 1'b1 || clamp === 1'b0 || rst === 1'b0 || ready === 1'b1)
+        if (en === 1'b1 || clamp === 1'b0 || rst === 1'b0 || ready === 1'b1 || g4 === 1'b1 || g2 === 1'b1)
             $fatal(1, "logic_reset_tb: not asleep 2 us after pd");
 
         $display("samples = %0d", samples);

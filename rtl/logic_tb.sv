@@ -25,7 +25,8 @@ module logic_tb;
     bit clk_run = 1'b1;
     logic pd;
     logic row_rst = 1'b0;
-    logic en, rst, clamp, ready;
+    logic [1:0] gsel = 2'b00;
+    logic en, rst, clamp, g4, g2, ready;
 
     real vpixel = PixelDark;
     real vref = Vref;
@@ -38,9 +39,12 @@ module logic_tb;
         .clk(clk),
         .pd(pd),
         .row_rst(row_rst),
+        .gsel(gsel),
         .en(en),
         .rst(rst),
         .clamp(clamp),
+        .g4(g4),
+        .g2(g2),
         .ready(ready)
     );
 
@@ -50,6 +54,8 @@ module logic_tb;
         .en(en),
         .rst(rst),
         .clamp(clamp),
+        .g4(g4),
+        .g2(g2),
         .vout(vout)
     );
 
@@ -113,11 +119,53 @@ module logic_tb;
         vout_at_ready = vout;
     end
 
+    // Gain mode log
+    // g4 and g2 are taken at the end of their time step. They may move with pd, which clears them, or on a
+    // rising edge that found rst high and left it high, one of them at a time, and g2 is never high alone.
+    int mode_changes;
+    realtime mode_first_time, mode_last_time;
+    int mode_off_reset = 0;
+    int mode_both = 0;
+    int lone_g2 = 0;
+    logic rst_at_edge;
+    logic [1:0] mode_before = 2'b00;
+
+    always @(posedge clk) rst_at_edge = rst;
+
+    always @(g4 or g2) begin
+        #0;
+        mode_changes++;
+        if (mode_changes == 1)
+            mode_first_time = $realtime;
+        mode_last_time = $realtime;
+        if (g2 === 1'b1 && g4 !== 1'b1) begin
+            lone_g2++;
+            $display("g2 high without g4 at %0t", $time);
+        end
+        if ($realtime == pd_time) begin
+            if (g4 !== 1'b0 || g2 !== 1'b0) begin
+                mode_off_reset++;
+                $display("pd left g4=%b g2=%b at %0t", g4, g2, $time);
+            end
+        end else begin
+            if ($realtime != edge_time || rst_at_edge !== 1'b1 || rst !== 1'b1) begin
+                mode_off_reset++;
+                $display("g4=%b g2=%b moved at %0t outside a reset", g4, g2, $time);
+            end
+            if (g4 !== mode_before[0] && g2 !== mode_before[1]) begin
+                mode_both++;
+                $display("g4 and g2 moved together at %0t", $time);
+            end
+        end
+        mode_before = {g2, g4};
+    end
+
     task automatic clear_log;
         en_changes = 0;
         rst_changes = 0;
         clamp_changes = 0;
         ready_changes = 0;
+        mode_changes = 0;
     endtask
 
     // Checks
@@ -125,8 +173,8 @@ module logic_tb;
         checks++;
         if (!condition) begin
             failures++;
-            $display("FAIL %0t: %s (en=%b clamp=%b rst=%b ready=%b vout=%.4f)",
-                     $time, name, en, clamp, rst, ready, vout);
+            $display("FAIL %0t: %s (en=%b clamp=%b rst=%b g4=%b g2=%b ready=%b vout=%.4f)",
+                     $time, name, en, clamp, rst, g4, g2, ready, vout);
         end
     endtask
 
@@ -135,9 +183,21 @@ module logic_tb;
         check(name, en === en_want && clamp === clamp_want && rst === rst_want && ready === ready_want);
     endtask
 
+    // Asleep, at gain 8
     task automatic expect_asleep(input string name);
-        expect_outputs(name, 1'b0, 1'b1, 1'b1, 1'b0);
+        check(name, en === 1'b0 && clamp === 1'b1 && rst === 1'b1 && ready === 1'b0 && g4 === 1'b0 && g2 === 1'b0);
     endtask
+
+    // The mode on the sequencer's outputs and at the model's inputs
+    task automatic expect_mode(input string name, input logic [1:0] mode);
+        check($sformatf("%s: g4=%b g2=%b, %b wanted", name, g4, g2, mode), {g2, g4} === mode);
+        check($sformatf("%s: the model sees g4=%b g2=%b", name, model.g4, model.g2), {model.g2, model.g4} === mode);
+    endtask
+
+    // Cin over Cf: one unit of Cf at gain 8, one more with g4 and two more with g2
+    function automatic real mode_gain();
+        return Gain / (1.0 + g4 + 2.0 * g2);
+    endfunction
 
     // Ready, with rst checked apart
     task automatic expect_ready(input string name);
@@ -185,12 +245,13 @@ module logic_tb;
     // pd acts at once, so every output must be asleep in the time step of its rise, with the clock
     // running or parked.
     task automatic power_down(input string name);
-        logic en_before, clamp_before, rst_before, ready_before;
+        logic en_before, clamp_before, rst_before, ready_before, g4_before;
         away_from_edges(name);
         en_before = en;
         clamp_before = clamp;
         rst_before = rst;
         ready_before = ready;
+        g4_before = g4;
         pd = 1'b1;
         #1ps;
         expect_asleep({name, ": asleep in the time step of pd"});
@@ -198,6 +259,7 @@ module logic_tb;
         check({name, ": clamp rises with pd"}, clamp_before !== 1'b0 || clamp_time == pd_time);
         check({name, ": rst rises with pd"}, rst_before !== 1'b0 || rst_time == pd_time);
         check({name, ": ready falls with pd"}, ready_before !== 1'b1 || ready_time == pd_time);
+        check({name, ": g4 falls with pd"}, g4_before !== 1'b1 || mode_last_time == pd_time);
     endtask
 
     // Wake
@@ -255,6 +317,10 @@ module logic_tb;
         else
             check({name, ": rst never moves with row_rst held"}, rst_changes == 0);
         expect_near({name, ": output at the reset level at ready"}, vout_at_ready, reset_level(), ResetBand);
+        if (mode_changes > 0)
+            check($sformatf("%s: mode taken from %.0f to %.0f ns after en, before ready at %.0f ns", name,
+                            mode_first_time - en_time, mode_last_time - en_time, ready_time - en_time),
+                  mode_first_time > en_time && mode_last_time < ready_time);
     endtask
 
     // Sleep with the clock running
@@ -266,7 +332,7 @@ module logic_tb;
             expect_near({name, ": output held at vref"}, vout, vref, SleepBand);
         end
         check({name, ": no output moves in sleep"},
-              en_changes == 0 && rst_changes == 0 && clamp_changes == 0 && ready_changes == 0);
+              en_changes == 0 && rst_changes == 0 && clamp_changes == 0 && ready_changes == 0 && mode_changes == 0);
     endtask
 
     // Row reset
@@ -375,7 +441,8 @@ module logic_tb;
 
     // Read
     // The pixel falls by 100 mV in 20 ns. The step is taken from the 100 ns before the fall to the last
-    // 200 ns of a 4 us window, and it must settle to 0.1 % of itself within 2 us of the fall.
+    // 200 ns of a 4 us window, and it must settle to 0.1 % of itself within 2 us of the fall. With move_gsel
+    // the column controller sets gsel to a new code 1 us after the fall, which must wait for the next row reset.
     localparam int ReadSamples = 4000;
     real read_step, read_settle_ns;
 
@@ -383,10 +450,11 @@ module logic_tb;
         repeat (20) #1ns vpixel -= PixelFall / 20.0;
     endtask
 
-    task automatic read(input string name);
-        real level_before, final_level, wanted;
+    task automatic read(input string name, input bit move_gsel = 1'b0, input logic [1:0] code = 2'b00);
+        real level_before, final_level, wanted, gain;
         real samples[ReadSamples];
         int last_outside;
+        logic [1:0] mode;
 
         clear_log();
         #400ns;
@@ -396,8 +464,14 @@ module logic_tb;
             #1ns;
         end
 
+        gain = mode_gain();
+        mode = {g2, g4};
         fork
             pixel_fall();
+            if (move_gsel) begin
+                #1us away_from_edges({name, ", gsel"});
+                gsel = code;
+            end
         join_none
         for (int i = 0; i < ReadSamples; i++) begin
             #1ns samples[i] = vout;
@@ -407,21 +481,66 @@ module logic_tb;
         for (int i = ReadSamples - 200; i < ReadSamples; i++)
             final_level += samples[i] / 200.0;
         read_step = final_level - level_before;
-        wanted = Gain * PixelFall;
+        wanted = gain * PixelFall;
         last_outside = -1;
         for (int i = 0; i < ReadSamples; i++)
             if (samples[i] > final_level + SettleBand * wanted || samples[i] < final_level - SettleBand * wanted)
                 last_outside = i;
         read_settle_ns = last_outside + 1.0;
 
-        check($sformatf("%s: step %.4f V for a %.3f V fall, 8 times within 2 %%", name, read_step, PixelFall),
+        check($sformatf("%s: step %.4f V for a %.3f V fall, %.0f times within 2 %%", name, read_step, PixelFall, gain),
               read_step <= wanted * (1.0 + StepTolerance) && read_step >= wanted * (1.0 - StepTolerance));
         check($sformatf("%s: settled to 0.1 %% in %.0f ns, within 2 us", name, read_settle_ns),
               read_settle_ns <= SettleLimit / 1ns);
         check({name, ": no output moves during the read"},
-              en_changes == 0 && rst_changes == 0 && clamp_changes == 0 && ready_changes == 0);
+              en_changes == 0 && rst_changes == 0 && clamp_changes == 0 && ready_changes == 0 && mode_changes == 0);
+        expect_mode({name, ": mode held"}, mode);
         expect_idle({name, ": ready after the read"});
         $display("%s: step %.4f V, settled in %.0f ns", name, read_step, read_settle_ns);
+    endtask
+
+    // Row reset with a new gsel, set well before row_rst. The mode must move on the edges after the one that
+    // raises rst, in as many steps as given, one clock apart, and be at the model before the release.
+    task automatic mode_row_reset(input string name, input logic [1:0] code, input logic [1:0] mode, input int steps);
+        logic [1:0] previous;
+        previous = {g2, g4};
+        away_from_edges({name, ", gsel"});
+        gsel = code;
+        #200ns;
+        check({name, ": gsel waits for the reset"}, {g2, g4} === previous);
+        row_reset(name, 200ns, 1'b1);
+        expect_mode(name, mode);
+        check($sformatf("%s: %0d mode changes, %0d wanted", name, mode_changes, steps), mode_changes == steps);
+        if (steps > 0 && mode_changes == steps) begin
+            check($sformatf("%s: first change %.0f ns after rst rose, one period wanted", name,
+                            mode_first_time - rst_rise_time), mode_first_time - rst_rise_time == Period);
+            check($sformatf("%s: last change %.0f ns after the first, %0d periods wanted", name,
+                            mode_last_time - mode_first_time, steps - 1),
+                  mode_last_time - mode_first_time == (steps - 1) * Period);
+            check({name, ": mode in place before the release"}, mode_last_time < rst_fall_time);
+        end
+    endtask
+
+    // gsel moved in the low phase before the edge that ends a 200 ns row reset, which must not take it
+    task automatic gsel_at_release(input string name, input logic [1:0] code);
+        int rise_edges;
+        logic [1:0] previous;
+        previous = {g2, g4};
+        check({name, ": rst low before row_rst"}, rst === 1'b0);
+        away_from_edges(name);
+        clear_log();
+        rise_edges = clock_edges;
+        row_rst = 1'b1;
+        #200ns row_rst = 1'b0;
+        wait (clock_edges >= rise_edges + 1 + RowClocks);
+        #60ns gsel = code;
+        wait (clock_edges >= rise_edges + 4 + RowClocks);
+        #1ns;
+        check($sformatf("%s: rst falls on edge %0d after row_rst, seen %0d", name, 2 + RowClocks,
+                        rst_fall_edge - rise_edges), rst_changes == 2 && rst_fall_edge == rise_edges + 2 + RowClocks);
+        check($sformatf("%s: %0d mode changes, none wanted", name, mode_changes), mode_changes == 0);
+        expect_mode(name, previous);
+        expect_idle(name);
     endtask
 
     // Parked clock
@@ -490,11 +609,17 @@ module logic_tb;
         expect_near("output at vref after the clamp's pull-back", vout, vref, SleepBand);
         sleep("sleep after the power-down", 10);
 
-        // A new wake works as the first
+        // A new wake works as the first, and takes gain 4 in its own reset
+        #20ns gsel = 2'b01;
         row_rst = 1'b1;
         @(negedge clk) #31ns wake("wake after the power-down", 1'b0);
+        check($sformatf("wake after the power-down: %0d mode changes, 1 wanted", mode_changes), mode_changes == 1);
+        expect_mode("gain 4 after the wake", 2'b01);
         #43ns end_held_reset("row_rst low after the new wake");
+        @(negedge clk) #30ns gsel = 2'b00;
         @(negedge clk) #30ns row_reset("row reset after the new wake", 200ns, 1'b1);
+        check($sformatf("row reset after the new wake: %0d mode changes, 1 wanted", mode_changes), mode_changes == 1);
+        expect_mode("gain 8 from the row reset after the new wake", 2'b00);
         read("read after the new wake");
 
         // Short pd pulses: in the low phase, across a rising edge, in the high phase
@@ -505,25 +630,53 @@ module logic_tb;
         @(posedge clk) expect_asleep("asleep across the rising edge");
         #40ns wake("wake after the pulse across an edge", 1'b0);
         @(posedge clk) #10ns power_down("pulse in the high phase");
-        #30ns wake("wake after the high-phase pulse", 1'b0);
+        #10ns gsel = 2'b11;
+        #20ns wake("wake after the high-phase pulse", 1'b0);
+        check($sformatf("wake after the high-phase pulse: %0d mode changes, 2 wanted", mode_changes),
+              mode_changes == 2);
+        expect_mode("gain 2 after the high-phase pulse", 2'b11);
 
         // A pulse in mid-wake restarts the count
         @(negedge clk) #10ns power_down("before the interrupted wake");
         #30ns pd = 1'b0;
         repeat (8) @(posedge clk);
         #20ns check("interrupted wake: en up, clamp closed", en === 1'b1 && clamp === 1'b1 && ready === 1'b0);
+        expect_mode("interrupted wake: gain 2 taken after en", 2'b11);
         #13ns power_down("pulse in mid-wake");
         #25ns wake("wake after the mid-wake pulse", 1'b0);
 
         // row_rst toggling all through a wake
         @(negedge clk) #10ns power_down("before the toggled wake");
-        #200ns wake("wake with row_rst toggling", 1'b1);
+        #100ns gsel = 2'b00;
+        #100ns wake("wake with row_rst toggling", 1'b1);
+        expect_mode("gain 8 after the toggled wake", 2'b00);
         row_rst = 1'b0;
         repeat (RowClocks + 2) @(posedge clk);
         #1ns check("rst low 17 edges after the toggling stops", rst === 1'b0);
         @(negedge clk) #20ns row_reset("row reset after the toggled wake", 200ns, 1'b1);
         read("read after the toggled wake");
 
+        // Gain modes, each taken in a row reset and passed to the model, and the invalid code in each
+        @(negedge clk) #20ns mode_row_reset("gain 4", 2'b01, 2'b01, 1);
+        @(negedge clk) #20ns mode_row_reset("gain 2 from gain 4", 2'b11, 2'b11, 1);
+        @(negedge clk) #20ns mode_row_reset("invalid code at gain 2", 2'b10, 2'b11, 0);
+        @(negedge clk) #20ns mode_row_reset("gain 8 from gain 2, through gain 4", 2'b00, 2'b00, 2);
+        @(negedge clk) #20ns mode_row_reset("invalid code at gain 8", 2'b10, 2'b00, 0);
+        @(negedge clk) #20ns mode_row_reset("gain 2 from gain 8, through gain 4", 2'b11, 2'b11, 2);
+        @(negedge clk) #20ns mode_row_reset("gain 4 from gain 2", 2'b01, 2'b01, 1);
+        @(negedge clk) #20ns mode_row_reset("invalid code at gain 4", 2'b10, 2'b01, 0);
+        @(negedge clk) #20ns gsel_at_release("gain 8 set just before the release", 2'b00);
+        @(negedge clk) #20ns mode_row_reset("gain 8 in the next row reset", 2'b00, 2'b00, 1);
+
+        // gsel moved in the middle of a read waits for the next row reset
+        @(negedge clk) #20ns read("read with gsel moved to gain 2", 1'b1, 2'b11);
+        @(negedge clk) #20ns mode_row_reset("gain 2 in the row reset after the read", 2'b11, 2'b11, 2);
+        @(negedge clk) #20ns mode_row_reset("gain 8 again", 2'b00, 2'b00, 2);
+        read("read at gain 8 after the modes");
+
+        check($sformatf("g2 high without g4 %0d times", lone_g2), lone_g2 == 0);
+        check($sformatf("g4 or g2 moved %0d times outside a reset", mode_off_reset), mode_off_reset == 0);
+        check($sformatf("g4 and g2 moved together %0d times off pd", mode_both), mode_both == 0);
         check($sformatf("rst moved %0d times off the clock's edges and pd", rst_off_edge), rst_off_edge == 0);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

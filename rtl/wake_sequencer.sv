@@ -5,15 +5,20 @@
 // after en. From then on a row reset starts when row_rst is high at two successive clock edges, and the same
 // counter keeps rst high for at least 15 clocks, and for as long as row_rst stays high, because the weak reset
 // switch needs about 1.5 us to drain the feedback capacitor at the slow corner.
+// gsel selects the gain on g4 and g2 (2'b00 gain 8, 2'b01 gain 4, 2'b11 gain 2, and 2'b10 is ignored). It is
+// taken only at clock edges inside a reset, and a change during a read waits for the next row reset.
 
 module wake_sequencer (
-    input  logic clk,
-    input  logic pd,
-    input  logic row_rst,
-    output logic en,
-    output logic rst,
-    output logic clamp,
-    output logic ready
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       row_rst,
+    input  logic [1:0] gsel,
+    output logic       en,
+    output logic       rst,
+    output logic       clamp,
+    output logic       g4,
+    output logic       g2,
+    output logic       ready
 );
 
     localparam logic [3:0] ClampLast = 4'd11;
@@ -26,6 +31,8 @@ module wake_sequencer (
     logic       row_seen;
     logic       row_start;
     logic       row_done;
+    logic       rst_release;
+    logic       mode_load;
 
     // Clock gate
     // A single static gate, never a latch-based clock gate, because the sleep
@@ -88,12 +95,31 @@ module wake_sequencer (
     assign row_done = (ready && count == RowLast) || (en && count == ResetLast);
 
     // Amplifier reset
+    assign rst_release = rst && row_done && !row_rst;
+
     always_ff @(posedge clk_gated or posedge pd)
         if (pd)
             rst <= 1'b1;
         else if (row_start)
             rst <= 1'b1;
-        else if (row_done && !row_rst)
+        else if (rst_release)
             rst <= 1'b0;
+
+    // Gain select
+    // The mode loads at every edge that finds rst high and leaves it high, so neither the edge that starts a
+    // row reset nor the one that ends it moves a select switch. It also waits for en, so that the edge made by a
+    // release of pd in the high clock phase leaves both flops at their reset value. The code 2'b10 would select
+    // g2 alone, a gain of 2.67, and is ignored. A change between gain 8 and gain 2 passes through gain 4 for one
+    // clock, so g4 and g2 never switch on the same edge and g2 is never high without g4.
+    assign mode_load = en && rst && !rst_release && gsel != 2'b10;
+
+    always_ff @(posedge clk_gated or posedge pd)
+        if (pd) begin
+            g4 <= 1'b0;
+            g2 <= 1'b0;
+        end else if (mode_load) begin
+            g4 <= gsel[0] || g2;
+            g2 <= gsel[1] && g4;
+        end
 
 endmodule

@@ -101,6 +101,29 @@ def test_short_or_unfiltered_row_reset_is_caught(tmp_path, capsys, original, mut
     assert message in err
 
 
+MODE_LOAD = "assign mode_load = en && rst && !rst_release && gsel != 2'b10;"
+
+
+@pytest.mark.parametrize("original, mutant, message", [
+    (MODE_LOAD, "assign mode_load = en && rst && gsel != 2'b10;",
+     "gain 8 set just before the release: 1 mode changes, none wanted"),
+    (MODE_LOAD, "assign mode_load = en && !rst_release && gsel != 2'b10;", "gain 4: gsel waits for the reset"),
+    (MODE_LOAD, "assign mode_load = en && rst && !rst_release;", "g2 high without g4 14 times"),
+    ("g2 <= gsel[1] && g4;", "g2 <= gsel[1];", "gain 2 from gain 8, through gain 4: 1 mode changes, 2 wanted"),
+    ("g4 <= gsel[0] || g2;\n            g2 <= gsel[1] && g4;", "g4 <= gsel[1];\n            g2 <= gsel[0];",
+     "gain 4 after the wake: the model sees g4=0 g2=1"),
+])
+def test_gain_mode_faults_are_caught(tmp_path, capsys, original, mutant, message):
+    tools_present()
+    changed = tmp_path / "wake_sequencer.sv"
+    text = RTL.read_text()
+    assert original in text
+    changed.write_text(text.replace(original, mutant))
+    status, found, _, err = run_runner(tmp_path, capsys, "--rtl", str(changed))
+    assert found["failures"] > 0
+    assert message in err
+
+
 def test_reset_test_counts_unknown_outputs(tmp_path):
     # The stand-in's clamp is unknown in both sleeps of 2 us: 40 clock edges each, the sample just after
     # the first pd and the output change at the second.
@@ -108,6 +131,16 @@ def test_reset_test_counts_unknown_outputs(tmp_path):
     output = logic_bench.simulate(tmp_path, "reset", "logic_reset_tb",
                                   [CASES / "sequencer_unknown_clamp.sv", ROOT / "rtl" / "logic_reset_tb.sv"])
     assert logic_bench.figure(output, "unknown_outputs") == 82
+
+
+def test_reset_test_counts_unknown_gain_selects(tmp_path):
+    # The same count from g4, unknown in the first sleep, and g2, unknown in the second
+    tools_present()
+    output = logic_bench.simulate(tmp_path, "reset", "logic_reset_tb",
+                                  [CASES / "sequencer_unknown_gain.sv", ROOT / "rtl" / "logic_reset_tb.sv"])
+    assert logic_bench.figure(output, "unknown_outputs") == 82
+    assert len(re.findall(r"^UNKNOWN .* g4=x g2=0 ", output, re.M)) == 41
+    assert len(re.findall(r"^UNKNOWN .* g4=0 g2=x ", output, re.M)) == 41
 
 
 @pytest.mark.parametrize("bench", ["logic_tb_stops_early.sv", "logic_tb_fatal.sv", "logic_tb_garbled.sv"])

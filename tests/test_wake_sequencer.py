@@ -91,3 +91,24 @@ def test_bench_without_the_design_fails(tmp_path):
                            capture_output=True, text=True)
     assert build.returncode != 0
     assert "wake_sequencer" in build.stderr + build.stdout
+
+
+MODE_LOAD = "assign mode_load = en && rst && !rst_release && gsel != 2'b10;"
+
+
+@pytest.mark.parametrize("original, mutant, message", [
+    (MODE_LOAD, "assign mode_load = en && rst && gsel != 2'b10;",
+     "change before the edge that ends the reset: 1 mode changes, 0 wanted"),
+    (MODE_LOAD, "assign mode_load = rst && !rst_release && gsel != 2'b10;", "second wake: g4 on the edge after en"),
+    (MODE_LOAD, "assign mode_load = en && rst && !rst_release;", "g2 high without g4"),
+    ("g4 <= gsel[0] || g2;", "g4 <= gsel[0];", "gain 8 from gain 2, through gain 4: 1 mode changes, 2 wanted"),
+])
+def test_bench_catches_a_gain_mode_fault(tmp_path, original, mutant, message):
+    changed = tmp_path / "wake_sequencer.sv"
+    text = RTL.read_text()
+    assert original in text
+    changed.write_text(text.replace(original, mutant))
+    result, passed, failed = run_bench(tmp_path, [changed])
+    assert failed > 0
+    assert result.returncode != 0
+    assert message in result.stdout
