@@ -25,7 +25,7 @@ export TNS_END_PERCENT = 100
 
 # The stock tree arguments, without the dummy load that the tree adds to balance
 # its two branches: an inverter hanging on the gated clock only burns clock power
-# in a 25-cell block whose skew has room to spare.
+# in a 50-cell block whose skew has room to spare.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # Timing repair waits for the built tree, so that the port budgets see its latency
@@ -49,7 +49,7 @@ export DONT_USE_CELLS = \
     sky130_fd_sc_hd__clkdlybuf4s* \
     sky130_fd_sc_hd__clkinvlp_*
 
-# Floorplan: a 25-cell block, with room for two met4 and met5 straps of the grid
+# Floorplan: a 50-cell block, with room for two met4 and met5 straps of the grid
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.5

@@ -46,4 +46,4 @@ $(FLOW_FULL_NETLIST): $(FLOW_NETLIST) flow/final_netlist.tcl
 
 # The routed netlist lists its ports by name, and the benches expect the RTL's order.
 $(FLOW_SPICE): $(FLOW_FULL_NETLIST) scripts/verilog_to_spice.py
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/verilog_to_spice.py $< -o $@ --ports "clk pd row_rst en rst clamp ready"
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/verilog_to_spice.py $< -o $@ --ports "clk pd row_rst gsel en rst clamp g4 g2 ready"

@@ -29,8 +29,8 @@ five end SIGNOFF PASS in the clean run recorded under Using the repository.
                     vss                                      +-------+             1 pF sampler
                                                   vref ------| clamp |----------------+
                                                              +-------+
- clk --[and2, not pd]--> wake sequencer (SystemVerilog, vddd) --> en, rst, clamp, ready
- pd, row_rst ----------->
+ clk --[and2, not pd]--> wake sequencer (SystemVerilog, vddd) --> en, rst, clamp, g4, g2, ready
+ pd, row_rst, gsel ----->
 ```
 
 ## Results
@@ -101,13 +101,15 @@ netlist with every cell, taps and fill included, which `scripts/verilog_to_spice
 `build/flow/wake_sequencer.spice`. The wake, sleep, active and chain benches include that file. The Yosys-only
 netlist of `make sequencer` is kept for the tests.
 
-The routed block is 60 um square. It holds the 36 cells of synthesis (10 flops), three clock buffers from the
-clock tree, six port buffers, five hold buffers (buf_2) on `row_rst`, 30 taps and 276 fill cells. The flow keeps
+The routed block is 60 um square. It holds the 49 cells of synthesis (12 flops), three clock buffers from the
+clock tree, ten port buffers and one placement buffer, twelve hold buffers (buf_2) on `row_rst`, `gsel` and the
+gain flops' inputs, 30 taps and 267 fill cells. The flow keeps
 the kit's delay cells out of its repairs, because the ss model of their long pfets leaks tens to hundreds of
 nanoamperes in sleep (see `doc/notes.md`). `signoff sim
 signoff/preamp.toml flow` times it with OpenSTA at each corner alone (`flow/flow_bench.py`), with the flow's SPEF
 and a 5 % derate, and adds the router's violations to those of KLayout's DRC of the GDS. It prints 0 violations
-and a worst slack of 0.42 ns at slow and 0.14 ns at fast. The flow took 89 s on 3 cores in `make flow`. With the
+and a worst slack of 0.31 ns at slow and 0.08 ns at fast, both on hold paths from `gsel` to the gain flops. The
+flow took 86 s on one core in `make flow FLOW_JOBS=1`. With the
 routed netlist and the leaves extracted, the sign-off of the clean CI run gives a sleep current of 0.26 nA at tt, 0.17 nA at slow
 and 7.13 nA at fast.
 
