@@ -25,13 +25,18 @@ xdrive_clk clk_in 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 xdrive_pd pd_in 0 0 vdrive vdrive pd sky130_fd_sc_hd__buf_2
 xdrive_row row_in 0 0 vdrive vdrive row_rst sky130_fd_sc_hd__buf_2
 
+* gain select through kit buffers, gain 8 unless gmode is given
+.param gmode=8
+vgsel0 gsel0_in 0 {gmode < 6 ? vddd : 0}
+vgsel1 gsel1_in 0 {gmode < 3 ? vddd : 0}
+xdrive_gsel0 gsel0_in 0 0 vdrive vdrive gsel0 sky130_fd_sc_hd__buf_2
+xdrive_gsel1 gsel1_in 0 0 vdrive vdrive gsel1 sky130_fd_sc_hd__buf_2
+
 * sequencer on kit cells, with kit buffers on its outputs
-xsequencer clk pd row_rst en_seq rst_seq clamp_seq ready vddd 0 wake_sequencer
+xsequencer clk pd row_rst gsel1 gsel0 en_seq rst_seq clamp_seq g4_seq g2_seq ready vddd 0 wake_sequencer
 xbuf_en en_seq 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_rst rst_seq 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_seq 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
-vg4 g4_seq 0 0
-vg2 g2_seq 0 0
 xbuf_g4 g4_seq 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
 xbuf_g2 g2_seq 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
 xbuf_ready ready 0 0 vddd vddd ready_out sky130_fd_sc_hd__buf_2
