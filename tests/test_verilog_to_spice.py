@@ -145,12 +145,12 @@ def test_sequencer_netlist(tmp_path):
     result = convert(netlist, output)
     assert result.returncode == 0, result.stderr
     lines = spice_lines(output)
-    assert lines[0] == ".subckt wake_sequencer clk pd row_rst en rst clamp ready vddd vss"
+    assert lines[0] == ".subckt wake_sequencer clk pd row_rst gsel_1_ gsel_0_ en rst clamp g4 g2 ready vddd vss"
     assert lines[-1] == ".ends wake_sequencer"
 
     instances = [line.split() for line in lines[1:-1]]
     flops = [words for words in instances if "__df" in words[-1]]
-    assert 8 <= len(flops) <= 10
+    assert 10 <= len(flops) <= 12
     on_clk = [words for words in instances if "clk" in words[1:-1]]
     assert len(on_clk) == 1 and "__and2" in on_clk[0][-1]
     gated = on_clk[0][-2]
