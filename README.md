@@ -81,13 +81,15 @@ the long runs read them.
 The logic bench (`rtl/logic_tb.sv`) runs the sequencer's RTL in Icarus with the channel model on its outputs,
 as the chip's column controller would. It follows sleep with the clock running, the wake edge by edge, row resets,
 reads of a 100 mV pixel fall, a power-down in mid-read with the clock stopped, pd pulses shorter than a clock and
-`row_rst` toggling through a wake. Its levels come from the inputs and the model's own parameters, so the
+`row_rst` toggling through a wake. Each gain mode is taken from `gsel` in a reset and must reach the model's `g4`
+and `g2`, a change in mid-read or at the edge that ends a reset must wait for the next row reset, the invalid
+code must keep the last mode, and `g2` must never be high without `g4`. Its levels come from the inputs and the model's own parameters, so the
 parameter file can be regenerated without touching it. The reset test (`rtl/logic_reset_tb.sv`) starts the
 sequencer with every flop and input unknown, asserts pd once and counts the samples in which an output is X or Z
 through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
 the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out
-of 646 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's three reads a step of
-0.7924 V settled to 0.1 % in 839 ns, with the model's parameters at tt.
+of 875 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's five reads, all at gain 8,
+a step of 0.7924 V settled to 0.1 % in 839 ns, with the model's parameters at tt.
 
 ## Sequencer flow
 
