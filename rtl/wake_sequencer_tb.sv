@@ -55,9 +55,25 @@ module wake_sequencer_tb;
             rst_fall = $time;
     end
 
+    // No X once pd has been asserted
+    // The sample waits 10 ps so that the rst gate has settled. The reduction
+    // XOR stands in for $isunknown, which Icarus 13 gets wrong on a concatenation.
+    logic armed = 1'b0;
+
+    always @(clk or en or rst or clamp or g4 or g2 or ready) begin
+        #10ps;
+        if (armed && (^{en, rst, clamp, g4, g2, ready}) === 1'bx) begin
+            if (unknown == 0)
+                $display("FAIL %0t: unknown output en=%b rst=%b clamp=%b g4=%b g2=%b ready=%b",
+                         $time, en, rst, clamp, g4, g2, ready);
+            unknown++;
+        end
+    end
+
     // Gain mode log
     // Every change of g4 or g2 is taken at the end of its time step, with its time and rst at the edge before it.
-    // A change is legal with pd, or at a rising edge that found rst high and left it high.
+    // A change is legal with pd, or at a rising edge that found rst high and left it high. The log starts
+    // once pd has been asserted.
     int mode_changes = 0;
     int mode_illegal = 0;
     int lone_g2 = 0;
@@ -65,11 +81,6 @@ module wake_sequencer_tb;
     logic rst_at_edge;
 
     always @(posedge clk) rst_at_edge = rst;
-
-    // No X once pd has been asserted
-    // The sample waits 10 ps so that the rst gate has settled. The reduction
-    // XOR stands in for $isunknown, which Icarus 13 gets wrong on a concatenation.
-    logic armed = 1'b0;
 
     always @(g4 or g2) begin
         #0;
@@ -87,16 +98,6 @@ module wake_sequencer_tb;
                          $time, g4, g2, rst_at_edge, rst);
                 mode_illegal++;
             end
-        end
-    end
-
-    always @(clk or en or rst or clamp or g4 or g2 or ready) begin
-        #10ps;
-        if (armed && (^{en, rst, clamp, g4, g2, ready}) === 1'bx) begin
-            if (unknown == 0)
-                $display("FAIL %0t: unknown output en=%b rst=%b clamp=%b g4=%b g2=%b ready=%b",
-                         $time, en, rst, clamp, g4, g2, ready);
-            unknown++;
         end
     end
 
