@@ -485,3 +485,22 @@ through the loop, and the bench left under 1 uV even with the second reset switc
 stays at its fallen level through the reset, so the switches alone drain Cf from 0.8 V. With the second switch's
 gate tied low on the schematic, gain 2 at slow then leaves 97.8 mV (12.2 % of the read), the failing case of the
 plan's review, and with it working 0.9 uV (`signoff sim signoff/preamp.toml residue --corner slow --schematic`).
+
+## Gain flops clocked in their recovery time
+
+A release of `pd` in the clock's high phase makes a rising edge on the gated clock, and the first gain flops
+took `gsel` on it while their asynchronous reset was still recovering. The mode now loads only once `en` is
+high, so that edge leaves both flops at gain 8, and the wake's own reset loads them from the next edge.
+
+## g2 alone for one flop's delay
+
+With both gain flops loaded on the same edge, a change between gain 8 and gain 2 moved `g4` and `g2` together,
+and whichever flop was slower left `g2` high alone (gain 2.67) for its delay. A change between gain 8 and gain
+2 now passes through gain 4 for one clock, so the two flops never switch on the same edge. The logic bench
+checks that `g2` is never high without `g4` over the whole run.
+
+## Hold repair on the gain select
+
+The stock flow's hold repair now pads `gsel` as well as `row_rst`, with 12 buf_2 against 5 before, and the hold
+slack at fast fell from 0.135 to 0.081 ns, still positive (`signoff sim signoff/preamp.toml flow`). No delay
+cell is used, so the sleep current stays under a nanoampere (0.296 nA at slow with the schematic's leaves).
