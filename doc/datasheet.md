@@ -247,6 +247,11 @@ more joins it at gain 4 and two more at gain 2. The sequencer sets the mode from
 | 11 | 1 | 1 | 2 pF | 2 | 400 mV |
 | 10 | kept | kept | | the last valid mode | |
 
+The gain flops load `gsel` at every clock edge inside a row reset (or the wake's reset) except the one that
+releases it, and a change between gain 8 and gain 2 passes through gain 4 for one clock. So `gsel` must be set
+before or with `row_rst`, at least two clocks before the reset ends; a later change waits for the next row reset
+and may leave that read in gain 4. `pd` returns the mode to gain 8, and the wake's reset loads `gsel` again.
+
 `g2` alone would give Cf 1.5 pF and a gain of 2.67, so the sequencer never drives it without `g4`. A chip that
 drives the rails itself must keep to the same rule and change them only in a row reset. A unit that is not
 selected has its top plate switched off the summing node and tied to `out`, so it neither floats nor loads the
