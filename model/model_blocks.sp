@@ -25,15 +25,26 @@ xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 
+* gain mode: g4 for gains 4 and 2, g2 with it for gain 2, static through kit buffers
+.param gmode=8
+vg4 g4_in 0 {gmode < 6 ? vddd : 0}
+vg2 g2_in 0 {gmode < 3 ? vddd : 0}
+xbuf_g4 g4_in 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
+xbuf_g2 g2_in 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
+
 * channel, with the loop closed at DC only: 1 MH between the op-amp and the feedback node is 6 GOhm at 1 kHz
 xbias vdda 0 ibias en vbp sleep preamp_bias
 cwire_vbp vbp 0 50f
-xcore vdda 0 vin vref inn amp out vbp sleep rst preamp_core
+xcore vdda 0 vin vref inn amp out vbp sleep rst g4 g2 preamp_core
 xclamp out vref clamp 0 preamp_clamp
 xsampler out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 lbreak amp out 1meg
-rdc inn shifted 10G
 vshift shifted out dc 0
+
+* The gain selects' junctions on inn leak a few pA at 85 C, tens of mV across the tie's resistor alone, so a
+* 1 TH inductor beside it carries the DC and is open from 10 Hz up.
+rdc inn shifted 10G
+ldc inn shifted 1T
 
 * The column line sits at the pixel's level. Each drive reaches its node through 1 F, so that the loop
 * still sets the DC levels, and the currents into the held nodes give the capacitances between them.
@@ -66,14 +77,20 @@ if op_error_mv > 10
   quit 1
 end
 
-* summing node driven, line and output held: the op-amp's open-loop gain
-ac dec 10 10 10meg
+* summing node driven, line and output held: the op-amp's open-loop gain, written out for the fit of its
+* mirror's pole and zero
+ac dec 20 10 10meg
 let gain_w = abs(v(amp) / v(inn))
 let gbw_w = gain_w * frequency
 meas ac dc_gain find gain_w at=10
 meas ac gain_100hz find gain_w at=100
-meas ac gbw_hz find gbw_w at=1meg
-print dc_gain gbw_hz
+meas ac gbw_1mhz find gbw_w at=1meg
+print dc_gain gbw_1mhz
+let open_re = real(v(amp) / v(inn))
+let open_im = imag(v(amp) / v(inn))
+set wr_singlescale
+set wr_vecnames
+wrdata open_loop.txt open_re open_im
 
 * the same with the op-amp's output held as well: the capacitances at inn
 alter chold_amp 1

@@ -7,15 +7,18 @@ module model_linearity_tb;
     logic en = 1'b1;
     logic rst = 1'b1;
     logic clamp = 1'b0;
+    logic g4, g2;
     string falls_file, out_file;
     int falls_fd, fd, count, code;
 
-    colpreamp_model dut (.vpixel(vpixel), .vref(vref), .en(en), .rst(rst), .clamp(clamp), .vout(vout));
+    colpreamp_model dut (.vpixel(vpixel), .vref(vref), .en(en), .rst(rst), .clamp(clamp), .g4(g4), .g2(g2),
+                         .vout(vout));
 
     initial begin
         if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("vref=%f", vref)
-            || !$value$plusargs("falls=%s", falls_file) || !$value$plusargs("out=%s", out_file))
-            $fatal(1, "model_linearity_tb: +vdd, +vref, +falls and +out are required");
+            || !$value$plusargs("falls=%s", falls_file) || !$value$plusargs("g4=%b", g4)
+            || !$value$plusargs("g2=%b", g2) || !$value$plusargs("out=%s", out_file))
+            $fatal(1, "model_linearity_tb: +vdd, +vref, +falls, +g4, +g2 and +out are required");
         if ($test$plusargs("noise_seed="))
             $fatal(1, "model_linearity_tb: the sweep runs with the model's noise off");
         falls_fd = $fopen(falls_file, "r");

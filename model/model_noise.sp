@@ -4,8 +4,11 @@
 .include ../circuits/preamp_bias.spice
 .include ../circuits/preamp_clamp.spice
 
-* reset open
+* reset open, gain mode static
 vrst rst_in 0 0
+.param gmode=8
+vg4 g4_in 0 {gmode < 6 ? vddd : 0}
+vg2 g2_in 0 {gmode < 3 ? vddd : 0}
 
 .include ../benches/amplify_channel.cir
 

@@ -7,16 +7,18 @@ module model_noise_tb;
     logic en = 1'b1;
     logic rst = 1'b1;
     logic clamp = 1'b0;
+    logic g4, g2;
     string out_file;
     int fd;
 
-    colpreamp_model dut (.vpixel(vpixel), .vref(vref), .en(en), .rst(rst), .clamp(clamp), .vout(vout));
+    colpreamp_model dut (.vpixel(vpixel), .vref(vref), .en(en), .rst(rst), .clamp(clamp), .g4(g4), .g2(g2),
+                         .vout(vout));
 
     initial begin
         if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("vref=%f", vref)
             || !$value$plusargs("record_ms=%f", record_ms) || !$value$plusargs("fall=%f", fall_v)
-            || !$value$plusargs("out=%s", out_file))
-            $fatal(1, "model_noise_tb: +vdd, +vref, +record_ms, +fall and +out are required");
+            || !$value$plusargs("g4=%b", g4) || !$value$plusargs("g2=%b", g2) || !$value$plusargs("out=%s", out_file))
+            $fatal(1, "model_noise_tb: +vdd, +vref, +record_ms, +fall, +g4, +g2 and +out are required");
         if (!$test$plusargs("noise_seed="))
             $fatal(1, "model_noise_tb: +noise_seed is required, since the model is quiet without it");
         vpixel = vdd - 0.7;

@@ -20,16 +20,18 @@ GAIN_TOLERANCES = (0.001, 0.02)
 COLUMNS = ("time", "rst", "vpixel", "vout")
 CORNER_COLORS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 CORNER_STYLES = {"tt": ("-", "o"), "slow": ("--", "x"), "fast": (":", "+")}
+GAIN_STYLES = {8: "-", 4: "-.", 2: "--"}
+NOISE_NAMES = {8: "noise_uvrms", 4: "noise_gain4_uvrms", 2: "noise_gain2_uvrms"}
 FIGURE_DPI = 100
 
 DOC_TITLE = "# Long runs of the channel model"
 RECORD_WIDTH = 115
 DOC_INTRO = """\
 These runs exercise the real-number model of the channel (`model/colpreamp_model.sv`) in Icarus at the corners
-tt, slow and fast, over far longer times than a transistor bench can cover. Every figure below comes from the
-model, not from transistors, with its parameters read from `model/params` at the time of the run. The SHA-256
-prefix of each parameter file identifies the set that was used. Both targets were run with `make -j2`, which runs
-two corners at once, and the raw samples stay in `build/model`."""
+tt, slow and fast, in gain 8 and a lower gain, over far longer times than a transistor bench can cover. Every
+figure below comes from the model, not from transistors, with its parameters read from `model/params` at the time
+of the run. The SHA-256 prefix of each parameter file identifies the set that was used. Both targets were run
+with `make -j2`, which runs two corners at once, and the raw samples stay in `build/model`."""
 NOISE_HEADING = "## Noise in the amplify phase"
 LINEARITY_HEADING = "## Gain linearity"
 
@@ -41,7 +43,7 @@ class RunError(Exception):
 # Inputs
 
 def read_parameters(path):
-    """Read a model parameter file into a dict of floats, with its first comment line as 'source'.
+    """Read a model parameter file into a dict of floats, with its comment lines ahead of the values as 'source'.
 
     The open-loop gain curve (output_gain lines) is the model's alone and is skipped."""
     try:
@@ -55,7 +57,8 @@ def read_parameters(path):
         if not text:
             continue
         if text.startswith("#"):
-            source = source or text.lstrip("# ")
+            if not values:
+                source = f"{source}; {text.lstrip('# ')}" if source else text.lstrip("# ")
             continue
         fields = text.split()
         if fields[0] == "output_gain" and len(fields) == 3:
@@ -82,6 +85,32 @@ def need(parameters, path, *names):
     if missing:
         raise RunError(f"{path}: lacks {', '.join(missing)}")
     return [parameters[name] for name in names]
+
+
+def selects(gain):
+    """g4 and g2 of a gain mode."""
+    if gain not in NOISE_NAMES:
+        raise RunError(f"gain {gain} is not one of {', '.join(map(str, NOISE_NAMES))}")
+    return int(gain < 6), int(gain < 3)
+
+
+def feedback(parameters, path, gain):
+    """Cin, Cf and Cp of a mode: g4 adds its unit to Cf, and g2 its two, each with its share of the summing node."""
+    cin, cf, cf4, cf2, cp, cp4, cp2 = need(parameters, path, "cin_f", "cf_f", "cf_g4_f", "cf_g2_f", "cp_f",
+                                           "cp_g4_f", "cp_g2_f")
+    g4, g2 = selects(gain)
+    return cin, cf + g4 * cf4 + g2 * cf2, cp + g4 * cp4 + g2 * cp2
+
+
+def mode_noise(parameters, path, gain):
+    """White density, flicker coefficient and .noise rms at the pixel in a mode.
+
+    The op-amp's part reaches the pixel by (Cin + Cf + Cp) / Cin, and the rest is the same in every mode."""
+    white, flicker, amp_white, amp_flicker, expected = need(parameters, path, "white_v2_hz", "flicker_v2",
+                                                            "amp_white_v2_hz", "amp_flicker_v2", NOISE_NAMES[gain])
+    cin, cf, cp = feedback(parameters, path, gain)
+    referred = (cin + cf + cp) / cin
+    return white + referred ** 2 * amp_white, flicker + referred ** 2 * amp_flicker, expected
 
 
 def read_samples(path):
@@ -248,21 +277,30 @@ def hertz(value):
     return f"{value / 1e6:g} MHz" if value >= 1e6 else f"{value / 1e3:g} kHz"
 
 
-def run_noise(corners, runs, params, doc, plots):
+def run_folder(runs, corner, gain):
+    return Path(runs) / corner / f"gain{gain}"
+
+
+def label(result):
+    return f"{result['corner']}, gain {result['gain_mode']}"
+
+
+def run_noise(corners, gains, runs, params, doc, plots):
     results = []
-    for corner in corners:
+    for corner, gain in ((corner, gain) for gain in gains for corner in corners):
         params_path = Path(params) / f"{corner}.txt"
         parameters = read_parameters(params_path)
-        white, flicker, expected_uv = need(parameters, params_path, "white_v2_hz", "flicker_v2", "noise_uvrms")
-        run = read_run(Path(runs) / corner / "run.txt")
+        white, flicker, expected_uv = mode_noise(parameters, params_path, gain)
+        folder = run_folder(runs, corner, gain)
+        run = read_run(folder / "run.txt")
         if "seed" not in run:
-            raise RunError(f"{Path(runs) / corner / 'run.txt'}: no seed")
-        samples_path = Path(runs) / corner / "samples.txt"
+            raise RunError(f"{folder / 'run.txt'}: no seed")
+        samples_path = folder / "samples.txt"
         try:
             figures = noise_figures(read_samples(samples_path))
         except RunError as error:
             raise RunError(f"{samples_path}: {error}") from None
-        figures.update(corner=corner, run=run, parameters=parameters, white=white, flicker=flicker,
+        figures.update(corner=corner, gain_mode=gain, run=run, parameters=parameters, white=white, flicker=flicker,
                        expected_v=expected_uv * 1e-6)
         figures["ratio"] = figures["rms_v"] / figures["expected_v"]
         figures["passed"] = abs(figures["ratio"] - 1.0) <= NOISE_TOLERANCE
@@ -270,11 +308,11 @@ def run_noise(corners, runs, params, doc, plots):
         results.append(figures)
 
         decades = ", ".join(f"{hertz(low)} up {ratio:.2f}" for low, ratio, _ in figures["decades"])
-        print(f"{corner}: seed {run['seed']}, {figures['record_s'] * 1e3:.2f} ms at {figures['step_s'] * 1e9:g} ns, "
-              f"gain {figures['gain']:.4f}, {figures['rms_v'] * 1e6:.2f} uVrms from 1 kHz to 1 MHz against "
-              f"{expected_uv:.2f} from .noise, ratio {figures['ratio']:.3f}, "
+        print(f"{label(figures)}: seed {run['seed']}, {figures['record_s'] * 1e3:.2f} ms at "
+              f"{figures['step_s'] * 1e9:g} ns, gain {figures['gain']:.4f}, {figures['rms_v'] * 1e6:.2f} uVrms from "
+              f"1 kHz to 1 MHz against {expected_uv:.2f} from .noise, ratio {figures['ratio']:.3f}, "
               f"{'pass' if figures['passed'] else 'FAIL'}")
-        print(f"{corner}: density over white + flicker/f by decade: {decades}")
+        print(f"{label(figures)}: density over white + flicker/f by decade: {decades}")
 
     Path(plots).mkdir(parents=True, exist_ok=True)
     histogram = Path(plots) / "model_noise_histogram.png"
@@ -282,7 +320,7 @@ def run_noise(corners, runs, params, doc, plots):
     plot_histogram(results, histogram)
     plot_spectrum(results, density)
     update_record(doc, NOISE_HEADING, noise_section(results, histogram, density, doc))
-    failed = [result["corner"] for result in results if not result["passed"]]
+    failed = [label(result) for result in results if not result["passed"]]
     if failed:
         print(f"Error: the model's noise differs from .noise by more than {NOISE_TOLERANCE * 100:g} % at "
               f"{', '.join(failed)}", file=sys.stderr)
@@ -292,9 +330,10 @@ def run_noise(corners, runs, params, doc, plots):
 
 # Gain linearity
 
-def sweep_falls(parameters, path, vref):
-    """Pixel falls from a few mV to a little past the fall that takes the output to out_high_v."""
-    cin, cf, high = need(parameters, path, "cin_f", "cf_f", "out_high_v")
+def sweep_falls(parameters, path, vref, gain):
+    """Pixel falls from a few mV to a little past the fall that takes the output to out_high_v in a mode."""
+    (high,) = need(parameters, path, "out_high_v")
+    cin, cf, _ = feedback(parameters, path, gain)
     if cf <= 0 or high <= vref:
         raise RunError(f"{path}: no output range above vref {vref:g} V")
     limit = (high - vref) / (cin / cf)
@@ -356,13 +395,13 @@ def linearity(steps):
     return {"falls": falls, "gains": gains, "small": small, "deviations": deviations, "ranges": ranges}
 
 
-def run_linearity(corners, runs, params, doc, plots):
+def run_linearity(corners, gains, runs, params, doc, plots):
     results = []
-    for corner in corners:
+    for corner, gain in ((corner, gain) for gain in gains for corner in corners):
         params_path = Path(params) / f"{corner}.txt"
         parameters = read_parameters(params_path)
         (high,) = need(parameters, params_path, "out_high_v")
-        samples_path = Path(runs) / corner / "samples.txt"
+        samples_path = run_folder(runs, corner, gain) / "samples.txt"
         try:
             steps = read_steps(read_samples(samples_path))
             figures = linearity(steps)
@@ -370,15 +409,16 @@ def run_linearity(corners, runs, params, doc, plots):
             raise RunError(f"{samples_path}: {error}") from None
         figures["reset_v"] = float(np.mean([level for _, _, level in steps]))
         figures["highest_v"] = max(level + output for _, output, level in steps)
-        figures.update(corner=corner, run=read_run(Path(runs) / corner / "run.txt"), parameters=parameters,
-                       out_high_v=high)
+        figures.update(corner=corner, gain_mode=gain, run=read_run(run_folder(runs, corner, gain) / "run.txt"),
+                       parameters=parameters, out_high_v=high)
         results.append(figures)
 
-        print(f"{corner}: fall (mV), gain, deviation from the small-signal gain (%)")
-        for fall, gain, deviation in zip(figures["falls"], figures["gains"], figures["deviations"]):
-            print(f"{corner}: {fall * 1e3:8.3f}  {gain:.5f}  {deviation * 100:+.4f}")
+        name = label(figures)
+        print(f"{name}: fall (mV), gain, deviation from the small-signal gain (%)")
+        for fall, value, deviation in zip(figures["falls"], figures["gains"], figures["deviations"]):
+            print(f"{name}: {fall * 1e3:8.3f}  {value:.5f}  {deviation * 100:+.4f}")
         low = figures["falls"][0] * 1e3
-        print(f"{corner}: small-signal gain {figures['small']:.5f}, within 0.1 % from {low:.1f} to "
+        print(f"{name}: small-signal gain {figures['small']:.5f}, within 0.1 % from {low:.1f} to "
               f"{figures['ranges'][0.001] * 1e3:.1f} mV, within 2 % from {low:.1f} to "
               f"{figures['ranges'][0.02] * 1e3:.1f} mV")
 
@@ -392,8 +432,12 @@ def run_linearity(corners, runs, params, doc, plots):
 # Plots
 
 def plot_histogram(results, output):
-    figure, axes = plt.subplots(1, len(results), figsize=(7.5, 2.9), dpi=FIGURE_DPI, sharey=True, squeeze=False)
-    for axis, result in zip(axes[0], results):
+    gains = list(dict.fromkeys(result["gain_mode"] for result in results))
+    corners = list(dict.fromkeys(result["corner"] for result in results))
+    figure, axes = plt.subplots(len(gains), len(corners), figsize=(7.5, 2.6 * len(gains) + 0.3), dpi=FIGURE_DPI,
+                                sharey=True, squeeze=False)
+    for result in results:
+        axis = axes[gains.index(result["gain_mode"])][corners.index(result["corner"])]
         sigma = result["expected_v"] * 1e6
         values = result["band_limited"] * 1e6
         edges = np.linspace(-5 * sigma, 5 * sigma, 61)
@@ -402,11 +446,12 @@ def plot_histogram(results, output):
         grid = np.linspace(edges[0], edges[-1], 300)
         axis.plot(grid, np.exp(-0.5 * (grid / sigma) ** 2) / (sigma * math.sqrt(2 * math.pi)), "k-", lw=1.0,
                   label=f".noise, {sigma:.1f} uVrms")
-        axis.set_title(result["corner"], fontsize=9)
+        axis.set_title(label(result), fontsize=9)
         axis.set_xlabel("input-referred (uV)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.legend(fontsize=6.5, loc="upper right")
-    axes[0][0].set_ylabel("density (1/uV)", fontsize=8)
+    for row in axes:
+        row[0].set_ylabel("density (1/uV)", fontsize=8)
     figure.suptitle("Model noise from 1 kHz to 1 MHz against a Gaussian of the .noise rms", fontsize=9)
     figure.text(0.01, 0.01, "make model-noise: model/model_noise_tb.sv, FFT band limit", fontsize=6.5,
                 color="dimgrey")
@@ -430,10 +475,11 @@ def plot_spectrum(results, output):
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=FIGURE_DPI)
     for result in results:
         color = CORNER_COLORS.get(result["corner"], "grey")
+        style = GAIN_STYLES.get(result["gain_mode"], "-")
         centres, means = binned(result["frequency"], result["density"])
-        axis.loglog(centres, np.sqrt(means) * 1e9, color=color, lw=1.3, label=f"{result['corner']}, model run")
+        axis.loglog(centres, np.sqrt(means) * 1e9, style, color=color, lw=1.3, label=f"{label(result)}, model run")
         claimed = np.sqrt(result["white"] + result["flicker"] / centres) * 1e9
-        axis.loglog(centres, claimed, "--", color=color, lw=0.9, label=f"{result['corner']}, white + flicker/f")
+        axis.loglog(centres, claimed, style, color=color, lw=0.6, alpha=0.6, label=f"{label(result)}, claimed")
     for edge in BAND_HZ:
         axis.axvline(edge, color="grey", lw=0.8, ls=":")
     axis.set_xlim(300.0, 1.0e7)
@@ -441,38 +487,41 @@ def plot_spectrum(results, output):
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.set_title("Spectrum of the model's noise runs, referred by the measured gain", fontsize=9.5)
     axis.grid(True, which="both", lw=0.3, alpha=0.6)
-    axis.legend(fontsize=7, ncol=3, loc="upper right")
-    figure.text(0.01, 0.01, "make model-noise: Hann window, 12 bins a decade, dotted band edges", fontsize=6.5,
+    axis.legend(fontsize=6, ncol=3, loc="upper right")
+    figure.text(0.01, 0.01, "make model-noise: Hann window, 12 bins a decade, dotted band edges; thin lines: "
+                "white + flicker/f of the parameter file", fontsize=6.5,
                 color="dimgrey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, output)
 
 
 def plot_linearity(results, output):
+    # against the output's swing, so that every mode shares one axis
     figure, (whole, zoom) = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=FIGURE_DPI)
     for result in results:
         color = CORNER_COLORS.get(result["corner"], "grey")
-        line, marker = CORNER_STYLES.get(result["corner"], ("-", "."))
-        falls = result["falls"] * 1e3
+        _, marker = CORNER_STYLES.get(result["corner"], ("-", "."))
+        swing = result["falls"] * result["small"]
         error = result["deviations"] * 100
         for axis in (whole, zoom):
-            axis.plot(falls, error, ls=line, marker=marker, color=color, lw=1.0, ms=3.5, mfc="none",
-                      label=result["corner"])
+            axis.plot(swing, error, ls=GAIN_STYLES.get(result["gain_mode"], "-"), marker=marker, color=color, lw=1.0,
+                      ms=3.5, mfc="none", label=label(result))
     for tolerance, style in zip(GAIN_TOLERANCES, (":", "--")):
         whole.axhline(-tolerance * 100, color="grey", lw=0.8, ls=style)
         zoom.axhline(-tolerance * 100, color="grey", lw=0.8, ls=style)
         zoom.axhline(tolerance * 100, color="grey", lw=0.8, ls=style)
     zoom.set_ylim(-0.25, 0.05)
-    zoom.set_xlim(0.85 * min(result["ranges"][0.001] for result in results) * 1e3,
-                  1.05 * max(result["ranges"][0.02] for result in results) * 1e3)
+    zoom.set_xlim(0.85 * min(result["ranges"][0.001] * result["small"] for result in results),
+                  1.05 * max(result["ranges"][0.02] * result["small"] for result in results))
     for axis in (whole, zoom):
-        axis.set_xlabel("pixel fall (mV)", fontsize=8)
+        axis.set_xlabel("output swing, fall times small-signal gain (V)", fontsize=8)
         axis.grid(True, lw=0.3, alpha=0.6)
         axis.tick_params(labelsize=7)
     whole.set_ylabel("gain error from the small-signal gain (%)", fontsize=8)
-    whole.legend(fontsize=7, loc="lower left")
+    whole.legend(fontsize=6.5, loc="lower left")
     zoom.set_title("near the output limit", fontsize=8)
-    figure.suptitle("Gain error of the channel model against the pixel fall (grey: 0.1 % dotted, 2 % dashed)", fontsize=9)
+    figure.suptitle("Gain error of the channel model against the output swing (grey: 0.1 % dotted, 2 % dashed)",
+                    fontsize=9)
     figure.text(0.01, 0.01, "make model-linearity: model/model_linearity_tb.sv, one reset, release and fall a read",
                 fontsize=6.5, color="dimgrey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -519,37 +568,45 @@ def noise_section(results, histogram, density, doc):
     lines = [
         NOISE_HEADING,
         "",
-        paragraph(f"`make model-noise` runs `model/model_noise_tb.sv` once at each corner with the model's noise on. The "
-        f"channel is enabled with the clamp open, the reset is released once and the pixel is held constant. The "
+        paragraph(f"`make model-noise` runs `model/model_noise_tb.sv` once at each corner and gain mode with the model's "
+        f"noise on. The channel is enabled with the clamp open, the reset is released once and the pixel is held "
+        f"constant. The "
         f"output is sampled every {first['step_s'] * 1e9:g} ns for {first['record_s'] * 1e3:.2f} ms from 10 us "
         f"after the release. A pixel fall of {first['fall_v'] * 1e3:.0f} mV at the end of the run measures the "
         f"gain, which refers the output to the input. The record is detrended, put under a Hann window and "
-        f"integrated from 1 kHz to 1 MHz, and its rms is compared with the .noise figure of the corner's "
-        f"parameter file. A corner fails when the two differ by more than {NOISE_TOLERANCE * 100:g} %. The model adds its "
-        f"noise at the pixel source, so the line and the loop roll it off towards 1 MHz as they roll off a signal, "
-        f"while .noise refers the output noise back through that roll-off. Referred by the gain at DC, the model "
-        f"{departure([result['ratio'] for result in results])}."),
+        f"integrated from 1 kHz to 1 MHz, and its rms is compared with the mode's .noise figure in the corner's "
+        f"parameter file. A run fails when the two differ by more than {NOISE_TOLERANCE * 100:g} %. The model adds the "
+        f"part of the noise that is the same in every mode at the pixel source, where the line and the loop roll it "
+        f"off towards 1 MHz as they roll off a signal, and the op-amp's own part at its input, where the loop rolls "
+        f"it off. .noise refers the output noise back through the signal's roll-off. Referred by the gain at DC, the "
+        f"model {departure([result['ratio'] for result in results])}."),
         "",
-        "| Corner | Seed | Parameters (SHA-256) | Run time (s) | Gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Gain mode | Seed | Parameters (SHA-256) | Run time (s) | Measured gain | Model (uVrms) "
+        "| .noise (uVrms) | Ratio | Result |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
-        lines.append(f"| {result['corner']} | {result['run']['seed']} | {result['parameters']['sha256']} | "
+        lines.append(f"| {result['corner']} | {result['gain_mode']} | {result['run']['seed']} | "
+                     f"{result['parameters']['sha256']} | "
                      f"{seconds(result['run'])} | {result['gain']:.4f} | {result['rms_v'] * 1e6:.2f} | "
                      f"{result['expected_v'] * 1e6:.2f} | {result['ratio']:.3f} | "
                      f"{'met' if result['passed'] else 'failed'} |")
     lines += [
         "",
-        paragraph("The run's mean density over the claimed spectrum (white_v2_hz + flicker_v2/f) in each decade of "
-                  "the band shows whether the model's generators give the spectrum they claim. The lowest decade "
+        paragraph("The run's mean density over the claimed spectrum in each decade of the band shows whether the "
+                  "model's generators give the spectrum they claim. The claimed spectrum is white_v2_hz + "
+                  "flicker_v2/f with the op-amp's amp_white_v2_hz + amp_flicker_v2/f added by the square of "
+                  "(Cin + Cf + Cp) / Cin of the mode. The lowest decade "
                   f"holds only {first['decades'][0][2]} frequency bins of a run, so its ratio scatters by about "
                   f"{100 * math.sqrt(1.5 / first['decades'][0][2]):.0f} % from one seed to another."),
         "",
-        "| Corner | " + " | ".join(f"{hertz(low)} to {hertz(low * 10)}" for low, _, _ in first["decades"]) + " |",
-        "|---|" + "---|" * len(first["decades"]),
+        "| Corner | Gain mode | " + " | ".join(f"{hertz(low)} to {hertz(low * 10)}" for low, _, _ in first["decades"])
+        + " |",
+        "|---|---|" + "---|" * len(first["decades"]),
     ]
     for result in results:
-        lines.append(f"| {result['corner']} | " + " | ".join(f"{ratio:.2f}" for _, ratio, _ in result["decades"]) + " |")
+        lines.append(f"| {result['corner']} | {result['gain_mode']} | "
+                     + " | ".join(f"{ratio:.2f}" for _, ratio, _ in result["decades"]) + " |")
     sources = sorted({result["parameters"]["source"] for result in results if result["parameters"]["source"]})
     if sources:
         lines += ["", paragraph("The parameter files read at the run were marked: "
@@ -568,20 +625,22 @@ def linearity_section(results, output, doc):
     lines = [
         LINEARITY_HEADING,
         "",
-        paragraph("`make model-linearity` runs `model/model_linearity_tb.sv` at each corner with the model's noise off. "
+        paragraph("`make model-linearity` runs `model/model_linearity_tb.sv` at each corner and gain mode with the "
+        "model's noise off. "
         "Every read is a reset of 5 us with the pixel at its level, a release, and 1 us later a pixel fall over "
         "20 ns, as in the read bench. The falls run from a few mV to a little past the fall that takes the output "
         "from its reset level to out_high_v. The gain is the output step over the fall, from 0.5 us averages "
         "before the fall and at the end of the read. The small-signal gain is that of the smallest fall, and the "
         "ranges end where the gain error crosses its tolerance, interpolated between two reads."),
         "",
-        "| Corner | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) | out_high_v (V) "
-        "| Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Gain mode | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) "
+        "| out_high_v (V) | Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         low = result["falls"][0] * 1e3
-        lines.append(f"| {result['corner']} | {result['parameters']['sha256']} | {seconds(result['run'])} | "
+        lines.append(f"| {result['corner']} | {result['gain_mode']} | {result['parameters']['sha256']} | "
+                     f"{seconds(result['run'])} | "
                      f"{len(result['falls'])} | {result['reset_v']:.4f} | {result['highest_v']:.4f} | "
                      f"{result['out_high_v']:g} | {result['small']:.5f} | "
                      f"{low:g} to {result['ranges'][0.001] * 1e3:.1f} | {low:g} to {result['ranges'][0.02] * 1e3:.1f} |")
@@ -590,11 +649,11 @@ def linearity_section(results, output, doc):
 
 
 def update_record(doc, heading, section):
-    """Replace one section of the record, keeping the other, or start the record."""
+    """Replace one section of the record and its head, keeping the other section, or start the record."""
     path = Path(doc)
-    text = path.read_text() if path.exists() else f"{DOC_TITLE}\n\n{DOC_INTRO}\n"
+    text = path.read_text() if path.exists() else ""
     parts = text.split("\n## ")
-    head, sections = parts[0].rstrip("\n"), ["## " + part.rstrip("\n") for part in parts[1:]]
+    head, sections = f"{DOC_TITLE}\n\n{DOC_INTRO}", ["## " + part.rstrip("\n") for part in parts[1:]]
     replaced = False
     for index, old in enumerate(sections):
         if old.splitlines()[0] == heading:
@@ -617,22 +676,28 @@ def main(argv=None):
     falls.add_argument("params")
     falls.add_argument("output")
     falls.add_argument("--vref", type=float, required=True)
+    falls.add_argument("--gain", type=int, required=True, help="gain mode, 8, 4 or 2")
     for name, about in (("noise", "band rms of the noise runs against .noise"),
                         ("linearity", "gain against pixel fall")):
         command = commands.add_parser(name, help=about)
         command.add_argument("corners", nargs="+")
-        command.add_argument("--runs", required=True, help="folder with a CORNER/samples.txt and run.txt each")
+        command.add_argument("--gains", type=int, nargs="+", required=True, help="gain modes, 8, 4 or 2")
+        command.add_argument("--runs", required=True,
+                             help="folder with a CORNER/gainGAIN/samples.txt and run.txt for each run")
         command.add_argument("--params", required=True, help="folder of the model's CORNER.txt parameter files")
         command.add_argument("--doc", required=True)
         command.add_argument("--plots", required=True)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "falls":
-            values = sweep_falls(read_parameters(arguments.params), arguments.params, arguments.vref)
+            values = sweep_falls(read_parameters(arguments.params), arguments.params, arguments.vref, arguments.gain)
             Path(arguments.output).write_text("".join(f"{fall:.6e}\n" for fall in values))
             return 0
         run = run_noise if arguments.command == "noise" else run_linearity
-        return run(arguments.corners, arguments.runs, arguments.params, arguments.doc, arguments.plots)
+        for gain in arguments.gains:
+            selects(gain)
+        return run(arguments.corners, arguments.gains, arguments.runs, arguments.params, arguments.doc,
+                   arguments.plots)
     except RunError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -23,11 +23,18 @@ xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_in 0 0 vddd vddd clamp sky130_fd_sc_hd__buf_2
 xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 
+* gain mode: g4 for gains 4 and 2, g2 with it for gain 2, static through kit buffers
+.param gmode=8
+vg4 g4_in 0 {gmode < 6 ? vddd : 0}
+vg2 g2_in 0 {gmode < 3 ? vddd : 0}
+xbuf_g4 g4_in 0 0 vddd vddd g4 sky130_fd_sc_hd__buf_2
+xbuf_g2 g2_in 0 0 vddd vddd g2 sky130_fd_sc_hd__buf_2
+
 * The line steps with 1 ns edges and no source resistance, so that the pair switches fully: up 300 mV at
 * 1 us (output to its low rail), then down 600 mV at 1.8 us (output to its high rail).
 vline vin 0 pwl(0 {vpix} 1u {vpix} 1.001u {vpix + 0.3} 1.8u {vpix + 0.3} 1.801u {vpix - 0.3})
 
-xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
+xdut vdda 0 vin vout vref ibias en rst clamp g4 g2 colpreamp
 xsampler vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * At slow the clamp passes about 4 uA into the output and the Miller capacitor, so its pull-back takes 1.7 us

@@ -72,7 +72,7 @@ def write_samples(path, time, rst, vpixel, vout):
     return path
 
 
-def noise_run(folder, gain=6.0, step=100e-9, length=4.2e-3, fall=0.1):
+def noise_run(folder, gain=6.0, step=100e-9, length=4.2e-3, fall=0.1, run="tt/gain8"):
     """A gain of 6, with 10 uV of white noise and a 10 uV sine from 1 kHz to 1 MHz at the input."""
     count = round(length / step)
     time = np.arange(count) * step
@@ -80,16 +80,23 @@ def noise_run(folder, gain=6.0, step=100e-9, length=4.2e-3, fall=0.1):
     pixel = np.where(time < length - 60e-6, 1.1, 1.1 - fall)
     noise = white_noise(1e-16, step, count, seed=5) + sine(time, 20e3, 10e-6)
     vout = 0.451 + gain * (1.1 - pixel + noise)
-    write_samples(folder / "tt" / "samples.txt", time, rst, pixel, vout)
-    (folder / "tt" / "run.txt").write_text("seed 7\nseconds 12.5\n")
+    write_samples(folder / run / "samples.txt", time, rst, pixel, vout)
+    (folder / run / "run.txt").write_text("seed 7\nseconds 12.5\n")
     return math.sqrt(2) * 10.0
 
 
-def write_params(folder, corner="tt", noise_uvrms=14.14, white=1e-16, flicker=0.0):
+# The op-amp's part reaches the pixel by (4 + 0.5 + 0.5) / 4 = 1.25 at gain 8 and (4 + 2 + 0.5) / 4 = 1.625 at
+# gain 2.
+def write_params(folder, corner="tt", noise_uvrms=14.14, white=1e-16, flicker=0.0, amp_white=0.0, amp_flicker=0.0,
+                 noise_gain2_uvrms=14.14, drop=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{corner}.txt"
-    path.write_text(f"# test parameters\ncin_f 4e-12\ncf_f 0.5e-12\nout_high_v 1.5\nwhite_v2_hz {white}\n"
-                    f"flicker_v2 {flicker}\nnoise_uvrms {noise_uvrms}\n")
+    values = {"cin_f": 4e-12, "cf_f": 0.5e-12, "cf_g4_f": 0.5e-12, "cf_g2_f": 1e-12, "cp_f": 0.5e-12, "cp_g4_f": 0.0,
+              "cp_g2_f": 0.0, "out_high_v": 1.5, "white_v2_hz": white, "flicker_v2": flicker,
+              "amp_white_v2_hz": amp_white, "amp_flicker_v2": amp_flicker, "noise_uvrms": noise_uvrms,
+              "noise_gain4_uvrms": 14.14, "noise_gain2_uvrms": noise_gain2_uvrms}
+    path.write_text("# test parameters\n" + "".join(f"{name} {value}\n" for name, value in values.items()
+                                                     if name not in drop))
     return path
 
 
@@ -97,9 +104,10 @@ def run_script(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
 
 
-def noise_command(tmp_path, *corners):
-    return run_script("noise", *(corners or ["tt"]), "--runs", tmp_path / "runs", "--params", tmp_path / "params",
-                      "--doc", tmp_path / "doc" / "model_runs.md", "--plots", tmp_path / "doc" / "plots")
+def noise_command(tmp_path, *corners, gains=(8,)):
+    return run_script("noise", *(corners or ["tt"]), "--gains", *gains, "--runs", tmp_path / "runs", "--params",
+                      tmp_path / "params", "--doc", tmp_path / "doc" / "model_runs.md", "--plots",
+                      tmp_path / "doc" / "plots")
 
 
 def test_noise_run_is_referred_by_its_measured_gain(tmp_path):
@@ -112,7 +120,7 @@ def test_noise_run_is_referred_by_its_measured_gain(tmp_path):
     rms = float(line.split(" uVrms")[0].rsplit(" ", 1)[1])
     assert rms == pytest.approx(expected, rel=0.03)
     record = (tmp_path / "doc" / "model_runs.md").read_text()
-    assert "| tt | 7 |" in record and "| met |" in record
+    assert "| tt | 8 | 7 |" in record and "| met |" in record
     for name in ("model_noise_histogram.png", "model_noise_spectrum.png"):
         assert 0 < (tmp_path / "doc" / "plots" / name).stat().st_size < 100_000
 
@@ -126,6 +134,37 @@ def test_noise_off_by_a_factor_of_two_fails_and_is_recorded(tmp_path, claimed):
     assert "| failed |" in (tmp_path / "doc" / "model_runs.md").read_text()
 
 
+def test_noise_of_a_low_gain_adds_the_op_amp_by_its_noise_gain(tmp_path):
+    # 10 uV at the pixel are 4e-17 V^2/Hz of the source's and 6e-17 of the op-amp's at gain 2, where it reaches
+    # the pixel by 1.625: 2.2722e-17 at its input
+    expected = noise_run(tmp_path / "runs", run="tt/gain2")
+    write_params(tmp_path / "params", white=4e-17, amp_white=6e-17 / 1.625 ** 2, noise_gain2_uvrms=expected)
+    done = noise_command(tmp_path, gains=(2,))
+    assert done.returncode == 0, done.stderr
+    assert "tt, gain 2:" in done.stdout and "pass" in done.stdout
+    record = (tmp_path / "doc" / "model_runs.md").read_text()
+    assert "| tt | 2 | 7 |" in record
+    # the claimed spectrum is the white 1e-16 at the pixel, which the decades clear of the 20 kHz sine give back
+    decades = [line for line in record.splitlines() if line.startswith("| tt | 2 | ") and line.count("|") == 6][0]
+    ratios = [float(ratio) for ratio in decades.strip("|").split("|")[2:5]]
+    assert ratios[0] == pytest.approx(1.0, abs=0.3) and ratios[2] == pytest.approx(1.0, abs=0.05)
+
+
+def test_noise_of_a_low_gain_without_its_figure_fails(tmp_path):
+    noise_run(tmp_path / "runs", run="tt/gain2")
+    write_params(tmp_path / "params", drop=("noise_gain2_uvrms",))
+    done = noise_command(tmp_path, gains=(2,))
+    assert done.returncode != 0 and "lacks noise_gain2_uvrms" in done.stderr
+
+
+@pytest.mark.parametrize("gain", ["3", "eight"])
+def test_noise_of_an_unknown_mode_fails(tmp_path, gain):
+    noise_run(tmp_path / "runs")
+    write_params(tmp_path / "params")
+    done = noise_command(tmp_path, gains=(gain,))
+    assert done.returncode != 0
+
+
 def test_noise_with_a_rising_output_for_a_fall_fails(tmp_path):
     noise_run(tmp_path / "runs", gain=-6.0)
     write_params(tmp_path / "params")
@@ -136,7 +175,7 @@ def test_noise_with_a_rising_output_for_a_fall_fails(tmp_path):
 @pytest.mark.parametrize("case", ["model_samples_garbled.txt", "model_samples_no_release.txt",
                                   "model_samples_two_columns.txt", "missing.txt"])
 def test_noise_bad_samples_fail(tmp_path, case):
-    folder = tmp_path / "runs" / "tt"
+    folder = tmp_path / "runs" / "tt" / "gain8"
     folder.mkdir(parents=True)
     if (CASES / case).exists():
         shutil.copy(CASES / case, folder / "samples.txt")
@@ -181,7 +220,7 @@ def test_record_states_the_departure_of_its_own_runs(tmp_path):
 
 def test_noise_run_without_a_seed_fails(tmp_path):
     noise_run(tmp_path / "runs")
-    (tmp_path / "runs" / "tt" / "run.txt").write_text("seconds 3\n")
+    (tmp_path / "runs" / "tt" / "gain8" / "run.txt").write_text("seconds 3\n")
     write_params(tmp_path / "params")
     done = noise_command(tmp_path)
     assert done.returncode != 0 and "no seed" in done.stderr
@@ -262,30 +301,32 @@ def test_unsettled_read_fails(tmp_path):
         model_runs.read_steps(samples)
 
 
-def linearity_command(tmp_path, *corners):
-    return run_script("linearity", *corners, "--runs", tmp_path / "runs", "--params", tmp_path / "params",
-                      "--doc", tmp_path / "doc" / "model_runs.md", "--plots", tmp_path / "doc" / "plots")
+def linearity_command(tmp_path, *corners, gains=(8,)):
+    return run_script("linearity", *corners, "--gains", *gains, "--runs", tmp_path / "runs", "--params",
+                      tmp_path / "params", "--doc", tmp_path / "doc" / "model_runs.md", "--plots",
+                      tmp_path / "doc" / "plots")
 
 
 def test_linearity_command_records_each_corner(tmp_path):
     for corner, headroom in (("tt", 1.049), ("slow", 0.9)):
         falls = [0.002, 0.05, 0.1] + [headroom / 8 * (0.99 + 0.005 * index) for index in range(8)]
-        sweep_waveform(tmp_path / "runs" / corner / "samples.txt", clipped(falls, headroom=headroom))
-        (tmp_path / "runs" / corner / "run.txt").write_text("seconds 4.0\n")
+        sweep_waveform(tmp_path / "runs" / corner / "gain8" / "samples.txt", clipped(falls, headroom=headroom))
+        (tmp_path / "runs" / corner / "gain8" / "run.txt").write_text("seconds 4.0\n")
         write_params(tmp_path / "params", corner)
     done = linearity_command(tmp_path, "tt", "slow")
     assert done.returncode == 0, done.stderr
-    assert "tt: small-signal gain 8.00000, within 0.1 % from 2.0 to 131.3 mV" in done.stdout
-    assert "slow: small-signal gain 8.00000, within 0.1 % from 2.0 to 112.6 mV" in done.stdout
+    assert "tt, gain 8: small-signal gain 8.00000, within 0.1 % from 2.0 to 131.3 mV" in done.stdout
+    assert "slow, gain 8: small-signal gain 8.00000, within 0.1 % from 2.0 to 112.6 mV" in done.stdout
     record = (tmp_path / "doc" / "model_runs.md").read_text()
     assert "| 11 | 0.4510 | 1.5000 | 1.5 | 8.00000 | 2 to 131.3 |" in record
     assert "| 11 | 0.4510 | 1.3510 | 1.5 | 8.00000 | 2 to 112.6 |" in record
+    assert "| tt | 8 |" in record and "| slow | 8 |" in record
     assert 0 < (tmp_path / "doc" / "plots" / "model_linearity.png").stat().st_size < 100_000
 
 
 @pytest.mark.parametrize("case", ["model_samples_garbled.txt", "model_samples_no_release.txt", "missing.txt"])
 def test_linearity_bad_samples_fail(tmp_path, case):
-    folder = tmp_path / "runs" / "tt"
+    folder = tmp_path / "runs" / "tt" / "gain8"
     folder.mkdir(parents=True)
     if (CASES / case).exists():
         shutil.copy(CASES / case, folder / "samples.txt")
@@ -295,10 +336,11 @@ def test_linearity_bad_samples_fail(tmp_path, case):
     assert done.returncode != 0 and "Error:" in done.stderr
 
 
-def test_falls_reach_past_the_output_limit(tmp_path):
+@pytest.mark.parametrize("gain", [8, 4, 2])
+def test_falls_reach_past_the_output_limit(tmp_path, gain):
     path = write_params(tmp_path)
-    falls = model_runs.sweep_falls(model_runs.read_parameters(path), path, 0.45)
-    limit = (1.5 - 0.45) / 8
+    falls = model_runs.sweep_falls(model_runs.read_parameters(path), path, 0.45, gain)
+    limit = (1.5 - 0.45) / gain
     assert falls[0] == pytest.approx(1e-3)
     assert all(later > earlier for earlier, later in zip(falls, falls[1:]))
     assert falls[-1] > 1.15 * limit
@@ -308,10 +350,30 @@ def test_falls_reach_past_the_output_limit(tmp_path):
 def test_falls_need_the_output_limit():
     with pytest.raises(model_runs.RunError, match="out_high_v"):
         path = CASES / "model_params_short.txt"
-        model_runs.sweep_falls(model_runs.read_parameters(path), path, 0.45)
+        model_runs.sweep_falls(model_runs.read_parameters(path), path, 0.45, 8)
+
+
+def test_falls_of_a_low_gain_need_its_units(tmp_path):
+    path = write_params(tmp_path, drop=("cf_g2_f",))
+    with pytest.raises(model_runs.RunError, match="cf_g2_f"):
+        model_runs.sweep_falls(model_runs.read_parameters(path), path, 0.45, 2)
 
 
 # Record
+
+def test_head_of_the_record_is_written_anew(tmp_path):
+    doc = tmp_path / "model_runs.md"
+    doc.write_text(f"{model_runs.DOC_TITLE}\n\nAn older head.\n\n{model_runs.NOISE_HEADING}\n\nold noise\n")
+    model_runs.update_record(doc, model_runs.LINEARITY_HEADING, model_runs.LINEARITY_HEADING + "\n\nsweep\n")
+    text = doc.read_text()
+    assert "An older head" not in text and model_runs.DOC_INTRO in text and "old noise" in text
+
+
+def test_comment_lines_ahead_of_the_values_mark_the_file(tmp_path):
+    path = tmp_path / "tt.txt"
+    path.write_text("# written by the bench\n# blocks: schematic\ncin_f 4e-12\n# gain curve\n")
+    assert model_runs.read_parameters(path)["source"] == "written by the bench; blocks: schematic"
+
 
 def test_each_section_is_replaced_and_the_other_kept(tmp_path):
     doc = tmp_path / "model_runs.md"
