@@ -158,6 +158,8 @@ module colpreamp_model #(
         return cp_f + (select4 ? cp_g4_f : 0.0) + (select2 ? cp_g2_f : 0.0);
     endfunction
 
+    // The switches are linear here. On transistors a switch with a full-scale read across it saturates, so a
+    // row reset after such a read drains more slowly than Ron Cf says.
     function automatic real reset_siemens();
         if (!rst)
             return 0.0;

@@ -226,7 +226,7 @@ def solve(matrix, vector):
     for column in range(size):
         pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
         if abs(rows[pivot][column]) < 1e-12 * max(abs(value) for row in rows for value in row[:size]):
-            raise BenchError("the noise fit is singular: the spectra do not separate its terms")
+            raise BenchError("a fit is singular: its data do not separate its terms")
         rows[column], rows[pivot] = rows[pivot], rows[column]
         for row in range(column + 1, size):
             share = rows[row][column] / rows[column][column]
@@ -376,7 +376,7 @@ def main(argv=None):
     corner, vdd, vref = environment("SIGNOFF_CORNER"), environment("SIGNOFF_VDD"), environment("SIGNOFF_VREF")
     gmode = gain_mode()
 
-    # block runs in every mode; the op-amp's own figures are taken at gain 8
+    # block runs in every mode; the op-amp's own figures, its slew and the clamp are taken at gain 8
     blocks, sweeps = {}, {}
     for mode in MODES:
         blocks[mode], sweeps[mode] = run_spice(
@@ -396,7 +396,7 @@ def main(argv=None):
     parameters["out_low_v"], parameters["out_high_v"] = output_range(curve, float(vref) + parameters["offset_v"])
     curve = [(level, gain) for level, gain in curve
              if parameters["out_low_v"] - 0.1 <= level <= parameters["out_high_v"] + 0.1]
-    parameters.update(run_spice("model_slew.sp", folder, header, netlist, ["slew_v_per_s", "clamp_tau_s"]))
+    parameters.update(run_spice("model_slew.sp", folder, header, netlist, ["slew_v_per_s", "clamp_tau_s"], gmode=8))
 
     # .noise in every mode, fitted together and scaled so that the fit gives back the .noise integrals over the
     # band, on average over the modes

@@ -577,9 +577,9 @@ def noise_section(results, histogram, density, doc):
         f"integrated from 1 kHz to 1 MHz, and its rms is compared with the mode's .noise figure in the corner's "
         f"parameter file. A run fails when the two differ by more than {NOISE_TOLERANCE * 100:g} %. The model adds the "
         f"part of the noise that is the same in every mode at the pixel source, where the line and the loop roll it "
-        f"off towards 1 MHz as they roll off a signal, and the op-amp's own part at its input, where the loop rolls "
-        f"it off. .noise refers the output noise back through the signal's roll-off. Referred by the gain at DC, the "
-        f"model {departure([result['ratio'] for result in results])}."),
+        f"off towards 1 MHz as they roll off a signal, and the op-amp's own part at its input, where only the loop "
+        f"rolls it off, while .noise refers the output noise back through the signal's roll-off. Referred by the "
+        f"gain at DC, the model {departure([result['ratio'] for result in results])}."),
         "",
         "| Corner | Gain mode | Seed | Parameters (SHA-256) | Run time (s) | Measured gain | Model (uVrms) "
         "| .noise (uVrms) | Ratio | Result |",

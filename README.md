@@ -59,22 +59,31 @@ attempts (`doc/notes.md`), and it is the only item of `signoff/pending`.
 
 `model/colpreamp_model.sv` is a real-number SystemVerilog model of one channel, with the column's 10 kOhm source
 and 2 pF line. It integrates the node equations of the line, the summing node and the output together in 0.5 ns
-steps, with the op-amp as a one-pole integrator that saturates at its slew rate and whose DC gain follows the
-output level, so that the loop loads the line near the input pole as it does on transistors. The bias comes up
-after `en` by the diode node's equation, the clamp pulls the output to `vref`, and seeded white and flicker
-generators add the input-referred noise of `.noise` at the pixel source. It carries no pedestal and no mismatch.
+steps, with the op-amp as an integrator that saturates at its slew rate and whose DC gain follows the output
+level, so that the loop loads the line near the input pole as it does on transistors. The share of the input
+pair's current that passes the nfet mirror lags by the mirror's pole (4.3 to 4.5 MHz), which gives the op-amp the
+pole and zero that set its phase at the loop's crossover. `g4` and `g2` add their feedback units to Cf and their
+select switches to the summing node, and either of them closes the L 3 um reset switch beside the L 8 um one
+while `rst` is high, so the feedback factor, the loop's rate and the noise gain follow the mode, `g2` alone
+included (Cf 1.5 pF). The bias comes up after `en` by the diode node's equation, the clamp pulls the output to
+`vref`, and seeded white and flicker generators add the noise of `.noise`: the part that is the same in every mode
+at the pixel source and the op-amp's own part at its input. It carries no pedestal and no mismatch, and its reset
+switches are linear, so a full-scale read drains faster than on transistors, where the switch saturates.
 
-The model bench (`model/model_bench.py`, bench `model`) runs `.op`, `.ac`, `.noise` and a slew run of the
-blocks at each corner through the sign-off's header and netlist, with the core extracted, and reads the
-capacitances of the feedback network and the summing node, the op-amp's gain against the output level, its
-gain-bandwidth and slew rate, the reset switch, the bias node and the clamp from transfer functions and node
-voltages. It writes them to a parameter file, runs the model's read in Icarus with its noise off, runs the
-transistor read itself and prints `settle_error_pct`: 6.2, 4.3 and 7.9 % at tt, slow and fast in the sign-off
-of the clean CI run, model against the extracted leaves, within the 10 % row. With the 3 pF Miller capacitor
-of the 64 um core it was under 3 % at every corner. The rise follows the summing node's capacitance that the
-bench reads with the op-amp's output held, 0.37 pF at tt against about 0.1 pF from the gain from `vref` (see
-`doc/notes.md`). `make model-params` copies its parameter files into `model/params`, where the logic bench and
-the long runs read them.
+The model bench (`model/model_bench.py`, bench `model`) runs `.op`, `.ac` and `.noise` of the blocks in gains 8,
+4 and 2 and a slew run at gain 8, at each corner through the sign-off's header and netlist. It reads the
+capacitances of the feedback network and the summing node in each mode, the op-amp's gain against the output level
+and its open-loop response (fitted with the mirror's pole and zero), the slew rate, both reset switches, the bias
+node and the clamp from transfer functions and node voltages. The three modes' input-referred spectra are fitted
+together, the op-amp's part scaled by (Cin + Cf + Cp) / Cin. The bench writes the parameter file, runs the model's
+read in Icarus with its noise off and the transistor read itself, both in the mode of the run (gain 8, or
+SIGNOFF_GMODE), and prints `settle_error_pct`. Rows `model_settle` and `mode_model_settle` hold it to 10 % in
+every mode. On the schematics it is 2.5, 2.4 and 3.3 % at tt, slow and fast at gain 8, and 0.8 to 2.1 % at
+gains 4 and 2. The summing node's capacitance depends on frequency, since the tail bootstraps the input pair's
+gate capacitance at low frequency: 0.09 pF at 10 kHz, where the gain from `vref` is measured, and 0.32 pF at
+1 MHz near the loop's crossover, where the bench reads it (schematic, tt). `make model-params` copies the
+parameter files into `model/params`, where the logic bench and the long runs read them, and marks each with the
+view it came from (`MODEL_VIEW=schematic` while the drawn core is older than its schematic).
 
 ## Logic bench
 
@@ -139,9 +148,10 @@ prints the resistance from each bottom supply pin to the devices that it feeds, 
 first. `make noise-shares` prints the
 noise of the device groups on the schematic, and `make crossings` runs the channel's benches at the crossings
 of the specification's ranges. `make model-noise` and `make model-linearity` run the channel's real-number
-model in Icarus at tt, slow and fast: a noise record of 4 ms compared with the .noise figure of each corner's
-parameter file, and a sweep of pixel falls up to and past the output's limit. They read `model/params` at run
-time, take about five minutes and 50 s a corner, run two corners at once with `make -j2`, and write their
+model in Icarus at tt, slow and fast in gains 8 and 2: a noise record of 4 ms compared with the mode's .noise
+figure in each corner's parameter file, and a sweep of pixel falls up to and past the output's limit. They read
+`model/params` at run time, take about five and a half minutes and 50 s a run, run two at once with `make -j2`,
+and write their
 figures to `doc/model_runs.md` with plots in `doc/plots`. `make model-noise` fails when the model's noise
 differs from .noise by more than 15 %.
 

@@ -1,51 +1,51 @@
 # Long runs of the channel model
 
 These runs exercise the real-number model of the channel (`model/colpreamp_model.sv`) in Icarus at the corners
-tt, slow and fast, over far longer times than a transistor bench can cover. Every figure below comes from the
-model, with its parameters read from `model/params` at the time of the run, except the .noise figures, which the
-parameter files carry over from the transistors. The SHA-256 prefix of each parameter file identifies the set that
-was used. Both targets were run with `make -j2`, which runs two corners at once, and the raw samples stay in
-`build/model`.
-
-The sets d105b319 (tt), 2af9ecd0 (slow) and 3ecca991 (fast) were written by `make model-params`, which runs the
-model bench with `signoff sim signoff/preamp.toml model --corner tt,slow,fast`. Its block runs and its .noise run
-are on transistors, with the core, the bias mirror and the clamp drawn and extracted (capacitance only). The core
-is the 32 um redraw with the stacked 7.7 pF Miller capacitor, which gives the op-amp a gain-bandwidth of 21.2, 21.5
-and 21.1 MHz and a slew rate of 16.2, 14.6 and 15.9 V/us at tt, slow and fast. In the same run the transistors'
-read gives a step of 0.799, 0.799 and 0.798 V and the model's read 0.792, 0.794 and 0.789 V, so the model's gain
-lies 0.6 to 1.1 % under the transistors'. The model's settling time differs from the transistors' by 6.2, 4.3 and
-7.9 %, within the limit of 10 % (see the design notes on the model's summing-node capacitance).
+tt, slow and fast, in gain 8 and a lower gain, over far longer times than a transistor bench can cover. Every
+figure below comes from the model, not from transistors, with its parameters read from `model/params` at the time
+of the run. The SHA-256 prefix of each parameter file identifies the set that was used. Both targets were run
+with `make -j2`, which runs two corners at once, and the raw samples stay in `build/model`.
 
 ## Noise in the amplify phase
 
-`make model-noise` runs `model/model_noise_tb.sv` once at each corner with the model's noise on. The channel is
-enabled with the clamp open, the reset is released once and the pixel is held constant. The output is sampled every
-10 ns for 3.99 ms from 10 us after the release. A pixel fall of 100 mV at the end of the run measures the gain,
-which refers the output to the input. The record is detrended, put under a Hann window and integrated from 1 kHz to
-1 MHz, and its rms is compared with the .noise figure of the corner's parameter file. A corner fails when the two
-differ by more than 15 %. The model adds its noise at the pixel source, so the line and the loop roll it off
-towards 1 MHz as they roll off a signal, while .noise refers the output noise back through that roll-off. Referred
-by the gain at DC, the model therefore reads below .noise, here by 5.8 to 8.8 %.
+`make model-noise` runs `model/model_noise_tb.sv` once at each corner and gain mode with the model's noise on. The
+channel is enabled with the clamp open, the reset is released once and the pixel is held constant. The output is
+sampled every 10 ns for 3.99 ms from 10 us after the release. A pixel fall of 100 mV at the end of the run measures
+the gain, which refers the output to the input. The record is detrended, put under a Hann window and integrated
+from 1 kHz to 1 MHz, and its rms is compared with the mode's .noise figure in the corner's parameter file. A run
+fails when the two differ by more than 15 %. The model adds the part of the noise that is the same in every mode at
+the pixel source, where the line and the loop roll it off towards 1 MHz as they roll off a signal, and the op-amp's
+own part at its input, where only the loop rolls it off, while .noise refers the output noise back through the
+signal's roll-off. Referred by the gain at DC, the model should therefore read below .noise, but here it reads from
+5.0 % below to 1.1 % above it.
 
-| Corner | Seed | Parameters (SHA-256) | Run time (s) | Gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11 | d105b319 | 269 | 7.9245 | 15.62 | 17.06 | 0.916 | met |
-| slow | 12 | 2af9ecd0 | 270 | 7.9417 | 13.67 | 15.00 | 0.912 | met |
-| fast | 13 | 3ecca991 | 266 | 7.8916 | 18.57 | 19.72 | 0.942 | met |
+| Corner | Gain mode | Seed | Parameters (SHA-256) | Run time (s) | Measured gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 11 | 7dd1797d | 334 | 7.9713 | 16.08 | 16.93 | 0.950 | met |
+| slow | 8 | 12 | ded010bc | 344 | 7.9746 | 14.42 | 14.91 | 0.967 | met |
+| fast | 8 | 13 | 5445da3a | 300 | 7.9628 | 18.81 | 19.55 | 0.962 | met |
+| tt | 2 | 11 | 7dd1797d | 306 | 1.9976 | 18.52 | 18.71 | 0.990 | met |
+| slow | 2 | 12 | ded010bc | 314 | 1.9983 | 16.56 | 16.38 | 1.011 | met |
+| fast | 2 | 13 | 5445da3a | 310 | 1.9965 | 21.69 | 21.72 | 0.999 | met |
 
-The run's mean density over the claimed spectrum (white_v2_hz + flicker_v2/f) in each decade of the band shows
-whether the model's generators give the spectrum they claim. The lowest decade holds only 36 frequency bins of a
-run, so its ratio scatters by about 20 % from one seed to another.
+The run's mean density over the claimed spectrum in each decade of the band shows whether the model's generators
+give the spectrum they claim. The claimed spectrum is white_v2_hz + flicker_v2/f with the op-amp's amp_white_v2_hz
++ amp_flicker_v2/f added by the square of (Cin + Cf + Cp) / Cin of the mode. The lowest decade holds only 36
+frequency bins of a run, so its ratio scatters by about 20 % from one seed to another.
 
-| Corner | 1 kHz to 10 kHz | 10 kHz to 100 kHz | 100 kHz to 1 MHz |
-|---|---|---|---|
-| tt | 0.96 | 0.92 | 0.82 |
-| slow | 0.64 | 0.94 | 0.82 |
-| fast | 1.01 | 0.98 | 0.87 |
+| Corner | Gain mode | 1 kHz to 10 kHz | 10 kHz to 100 kHz | 100 kHz to 1 MHz |
+|---|---|---|---|---|
+| tt | 8 | 1.01 | 1.11 | 0.87 |
+| slow | 8 | 1.49 | 1.05 | 0.90 |
+| fast | 8 | 0.76 | 1.07 | 0.92 |
+| tt | 2 | 1.07 | 1.11 | 0.94 |
+| slow | 2 | 1.51 | 1.04 | 0.98 |
+| fast | 2 | 0.79 | 1.07 | 0.99 |
 
 The parameter files read at the run were marked: "Channel model parameters at fast, written by model/model_bench.py
-from block runs"; "Channel model parameters at slow, written by model/model_bench.py from block runs"; "Channel
-model parameters at tt, written by model/model_bench.py from block runs".
+from block runs of gains 8, 4 and 2; blocks: schematic"; "Channel model parameters at slow, written by
+model/model_bench.py from block runs of gains 8, 4 and 2; blocks: schematic"; "Channel model parameters at tt,
+written by model/model_bench.py from block runs of gains 8, 4 and 2; blocks: schematic".
 
 ![Histogram of the model's noise](plots/model_noise_histogram.png)
 
@@ -53,17 +53,20 @@ model parameters at tt, written by model/model_bench.py from block runs".
 
 ## Gain linearity
 
-`make model-linearity` runs `model/model_linearity_tb.sv` at each corner with the model's noise off. Every read is
-a reset of 5 us with the pixel at its level, a release, and 1 us later a pixel fall over 20 ns, as in the read
-bench. The falls run from a few mV to a little past the fall that takes the output from its reset level to
+`make model-linearity` runs `model/model_linearity_tb.sv` at each corner and gain mode with the model's noise off.
+Every read is a reset of 5 us with the pixel at its level, a release, and 1 us later a pixel fall over 20 ns, as in
+the read bench. The falls run from a few mV to a little past the fall that takes the output from its reset level to
 out_high_v. The gain is the output step over the fall, from 0.5 us averages before the fall and at the end of the
 read. The small-signal gain is that of the smallest fall, and the ranges end where the gain error crosses its
 tolerance, interpolated between two reads.
 
-| Corner | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) | out_high_v (V) | Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | d105b319 | 46 | 60 | 0.4475 | 1.6665 | 1.66647 | 7.91377 | 1 to 18.9 | 1 to 153.9 |
-| slow | 2af9ecd0 | 53 | 60 | 0.4485 | 1.4945 | 1.4945 | 7.93917 | 1 to 112.6 | 1 to 132.5 |
-| fast | 3ecca991 | 44 | 60 | 0.4455 | 1.8379 | 1.83793 | 7.86805 | 1 to 8.1 | 1 to 175.4 |
+| Corner | Gain mode | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) | out_high_v (V) | Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 7dd1797d | 45 | 60 | 0.4475 | 1.6665 | 1.66647 | 7.96081 | 1 to 18.9 | 1 to 153.0 |
+| slow | 8 | ded010bc | 44 | 60 | 0.4485 | 1.4944 | 1.49443 | 7.97201 | 1 to 112.1 | 1 to 132.0 |
+| fast | 8 | 5445da3a | 48 | 60 | 0.4455 | 1.8385 | 1.83846 | 7.93904 | 1 to 8.0 | 1 to 173.7 |
+| tt | 2 | 7dd1797d | 49 | 60 | 0.4475 | 1.6665 | 1.66647 | 1.99681 | 1 to 558.3 | 1 to 622.9 |
+| slow | 2 | ded010bc | 50 | 60 | 0.4485 | 1.4944 | 1.49443 | 1.99776 | 1 to 478.3 | 1 to 534.2 |
+| fast | 2 | 5445da3a | 48 | 60 | 0.4455 | 1.8385 | 1.83846 | 1.99504 | 1 to 192.6 | 1 to 710.2 |
 
 ![Gain error of the model](plots/model_linearity.png)
