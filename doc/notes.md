@@ -504,3 +504,27 @@ checks that `g2` is never high without `g4` over the whole run.
 The stock flow's hold repair now pads `gsel` as well as `row_rst`, with 12 buf_2 against 5 before, and the hold
 slack at fast fell from 0.135 to 0.081 ns, still positive (`signoff sim signoff/preamp.toml flow`). No delay
 cell is used, so the sleep current stays under a nanoampere (0.296 nA at slow with the schematic's leaves).
+
+## Model settling once it carried the mode
+
+With Cf, the summing node and the reset switches following the mode, the model settled 5 to 9.6 % later than
+the transistors on the schematic, gains 8 and 4 at fast close to the 10 % row. The one-pole op-amp lacked the
+mirror's pole and zero at 4.3 to 4.5 MHz, so the model's loop was more damped than the transistors'. The model
+bench now fits the mirror's share and time constant to the op-amp's open-loop response (about 1 % fit error),
+and the model's settling is within 0.8 to 3.3 % of the transistors' in every mode on the schematic.
+
+## The summing node's capacitance, traced
+
+The model bench read the summing node as 0.37 pF at tt while the gain from `vref` gave about 0.1 pF. Both are
+right at their own frequency. The input pair has about 0.6 pF of gate capacitance (Cgs 0.37 pF and Cgb
+0.24 pF, its well on the tail), and below the tail node's pole, near 300 kHz, the tail follows `inn` (0.94 at
+10 kHz), so little of it counts. On the schematic at tt with the output held, Cp reads 0.09 pF up to 100 kHz,
+0.14 pF at 316 kHz, 0.32 pF at 1 MHz and 0.44 pF at 3 MHz. The model takes the 1 MHz figure, with which its
+closed-loop response matches the transistors' within 0.5 % up to 3 MHz (fast, gain 8), against 1.5 % with the
+10 kHz figure and 2.4 % with the 3 MHz one. The model's larger settling error had come from the missing mirror
+pole above, not from Cp.
+
+## Model deck at fast with the gain selects
+
+The model's block deck stopped at fast on a false operating point, the output 20.6 mV from the summing node, for
+the same junction leakage across its 10 GOhm tie as the AC benches. It has the same 1 TH inductor beside the tie.
