@@ -671,7 +671,12 @@ module logic_tb;
         // gsel moved in the middle of a read waits for the next row reset
         @(negedge clk) #20ns read("read with gsel moved to gain 2", 1'b1, 2'b11);
         @(negedge clk) #20ns mode_row_reset("gain 2 in the row reset after the read", 2'b11, 2'b11, 2);
-        @(negedge clk) #20ns mode_row_reset("gain 8 again", 2'b00, 2'b00, 2);
+
+        // reads at the low gains, the model's Cf following the selects
+        read("read at gain 2");
+        @(negedge clk) #20ns mode_row_reset("gain 4 for a read", 2'b01, 2'b01, 1);
+        read("read at gain 4");
+        @(negedge clk) #20ns mode_row_reset("gain 8 again", 2'b00, 2'b00, 1);
         read("read at gain 8 after the modes");
 
         check($sformatf("g2 high without g4 %0d times", lone_g2), lone_g2 == 0);
