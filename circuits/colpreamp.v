@@ -10,6 +10,8 @@ module colpreamp (
     input  wire ibias,  // met3, bottom edge
     input  wire en,     // met2 rail across the width
     input  wire rst,    // met2 rail across the width
-    input  wire clamp   // met2 rail across the width
+    input  wire clamp,  // met2 rail across the width
+    input  wire g4,     // met2 rail across the width, gain 4 (gain 2 with g2)
+    input  wire g2      // met2 rail across the width, gain 2 together with g4
 );
 endmodule

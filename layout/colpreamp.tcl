@@ -59,13 +59,13 @@ proc place {cell instance x y {orientation ""}} {
     select clear
 }
 
-read_cell preamp_core {vdda vss vin vref inn amp out vbp sleep rst}
+read_cell preamp_core {vdda vss vin vref inn amp out vbp sleep rst g4 g2}
 read_cell preamp_bias {vdda vss ibias en vbp sleep}
 read_cell preamp_clamp {out vref clamp vss}
 foreach {cell name} {preamp_bias vbp preamp_bias sleep preamp_clamp out} {need_layer $cell $name metal3}
 foreach {cell name} {preamp_bias en preamp_bias ibias preamp_bias vdda preamp_bias vss
                      preamp_clamp vref preamp_clamp clamp preamp_clamp vss} {need_layer $cell $name metal3}
-foreach name {vdda vss vin vref amp out rst sleep} {need_layer preamp_core $name metal3}
+foreach name {vdda vss vin vref amp out rst sleep g4 g2} {need_layer preamp_core $name metal3}
 need_layer preamp_core vbp metal2
 
 # ---------------------------------------------------------------------------
@@ -88,6 +88,8 @@ set rail(rst)     {4.4 5.4}
 set rail(shield2) {6.0 6.6}
 set rail(clamp)   {7.2 8.2}
 set rail(en)      {8.8 9.8}
+set rail(g4)      {10.4 11.4}
+set rail(g2)      {12.0 13.0}
 
 # metal5 straps across the width, joined by abutment
 set strap(vss)  {0.6 3.8}
@@ -95,6 +97,8 @@ set strap(vdda) {5.4 9.8}
 
 # The core's own lanes reach its op-amp edge here, and the leaves keep clear of them.
 set core_lane_rst   [pin_x preamp_core rst 0]
+set core_lane_g4    [pin_span preamp_core g4 0]
+set core_lane_g2    [pin_span preamp_core g2 0]
 set core_lane_sleep [pin_x preamp_core sleep 0]
 set core_lane_vbp   [pin_x preamp_core vbp 0]
 set core_lane_vref  [pin_span preamp_core vref 0]
@@ -104,7 +108,7 @@ set core_vdda [pin_span preamp_core vdda 0]
 set core_vss  [pin_span preamp_core vss 0]
 
 # the clamp on the left, under the core's supply lanes, and the bias mirror beside it, left of the vref lane
-set leaf_y 11.0
+set leaf_y 14.2
 set clamp_x 0.9
 set bias_x [expr {$clamp_x + [width_of preamp_clamp] + 0.8}]
 if {$bias_x + [width_of preamp_bias] + 0.8 > [lindex $core_lane_vref 0]} {
@@ -128,7 +132,7 @@ proc leaf_top_of {cell} {global leaf_y; return [expr {$leaf_y + [height_of $cell
 
 # ---------------------------------------------------------------------------
 # control rails; each leaf pin and core lane drops straight down to its rail on metal3
-foreach net {vref shield rst shield2 clamp en} {
+foreach net {vref shield rst shield2 clamp en g4 g2} {
     rect m2 0 [lindex $rail($net) 0] $width [lindex $rail($net) 1]
 }
 proc drop {x1 x2 top net} {
@@ -142,6 +146,8 @@ drop {*}[pin_span preamp_clamp clamp $clamp_x] $leaf_y clamp
 drop {*}[pin_span preamp_clamp vref $clamp_x] $leaf_y vref
 drop {*}$core_lane_vref $core_y vref
 drop [expr {$core_lane_rst - 0.2}] [expr {$core_lane_rst + 0.2}] $core_y rst
+drop {*}$core_lane_g4 $core_y g4
+drop {*}$core_lane_g2 $core_y g2
 
 # ---------------------------------------------------------------------------
 # supplies: metal5 straps, the leaves' pins down to them, and metal4 feeds from the core's supply pins down to
@@ -263,6 +269,8 @@ pin ibias m3 $x1 0 $x2 $leaf_y 6 input analog
 pin en m2 0 [lindex $rail(en) 0] $width [lindex $rail(en) 1] 7 input signal
 pin rst m2 0 [lindex $rail(rst) 0] $width [lindex $rail(rst) 1] 8 input signal
 pin clamp m2 0 [lindex $rail(clamp) 0] $width [lindex $rail(clamp) 1] 9 input signal
+pin g4 m2 0 [lindex $rail(g4) 0] $width [lindex $rail(g4) 1] 10 input signal
+pin g2 m2 0 [lindex $rail(g2) 0] $width [lindex $rail(g2) 1] 11 input signal
 
 # the abstract's outline is the pitch by the full height
 property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
@@ -283,7 +291,7 @@ load colpreamp_array$columns
 snap internal
 set index 1
 foreach {net layer band} [list vdda m5 $strap(vdda) vss m5 $strap(vss) vref m2 $rail(vref) \
-        en m2 $rail(en) rst m2 $rail(rst) clamp m2 $rail(clamp)] {
+        en m2 $rail(en) rst m2 $rail(rst) clamp m2 $rail(clamp) g4 m2 $rail(g4) g2 m2 $rail(g2)] {
     rect $layer 0 [lindex $band 0] 1.0 [lindex $band 1]
     label $net c $layer
     port make $index

@@ -8,6 +8,10 @@ set mirror_w 96;   set mirror_l 16;  set mirror_units 12
 set gain_w 40;     set gain_l 1;     set gain_nf 4
 set sleep_w 1;     set sleep_l 0.15
 set reset_w 0.42;  set reset_l 8
+set fast_w 0.42;   set fast_l 3
+set select4_w 1;   set select2_w 2;  set switch_l 0.15
+set tie_n_w 0.42;  set tie_p_w 0.84
+set logic_n_w 0.42; set logic_p_w 0.84; set logic_l 0.15
 set unit_w 12.2;   set unit_l 20
 set miller_w 24.0; set miller_top_w 23.8; set miller_l 80
 set null_w 1.41;   set null_l 3.1
@@ -79,131 +83,380 @@ snap internal
 drc off
 
 # ---------------------------------------------------------------------------
-# Floorplan, bottom up: the MIM array (vin edge), the reset switch, the input pair, the nfets, the Miller
-# capacitor and the pfets, with vdda, vss and every control on the op-amp's edge (the top here).
+# Floorplan, bottom up: the MIM array (vin edge), the switch band (reset and gain switches, gain logic), the
+# input pair, the nfets, the Miller capacitor and the pfets, with vdda, vss and every control on the op-amp's
+# edge (the top here).
 #
 # Vertical lanes, x from the left edge. They run on metal3 over the devices and on metal2 under the Miller
-# capacitor, whose plates take metal3 to metal5 across nearly the whole width.
-set lane_rst   {0.3 0.7};   # rst, top edge to the reset switch, over the op-amp and never over the array
+# capacitor, whose plates take metal3 to metal5 across nearly the whole width. No control lane reaches below
+# the switch band.
+set lane_rst   {0.3 0.7};   # rst, top edge to the reset switch and the gain logic, over the op-amp
+set lane_logic {1.1 1.5};   # vdda, top edge to the gain logic and the tie pfets' well
 set lane_d1    {1.9 2.5};   # d1, pair to the mirror
 set trunk_inn  {3.2 4.2};   # inn, metal4, array to the pair's gate and the reset switch
 set plane_vss  {4.6 23.4};  # vss, the nfets to the top edge
+set lane_ring  {11.2 12.2}; # vss, the nfets' ring down over the pair to the switch band's taps
 set lane_amp   {23.9 24.9}; # amp, second stage to the Miller capacitor and the top edge
 set lane_vref  {25.3 25.8}; # vref, top edge to the pair's gate
 set lane_x1    {26.2 26.8}; # x1, pair to the mirror, the second stage, the nulling resistor and the sleep switch
 set lane_tail  {27.2 28.0}; # tail, tail pfet to the pair's sources and well
-set lane_out   {29.75 30.25}; # out, top edge to Cf and the reset switch, beside the array
-set lane_sleep {28.4 28.8}; # sleep, top edge to the sleep switch, a micrometre from out
+set lane_sleep {28.4 28.8}; # sleep, top edge to the sleep switch
+set lane_out   {29.4 29.9}; # out, top edge to the switch band
+set lane_g4    {30.3 30.7}; # g4, top edge to the switch band's g4 track, beside out
+set lane_g2    {31.1 31.5}; # g2, the same beside g4
 set lane_vdda  {1.1 2.4};   # vdda, metal3 pin over the pfets' metal2 supply strap
 
+# Beside the array. vin's link passes the mode units' rows on the left, under inn's link, and n4, n2 and out
+# rise past the upper Cin rows on the right, clear of every control lane. n4 keeps to the inner side, next to
+# vin's contacts, and n2 runs over out, since n4 alone of the three is on inn in gain 4.
+set link_vin   {0.3 0.78};   # vin, metal3, lower Cin rows to the upper ones
+set link_inn   {0.33 0.83};  # inn, metal4 over vin's link, Cf to the upper Cin rows
+set link_guard {1.25 1.55};  # vin, metal4, between inn's link and the gain-2 unit beside it
+set lane_n4    {30.35 30.65}; # n4, metal4, the gain-4 unit's row to the switch band
+set lane_n2    {31.2 31.5};   # n2, metal4 over out, the gain-2 units' row to the switch band
+set lane_feed  {31.15 31.65}; # out, metal3, the lower middle row to the switch band
+
 # ---------------------------------------------------------------------------
-# feedback capacitors: two columns of equal units, Cf alone in the middle row, so that the eight Cin units
-# share its centroid
-set array_x 1.2
+# Feedback capacitors: six rows of two equal units. Cf and the three mode units fill the two middle rows,
+# Cf and the gain-4 unit on one diagonal and the two gain-2 units on the other, so that Cf + Cf4 and all four
+# share the centroid of the eight Cin units and a linear gradient leaves the gain of 4 and of 2 as exact as
+# that of 8, whose single Cf sits half a unit off it. The middle rows' bottom plates are all on out, so each
+# row pair keeps one metal3 plate.
+set array_x 1.95
 set array_y 1.0
 set cell_w [expr {$unit_w + 1.86}]
 set cell_h [expr {$unit_l + 0.4}]
 set row_pitch [expr {$cell_h + 1.5}]
-set array_rows 5
-set cf_row 2
-set units {}
-for {set row 0} {$row < $array_rows} {incr row} {
+set array_rows {{xcin1 xcin2} {xcin3 xcin4} {xcf xcf2a} {xcf2b xcf4} {xcin5 xcin6} {xcin7 xcin8}}
+set row 0
+foreach names $array_rows {
     set y [expr {$array_y + $row * $row_pitch}]
-    if {$row == $cf_row} {
-        lappend units [list xcf $row [expr {$width / 2.0 - 0.2 - $unit_w / 2.0}] $y]
-    } else {
-        foreach col {0 1} {
-            lappend units [list xcin_${row}_$col $row [expr {$array_x + $col * $cell_w}] $y]
-        }
+    foreach name $names column {0 1} {
+        set x [expr {$array_x + $column * $cell_w}]
+        device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $unit_w l $unit_l
+        # capm sits 0.2 um inside the cell on the left, bottom and top; the bottom plate's contact is on the right
+        set plate($name) [list [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2 + $unit_w}] [expr {$y + 0.2 + $unit_l}]]
+        set cell($name) [list $x $y [expr {$x + $cell_w}] [expr {$y + $cell_h}]]
     }
-}
-foreach unit $units {
-    lassign $unit name row x y
-    device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $unit_w l $unit_l
-    # capm sits 0.2 um inside the cell on the left, bottom and top; the bottom plate's contact is on the right
-    set plate($name) [list [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2 + $unit_w}] [expr {$y + 0.2 + $unit_l}]]
-    set cell($name) [list $x $y [expr {$x + $cell_w}] [expr {$y + $cell_h}]]
+    incr row
 }
 proc plate_mid {name} {global plate; lassign $plate($name) x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}]}
-set array_right [lindex $cell(xcin_0_1) 2]
-set array_top [lindex $cell(xcin_4_0) 3]
+proc row_y {row} {global array_y row_pitch; return [expr {$array_y + $row * $row_pitch}]}
+proc row_top {row} {global cell_h; return [expr {[row_y $row] + $cell_h}]}
+proc gap_mid {row} {return [expr {[row_top $row] + 0.75}]}
+set array_right [lindex $cell(xcin2) 2]
+set array_top [row_top 5]
 
-# Cin bottom plates: the two units of a row abut on metal3, and the gaps between rows are filled, except
-# round Cf, where the left side joins the two halves
-foreach {low high} {0 1 3 4} {
-    rect m3 $array_x [lindex $cell(xcin_${low}_0) 3] $array_right [lindex $cell(xcin_${high}_0) 1]
+# bottom plates: vin on rows 0-1 and 4-5, out on rows 2-3, each row pair joined across its gap
+foreach low {0 2 4} {
+    rect m3 $array_x [row_top $low] $array_right [row_y [expr {$low + 1}]]
 }
-set vin_join_x2 [expr {[lindex $plate(xcf) 0] - 1.4}]
-rect m3 $array_x [lindex $cell(xcin_1_0) 3] $vin_join_x2 [lindex $cell(xcin_3_0) 1]
+rect m3 [lindex $link_vin 0] [row_y 1] $array_x [row_top 1]
+rect m3 [lindex $link_vin 0] [row_y 4] $array_x [row_top 4]
+rect m3 {*}[lrange $link_vin 0 0] [row_y 1] [lindex $link_vin 1] [row_top 4]
 
 # vin pin from the bottom left unit
-set vin_x [plate_mid xcin_0_0]
+set vin_x [plate_mid xcin1]
 pin vin m3 $vin_x-1 0 $vin_x+1 $array_y+0.5 3
 
-# top plates joined on inn: columns between the rows of two, and bars either side of Cf
+# top plates on inn: a column through each gap of the Cin row pairs and a bar across it, Cf down into the
+# lower pair, and Cf to the upper pair by the left link
 set top_inset 0.195
-foreach {low high} {0 1 3 4} {
-    foreach col {0 1} {
-        set x [plate_mid xcin_${low}_$col]
-        rect m4 $x-0.5 [lindex $plate(xcin_${low}_$col) 3]-$top_inset $x+0.5 [lindex $plate(xcin_${high}_$col) 1]+$top_inset
-    }
+proc plate_column {x low high} {
+    global plate top_inset
+    rect m4 $x-0.5 [lindex $plate($low) 3]-$top_inset $x+0.5 [lindex $plate($high) 1]+$top_inset
 }
-set cf_x [plate_mid xcf]
-foreach {low high} {xcin_1_0 xcf xcf xcin_3_0} {
-    set y1 [lindex $plate($low) 3]
-    set y2 [lindex $plate($high) 1]
-    set bar_y [expr {($y1 + $y2) / 2.0}]
-    rect m4 [plate_mid xcin_1_0]-0.5 $bar_y-0.3 [plate_mid xcin_1_1]+0.5 $bar_y+0.3
-    if {$low eq "xcf"} {
-        rect m4 $cf_x-0.5 $y1-$top_inset $cf_x+0.5 $bar_y
-        foreach name {xcin_3_0 xcin_3_1} {
-            rect m4 [plate_mid $name]-0.5 $bar_y [plate_mid $name]+0.5 $y2+$top_inset
-        }
-    } else {
-        foreach name {xcin_1_0 xcin_1_1} {
-            rect m4 [plate_mid $name]-0.5 $y1-$top_inset [plate_mid $name]+0.5 $bar_y
-        }
-        rect m4 $cf_x-0.5 $bar_y $cf_x+0.5 $y2+$top_inset
-    }
+foreach {low high} {xcin1 xcin3 xcin2 xcin4 xcin5 xcin7 xcin6 xcin8 xcin3 xcf} {
+    plate_column [plate_mid $low] $low $high
 }
+foreach row {0 4} {low high} {xcin1 xcin2 xcin5 xcin6} {
+    rect m4 [plate_mid $low]-0.5 [gap_mid $row]-0.3 [plate_mid $high]+0.5 [gap_mid $row]+0.3
+}
+set link_low [expr {[lindex $plate(xcf) 3] - 2.0}]
+set link_high [expr {[lindex $plate(xcin5) 1] + 2.0}]
+rect m4 {*}[lrange $link_inn 0 0] $link_low-0.3 [lindex $plate(xcf) 0]+1.0 $link_low+0.3
+rect m4 {*}[lrange $link_inn 0 0] $link_low-0.3 [lindex $link_inn 1] $link_high+0.3
+rect m4 {*}[lrange $link_inn 0 0] $link_high-0.3 [lindex $plate(xcin5) 0]+1.0 $link_high+0.3
+
+# the guard beside the gain-2 unit, tied to vin's bridge in the upper pair under inn's stub
+set guard_top [expr {[row_y 4] + 1.5}]
+rect m4 [lindex $link_guard 0] [row_y 3]-0.5 [lindex $link_guard 1] $guard_top
+via3 [mid $link_guard] $guard_top-0.4
 
 # inn labelled on Cf's plate
-pin inn m4 $cf_x-0.3 [lindex $plate(xcf) 1]+2.0 $cf_x+0.3 [lindex $plate(xcf) 1]+3.0 5
+set cf_x [plate_mid xcf]
+pin inn m4 $cf_x-0.3 [lindex $plate(xcf) 1]+5.0 $cf_x+0.3 [lindex $plate(xcf) 1]+6.0 5
 
-# out: Cf's bottom plate right to its lane beside the array
-set cf_mid_y [expr {([lindex $plate(xcf) 1] + [lindex $plate(xcf) 3]) / 2.0}]
-rect m3 [lindex $cell(xcf) 2]-0.5 $cf_mid_y-6 [lindex $lane_out 1] $cf_mid_y+6
+# The gain-2 units meet across the middle gap near the column boundary, short of Cf's plate. n2 leaves its
+# lower unit through the same gap and n4 its unit through the next, each at the right end, to its lane.
+set edge_x [expr {[lindex $plate(xcf2b) 2] - $top_inset - 0.6}]
+set start_x [expr {[lindex $plate(xcf2a) 0] + $top_inset + 0.6}]
+set right_x [expr {[lindex $plate(xcf4) 2] - $top_inset - 0.6}]
+rect m4 $edge_x-0.5 [gap_mid 2]-0.3 $edge_x+0.5 [lindex $plate(xcf2b) 1]+$top_inset
+rect m4 $edge_x-0.5 [gap_mid 2]-0.3 $start_x+0.5 [gap_mid 2]+0.3
+rect m4 $start_x-0.5 [lindex $plate(xcf2a) 3]-$top_inset $start_x+0.5 [gap_mid 2]+0.3
+rect m4 $right_x-0.5 [lindex $plate(xcf2a) 3]-$top_inset $right_x+0.5 [gap_mid 2]+0.3
+rect m4 $right_x-0.5 [gap_mid 2]-0.3 [lindex $lane_n2 1] [gap_mid 2]+0.3
+rect m4 $right_x-0.5 [lindex $plate(xcf4) 3]-$top_inset $right_x+0.5 [gap_mid 3]+0.3
+rect m4 $right_x-0.5 [gap_mid 3]-0.3 [lindex $lane_n4 1] [gap_mid 3]+0.3
+note n2 m4 $edge_x-0.3 [gap_mid 2]-0.3 $edge_x+0.3 [gap_mid 2]+0.3
+note n4 m4 [lindex $lane_n4 0] [gap_mid 3]+1.0 [lindex $lane_n4 1] [gap_mid 3]+2.0
+
+# out from the lower middle row to its lane
+rect m3 $array_right [row_y 2]+2.0 [lindex $lane_feed 1] [row_top 2]-2.0
 
 # ---------------------------------------------------------------------------
-# reset switch between inn and out, above the array, with its substrate tap
+# Switch band over the array. From the bottom: a substrate tap strip, the out, n4 and n2 tracks on metal2,
+# the switches with their gates on top, six gate tracks on metal2, and the gain logic. Every switch takes
+# out, n2 and n4 from below and its gate from above, so that no control line runs beside a plate node. inn
+# drops from each switch straight onto the upper Cin units' plates on metal4.
+set band_y [expr {$array_top + 1.2}]
+set track_out [expr {$band_y + 1.9}]
+set track_n4 [expr {$track_out + 0.8}]
+set track_n2 [expr {$track_n4 + 1.2}]
+set switch_y [expr {$track_n2 + 1.0}]
+tap p 4.6 $band_y 29.0 $band_y+0.6
+via1 [mid $lane_ring] $band_y+0.3
+via2 [mid $lane_ring] $band_y+0.3
+
+# a single-finger device with its diffusion's bottom at y: its left and right strips, its gate pad's centre and
+# the pad's top. nfets and pfets with the same x line up their strips.
+proc single {name type x y w l {contact top}} {
+    set top [expr {$contact eq "top"}]
+    if {$type eq "nfet"} {
+        set cell_x $x
+        set cell_y [expr {$y - ($top ? 0.13 : 0.44)}]
+    } else {
+        set cell_x [expr {$x - 0.18}]
+        set cell_y [expr {$y - ($top ? 0.31 : 0.5)}]
+    }
+    device $name sky130_fd_pr__${type}_01v8 $cell_x $cell_y w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]
+    set left [expr {$x + 0.145}]
+    set right [expr {$x + 0.435 + $l}]
+    set pad_x [expr {$x + 0.29 + $l / 2.0}]
+    if {$top} {
+        set pad_top [expr {$y + $w + ($type eq "nfet" ? 0.39 : 0.435)}]
+    } else {
+        set pad_top [expr {$cell_y + ($type eq "nfet" ? 0.28 : 0.295)}]
+    }
+    return [list $left $right $pad_x $pad_top]
+}
+
+# a strip down from its diffusion at y_dev to a metal2 track at y
+proc strip_down {x y y_dev} {
+    rect m1 $x-0.115 $y $x+0.115 $y_dev+0.1
+    via1 $x $y
+}
+# a strip up from its diffusion's top to a metal2 track at y
+proc strip_up {x y y_top} {
+    rect m1 $x-0.115 $y_top-0.1 $x+0.115 $y
+    via1 $x $y
+}
+# inn: a strip's stack to metal4 under its diffusion, and a stub onto the Cin plates below
+proc inn_drop {x} {
+    global switch_y array_top
+    set y [expr {$switch_y - 0.45}]
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+    rect m4 $x-0.25 $array_top-1.0 $x+0.25 $y
+}
+# a gate pad up to its track
+proc gate_up {x pad_top track} {
+    rect m1 $x-0.145 $pad_top-0.1 $x+0.145 $track
+    via1 $x $track
+}
+
+# switches, left to right: the two reset switches (inn, out), the gain-4 select (inn, n4) and tie nfet
+# (n4, out), the two tie pfets in a well of their own with its tap, the gain-2 tie nfet (n2, out) and select
+# (n2, inn)
 set reset_x 5.0
-set reset_y [expr {$array_top + 2.5}]
-lassign [device xreset sky130_fd_pr__nfet_01v8 $reset_x $reset_y w $reset_w l $reset_l nf 1 guard 0] rcx rcy
-set reset_inn [strip $rcx $reset_l 1 0]
-set reset_out [strip $rcx $reset_l 1 1]
-set reset_gate [expr {$rcy + $reset_w / 2.0 + 0.275}]
-set reset_tap_y [expr {$reset_y - 1.1}]
-tap p $reset_x $reset_tap_y $reset_x+[mos_width nfet $reset_l 1] $reset_tap_y+0.6
-via1 $reset_inn $rcy
-rect m2 [mid $trunk_inn] $rcy-0.16 $reset_inn $rcy+0.16
-via2 [mid $trunk_inn] $rcy
-via3 [mid $trunk_inn] $rcy
-via1 $reset_out $rcy
-rect m2 $reset_out $rcy-0.16 [mid $lane_out] $rcy+0.16
-via2 [mid $lane_out] $rcy
-rect m1 $reset_x+0.45 $reset_gate-0.115 $reset_x+0.77 $reset_gate+0.5
-via1 $reset_x+0.61 $reset_gate+0.34
-rect m2 [mid $lane_rst] $reset_gate+0.18 $reset_x+0.61 $reset_gate+0.5
-via2 [mid $lane_rst] $reset_gate+0.34
+lassign [single xreset nfet $reset_x $switch_y $reset_w $reset_l] reset_inn reset_out reset_gate reset_pad
+lassign [single xreset_fast nfet 13.9 $switch_y $fast_w $fast_l] fast_out fast_inn fast_gate fast_pad
+lassign [single xsel4 nfet 17.78 $switch_y $select4_w $switch_l] sel4_inn sel4_n4 sel4_gate sel4_pad
+lassign [single xtie4n nfet 18.81 $switch_y $tie_n_w $switch_l] tie4n_n4 tie4n_out tie4n_gate tie4n_pad
+lassign [single xtie4p pfet 20.08 $switch_y $tie_p_w $switch_l] tie4p_n4 tie4p_out tie4p_gate tie4p_pad
+lassign [single xtie2p pfet 21.08 $switch_y $tie_p_w $switch_l] tie2p_out tie2p_n2 tie2p_gate tie2p_pad
+lassign [single xtie2n nfet 23.05 $switch_y $tie_n_w $switch_l] tie2n_n2 tie2n_out tie2n_gate tie2n_pad
+lassign [single xsel2 nfet 24.08 $switch_y $select2_w $switch_l] sel2_n2 sel2_inn sel2_gate sel2_pad
+set tie_well {19.9 22.68}
+set tie_tap_x 22.29
+rect nwell [lindex $tie_well 0] $switch_y-0.31 [lindex $tie_well 1] $switch_y+[expr {$tie_p_w + 0.5}]
+tap n $tie_tap_x-0.21 $switch_y $tie_tap_x+0.21 $switch_y+$tie_p_w
+via1 $tie_tap_x $switch_y+$tie_p_w/2.0
+via2 $tie_tap_x $switch_y+$tie_p_w/2.0
 
-# the tap's vss comes down from the nfets' ring on metal3
-set reset_vss_x 12.5
-via1 $reset_vss_x $reset_tap_y+0.3
-via2 $reset_vss_x $reset_tap_y+0.3
+# inn: the weak reset switch to the trunk, the fast one and the gain-4 select by one drop, the gain-2 select
+set reset_cy [expr {$switch_y + $reset_w / 2.0}]
+via1 $reset_inn $reset_cy
+rect m2 [mid $trunk_inn] $reset_cy-0.16 $reset_inn $reset_cy+0.16
+via2 [mid $trunk_inn] $reset_cy
+via3 [mid $trunk_inn] $reset_cy
+foreach x [list $fast_inn $sel4_inn] {rect m1 $x-0.115 $switch_y-0.62 $x+0.115 $switch_y+0.1}
+rect m1 $fast_inn-0.115 $switch_y-0.62 $sel4_inn+0.115 $switch_y-0.28
+inn_drop [expr {($fast_inn + $sel4_inn) / 2.0}]
+rect m1 $sel2_inn-0.115 $switch_y-0.62 $sel2_inn+0.115 $switch_y+0.1
+inn_drop $sel2_inn
 
-# out lane from the array up; inn trunk from the top units up to the pair
-rect m3 [lindex $lane_out 0] $cf_mid_y-6 [lindex $lane_out 1] $rcy+0.25
-set trunk_y1 [expr {[lindex $plate(xcin_4_0) 3] - 3.0}]
+# out, n2 and n4 tracks, from the lanes beside the array
+foreach x [list $reset_out $fast_out $tie4n_out $tie4p_out $tie2p_out $tie2n_out] {strip_down $x $track_out $switch_y}
+foreach x [list $tie2p_n2 $tie2n_n2 $sel2_n2] {strip_down $x $track_n2 $switch_y}
+foreach x [list $sel4_n4 $tie4n_n4 $tie4p_n4] {strip_down $x $track_n4 $switch_y}
+rect m2 $reset_out-0.16 $track_out-0.2 [mid $lane_feed]+0.185 $track_out+0.2
+rect m2 $tie2p_n2-0.16 $track_n2-0.2 [mid $lane_n2]+0.185 $track_n2+0.2
+rect m2 $sel4_n4-0.16 $track_n4-0.2 [mid $lane_n4]+0.185 $track_n4+0.2
+rect m3 [lindex $lane_feed 0] [row_y 2]+2.0 [lindex $lane_feed 1] $track_out
+via2 [mid $lane_feed] $track_out
+rect m4 [lindex $lane_n2 0] [gap_mid 2]-0.3 [lindex $lane_n2 1] $track_n2
+via3 [mid $lane_n2] $track_n2
+via2 [mid $lane_n2] $track_n2
+rect m4 [lindex $lane_n4 0] [gap_mid 3]-0.3 [lindex $lane_n4 1] $track_n4
+via3 [mid $lane_n4] $track_n4
+via2 [mid $lane_n4] $track_n4
+via2 [mid $lane_out] $track_out
+
+# gate tracks, bottom up
+set gate_y [expr {$switch_y + 2.9}]
+foreach net {g4b g4 g2 g2b rst_fast rst} {
+    set control_y($net) $gate_y
+    set gate_y [expr {$gate_y + 0.7}]
+}
+gate_up $reset_x+0.61 $reset_pad $control_y(rst)
+gate_up [expr {$fast_inn - 0.45}] $fast_pad $control_y(rst_fast)
+gate_up $sel4_gate $sel4_pad $control_y(g4)
+gate_up $tie4n_gate $tie4n_pad $control_y(g4b)
+gate_up $tie4p_gate $tie4p_pad $control_y(g4)
+gate_up $tie2p_gate $tie2p_pad $control_y(g2)
+gate_up $tie2n_gate $tie2n_pad $control_y(g2b)
+gate_up $sel2_gate $sel2_pad $control_y(g2)
+
+# ---------------------------------------------------------------------------
+# Gain logic: g4b and g2b for the tie nfets, and rst_fast = rst and (g4 or g2) by an OAI21 and an inverter.
+# Six columns of an nfet under a pfet with their gates joined between them; outputs leave by metal2 from the
+# nfet's drain below to the pfet's above, and every input and output reaches its gate track by metal3.
+set logic_x 13.2
+set logic_pitch 1.9
+set logic_base [expr {$control_y(rst) + 0.55}]
+set jumper_n [expr {$logic_base + 1.0}]
+set out_n [expr {$logic_base + 1.55}]
+set logic_y [expr {$logic_base + 1.95}]
+set logic_p [expr {$logic_y + 1.58}]
+set logic_gate_y [expr {$logic_y + 0.98}]
+set out_p [expr {$logic_y + 2.82}]
+set jumper_p [expr {$logic_y + 3.385}]
+set rail_p [expr {$logic_y + 3.785}]
+set logic_top [expr {$logic_y + 4.585}]
+set logic_end [expr {$logic_x + 5 * $logic_pitch + 1.1}]
+
+# columns: gate, then the nfet's and the pfet's left and right nets
+set columns {
+    g4  xinv4n  vss      g4b      xinv4p  vdda     g4b
+    g4  xoai_n4 vss      oai_mid  xoai_p4 oai_pmid rst_fast_b
+    rst xoai_n1 oai_mid  rst_fast_b xoai_p1 rst_fast_b vdda
+    rst_fast_b xfast_n vss rst_fast xfast_p vdda rst_fast
+    g2  xoai_n2 oai_mid  vss      xoai_p2 vdda     oai_pmid
+    g2  xinv2n  vss      g2b      xinv2p  vdda     g2b
+}
+set index 0
+foreach {gate nname nleft nright pname pleft pright} $columns {
+    set x [expr {$logic_x + $index * $logic_pitch}]
+    set column_x($index) $x
+    lassign [single $nname nfet $x $logic_y $logic_n_w $logic_l] left right pad_x npad
+    lassign [single $pname pfet $x $logic_p $logic_p_w $logic_l bottom] - - - ppad
+    rect m1 $pad_x-0.145 $npad-0.23 $pad_x+0.145 $ppad
+    foreach side {left right} {
+        set strip [set $side]
+        set net [set n$side]
+        if {$net eq "vss"} {
+            rect m1 $strip-0.115 $logic_base+0.3 $strip+0.115 $logic_y+0.1
+        } elseif {$net eq "oai_mid"} {
+            strip_down $strip $jumper_n $logic_y
+        } else {
+            strip_down $strip $out_n $logic_y
+        }
+        set net [set p$side]
+        if {$net eq "vdda"} {
+            rect m1 $strip-0.115 $logic_p+$logic_p_w-0.1 $strip+0.115 $rail_p+0.2
+        } elseif {$net eq "oai_pmid"} {
+            strip_up $strip $jumper_p $logic_p+$logic_p_w
+        } else {
+            strip_up $strip $out_p $logic_p+$logic_p_w
+        }
+    }
+    incr index
+}
+rect nwell $logic_x-0.7 $logic_p-0.5 $logic_end+0.2 $logic_top
+tap n $logic_x-0.5 $rail_p $logic_end $rail_p+0.6
+tap p [lindex $lane_ring 0]+0.2 $logic_base $logic_end $logic_base+0.6
+via1 [mid $lane_ring] $logic_base+0.3
+via2 [mid $lane_ring] $logic_base+0.3
+
+# shared gates, and the inputs from their tracks
+proc column_strip {index side} {
+    global column_x
+    return [expr {$column_x($index) + ($side eq "left" ? 0.145 : 0.585)}]
+}
+foreach {lead trail} {0 1 4 5} {
+    rect m1 $column_x($lead)+0.22 $logic_gate_y-0.145 $column_x($trail)+0.51 $logic_gate_y+0.145
+}
+foreach {index net} {0 g4 2 rst 4 g2} {
+    set x [expr {$column_x($index) - 0.45}]
+    rect m1 $x-0.16 $logic_gate_y-0.145 $column_x($index)+0.51 $logic_gate_y+0.145
+    via1 $x $logic_gate_y
+    via2 $x $logic_gate_y
+    rect m3 $x-0.25 $control_y($net)-0.25 $x+0.25 $logic_gate_y
+    via2 $x $control_y($net)
+}
+
+# outputs: nfet drain to pfet drain, and down to the gate tracks
+foreach {index net} {0 g4b 3 rst_fast 5 g2b} {
+    set x [column_strip $index right]
+    rect m2 $x-0.16 $out_n $x+0.16 $out_p
+    via2 $x $out_n
+    rect m3 $x-0.25 $control_y($net)-0.25 $x+0.25 $out_n
+    via2 $x $control_y($net)
+}
+
+# rst_fast_b: the OAI21's nfet drain and its two pfets' drains, on to the inverter's gate
+set x [column_strip 2 right]
+set left [column_strip 2 left]
+rect m2 $x-0.16 $out_n $x+0.16 $logic_gate_y+0.16
+rect m2 $left-0.16 $logic_gate_y-0.16 $x+0.16 $logic_gate_y+0.16
+rect m2 $left-0.16 $logic_gate_y-0.16 $left+0.16 $out_p
+rect m1 [column_strip 1 right]-0.16 $out_p-0.16 $left+0.16 $out_p+0.16
+set x [expr {$column_x(3) - 0.45}]
+rect m2 $left $logic_gate_y-0.16 $x+0.16 $logic_gate_y+0.16
+rect m1 $x-0.16 $logic_gate_y-0.145 $column_x(3)+0.51 $logic_gate_y+0.145
+via1 $x $logic_gate_y
+
+# the OAI21's series nodes
+rect m2 [column_strip 1 right]-0.16 $jumper_n-0.16 [column_strip 4 left]+0.16 $jumper_n+0.16
+rect m2 [column_strip 1 left]-0.16 $jumper_p-0.16 [column_strip 4 right]+0.16 $jumper_p+0.16
+
+# vdda from its lane to the logic's well tap, and on down to the tie pfets' well
+set vdda_y [expr {$rail_p + 0.3}]
+via2 [mid $lane_logic] $vdda_y
+rect m2 [mid $lane_logic] $vdda_y-0.2 $logic_x $vdda_y+0.2
+foreach x [list [expr {$logic_x - 0.35}] $tie_tap_x] {via1 $x $vdda_y}
+via2 $tie_tap_x $vdda_y
+rect m3 $tie_tap_x-0.25 $switch_y+$tie_p_w/2.0 $tie_tap_x+0.25 $vdda_y
+
+# rst from its lane, g4 and g2 from theirs, along their tracks
+rect m2 [mid $lane_rst] $control_y(rst)-0.16 [expr {$column_x(2) - 0.45}] $control_y(rst)+0.16
+via2 [mid $lane_rst] $control_y(rst)
+rect m2 [expr {$column_x(0) - 0.45}] $control_y(g4)-0.16 [mid $lane_g4] $control_y(g4)+0.16
+via2 [mid $lane_g4] $control_y(g4)
+rect m2 [expr {$column_x(4) - 0.45}] $control_y(g2)-0.16 [mid $lane_g2] $control_y(g2)+0.16
+via2 [mid $lane_g2] $control_y(g2)
+rect m2 [column_strip 0 right] $control_y(g4b)-0.16 $tie4n_gate $control_y(g4b)+0.16
+rect m2 [column_strip 5 right] $control_y(g2b)-0.16 $tie2n_gate $control_y(g2b)+0.16
+rect m2 [expr {$fast_inn - 0.45}] $control_y(rst_fast)-0.16 [column_strip 3 right] $control_y(rst_fast)+0.16
+note rst_fast m2 [expr {$fast_inn - 0.45}] $control_y(rst_fast)-0.16 [column_strip 3 right] $control_y(rst_fast)+0.16
+note g4b m2 [column_strip 0 right] $control_y(g4b)-0.16 $tie4n_gate $control_y(g4b)+0.16
+note g2b m2 [column_strip 5 right] $control_y(g2b)-0.16 $tie2n_gate $control_y(g2b)+0.16
+
+# inn trunk from the top units up to the pair
+set trunk_y1 [expr {[lindex $plate(xcin7) 3] - 3.0}]
 
 # ---------------------------------------------------------------------------
 # input pair: four rows, ABBA down the columns and across the rows, a dummy finger at each row end, in its own
@@ -214,7 +467,7 @@ set pair_unit [mos_width pfet $pair_l $pair_nf]
 set pair_dummy [mos_width pfet $pair_l 1]
 set pair_gap 0.4
 set pair_x 3.0
-set pair_well_y [expr {$reset_gate + 1.6}]
+set pair_well_y [expr {$logic_top + 1.3}]
 set pair_tap_y [expr {$pair_well_y + 0.7}]
 set row_height [expr {$pair_fw + 1.01}]
 set pair_rows {{D A B D} {D B A D} {D B A D} {D A B D}}
@@ -442,7 +695,7 @@ ring p $ring_x1 $nmos_y $ring_x2 $nmos_top 0.6
 # line down to the reset switch
 rect m3 [lindex $plane_vss 0] $mirror_y [lindex $plane_vss 1] $mirror_top
 rect m3 [lindex $plane_vss 0] $mirror_top [expr {$ncx - 1.2}] $nmos_top+0.5
-rect m3 $reset_vss_x-0.5 $reset_tap_y+0.3 $reset_vss_x+0.5 $mirror_y
+rect m3 [lindex $lane_ring 0] $band_y+0.3 [lindex $lane_ring 1] $mirror_y
 
 # lanes from the pair into the nfets
 rect m3 [lindex $lane_d1 0] $pair_low_da [lindex $lane_d1 1] $mirror_d1_high+0.25
@@ -481,7 +734,7 @@ rect m3 [lindex $lane_amp 0] $gcy+2.25 [lindex $lane_amp 1] $miller_y+0.2
 # lanes and the vss plane drop to metal2 under the capacitor
 set under_y1 [expr {$nmos_top + 0.5}]
 set under_y2 [expr {$miller_top + 1.5}]
-foreach lane [list $lane_rst $lane_vref $lane_tail $lane_out $lane_sleep] {
+foreach lane [list $lane_rst $lane_logic $lane_vref $lane_tail $lane_out $lane_sleep $lane_g4 $lane_g2] {
     rect m2 [lindex $lane 0] $under_y1-0.25 [lindex $lane 1] $under_y2+0.25
     foreach y [list $under_y1 $under_y2] {via2 [mid $lane] $y}
 }
@@ -491,9 +744,10 @@ for {set x [expr {[lindex $plane_vss 0] + 0.5}]} {$x < [lindex $plane_vss 1] - 0
     via2 $x $under_y2
     if {$x < $ncx - 1.6} {via2 $x $nmos_top+0.2}
 }
-# the lanes below the capacitor, from the nfets' top
-foreach lane [list $lane_rst $lane_vref $lane_tail $lane_out] {
-    rect m3 [lindex $lane 0] $rcy [lindex $lane 1] $under_y1+0.25
+# the lanes below the capacitor, from where they start
+foreach {lane y} [list $lane_rst $control_y(rst) $lane_logic $vdda_y $lane_vref $pair_low_gb $lane_tail $pair_tap_y \
+                      $lane_out $track_out $lane_g4 $control_y(g4) $lane_g2 $control_y(g2)] {
+    rect m3 [lindex $lane 0] $y-0.25 [lindex $lane 1] $under_y1+0.25
 }
 rect m3 [lindex $lane_sleep 0] $sleep_gate+0.09 [lindex $lane_sleep 1] $under_y1+0.25
 
@@ -570,6 +824,9 @@ pin out m3 [lindex $lane_out 0] $under_y2-0.25 [lindex $lane_out 1] $height 7
 pin vref m3 [lindex $lane_vref 0] $under_y2-0.25 [lindex $lane_vref 1] $height 4
 pin sleep m3 [lindex $lane_sleep 0] $under_y2-0.25 [lindex $lane_sleep 1] $height 9
 pin rst m3 [lindex $lane_rst 0] $under_y2-0.25 [lindex $lane_rst 1] $height 10
+pin g4 m3 [lindex $lane_g4 0] $under_y2-0.25 [lindex $lane_g4 1] $height 11
+pin g2 m3 [lindex $lane_g2 0] $under_y2-0.25 [lindex $lane_g2 1] $height 12
+rect m3 [lindex $lane_logic 0] $under_y2-0.25 [lindex $lane_logic 1] $height
 rect m3 [lindex $lane_tail 0] $under_y2-0.25 [lindex $lane_tail 1] $tail_cy+0.25
 pin vdda m3 [lindex $lane_vdda 0] $height-12.0 [lindex $lane_vdda 1] $height 1
 
