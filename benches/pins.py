@@ -14,23 +14,30 @@ MIN_PHASE_DEG = 85.0
 SUMMING_NODE_BAND = 0.05
 TIE_ERROR = 0.01
 
-# pin, state, then en, rst, clamp (high or low) and what vout carries: the sampler in the read state, or the
-# drive with the sampler taken off. Each control pin is taken at both levels with the others as in a read.
+# pin, state, then en, rst, clamp, g4, g2 (high or low) and what vout carries: the sampler in the read state, or
+# the drive with the sampler taken off. Each control pin is taken at both levels with the others as in a read at
+# gain 8, except g2, which is taken with g4 set because the sequencer never sets g2 alone.
 # The output is taken powered down with the clamp and the reset switch open. A closed clamp puts 37 kOhm to vref
 # on it, far above its susceptance at 100 kHz, and adds only a few fF to the latter. A closed reset switch hangs
 # Cin on it through some 170 kOhm, so that the reading would depend on the frequency.
 MEASUREMENTS = (
-    ("en", "high", "high", "low", "low", "sampler"),
-    ("en", "low", "low", "low", "low", "sampler"),
-    ("rst", "low", "high", "low", "low", "sampler"),
-    ("rst", "high", "high", "high", "low", "sampler"),
-    ("clamp", "low", "high", "low", "low", "sampler"),
-    ("clamp", "high", "high", "low", "high", "sampler"),
-    ("vin", "read", "high", "low", "low", "sampler"),
-    ("vout", "down", "low", "low", "low", "drive"),
+    ("en", "high", "high", "low", "low", "low", "low", "sampler"),
+    ("en", "low", "low", "low", "low", "low", "low", "sampler"),
+    ("rst", "low", "high", "low", "low", "low", "low", "sampler"),
+    ("rst", "high", "high", "high", "low", "low", "low", "sampler"),
+    ("clamp", "low", "high", "low", "low", "low", "low", "sampler"),
+    ("clamp", "high", "high", "low", "high", "low", "low", "sampler"),
+    ("g4", "low", "high", "low", "low", "low", "low", "sampler"),
+    ("g4", "high", "high", "low", "low", "high", "low", "sampler"),
+    ("g2", "low", "high", "low", "low", "high", "low", "sampler"),
+    ("g2", "high", "high", "low", "low", "high", "high", "sampler"),
+    ("vin", "read", "high", "low", "low", "low", "low", "sampler"),
+    ("vout", "down", "low", "low", "low", "low", "low", "drive"),
 )
 
-SOURCES = {"en": "ven", "rst": "vrst", "clamp": "vclamp", "vin": "vvin", "vout": "vvout"}
+CONTROLS = ("en", "rst", "clamp", "g4", "g2")
+
+SOURCES = {"en": "ven", "rst": "vrst", "clamp": "vclamp", "g4": "vg4", "g2": "vg2", "vin": "vvin", "vout": "vvout"}
 
 DECK_TOP = """\
 * Pin capacitances of the column preamplifier, whole macro extracted, one pin at a time at {frequency:g} Hz
@@ -54,11 +61,13 @@ xsink_o ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=2
 ven en 0 dc {{vddd}} ac 0
 vrst rst 0 dc 0 ac 0
 vclamp clamp 0 dc 0 ac 0
+vg4 g4 0 dc 0 ac 0
+vg2 g2 0 dc 0 ac 0
 
 * column line at the pixel's level
 vvin vin 0 dc {{vpix}} ac 0
 
-xdut vdda 0 vin vout vref ibias en rst clamp colpreamp
+xdut vdda 0 vin vout vref ibias en rst clamp g4 g2 colpreamp
 
 * The sampler (1 pF on MIM) and the output drive each hang on a resistor that is switched between 1 mOhm and
 * 1 TOhm, so that vout carries the sampler while the channel drives it and the drive alone when it is measured.
@@ -72,6 +81,10 @@ rdrive drive vout 1e12
 rtie xdut.inn vout 10G
 .option gmin=1e-15
 
+* Powered down, the summing node hangs on the tie and the switches' leakage alone, and the operating point search
+* fails to find it from zero; starting it at vref, where a reset leaves it, converges without a transient start.
+.nodeset v(xdut.inn)={{vref}}
+
 .control
 op
 let digital_v = v(vddd)
@@ -83,9 +96,13 @@ DECK_POINT = """
 alter ven dc={en}
 alter vrst dc={rst}
 alter vclamp dc={clamp}
+alter vg4 dc={g4}
+alter vg2 dc={g2}
 alter ven acmag={ac_en}
 alter vrst acmag={ac_rst}
 alter vclamp acmag={ac_clamp}
+alter vg4 acmag={ac_g4}
+alter vg2 acmag={ac_g2}
 alter vvin acmag={ac_vin}
 alter vvout acmag={ac_vout}
 alter rsampler resistance={sampler}
@@ -111,12 +128,13 @@ DECK_END = """.endc
 def write_deck(header, netlist, frequency=FREQUENCY):
     levels = {"high": "$digital", "low": "0"}
     deck = DECK_TOP.format(header=header, netlist=netlist, frequency=frequency)
-    for pin, state, en, rst, clamp, output in MEASUREMENTS:
+    for pin, state, en, rst, clamp, g4, g2, output in MEASUREMENTS:
         drives = {name: int(name == pin) for name in SOURCES}
         deck += DECK_POINT.format(
-            pin=pin, state=state, en=levels[en], rst=levels[rst], clamp=levels[clamp],
-            ac_en=drives["en"], ac_rst=drives["rst"], ac_clamp=drives["clamp"], ac_vin=drives["vin"],
-            ac_vout=drives["vout"], sampler="1e-3" if output == "sampler" else "1e12",
+            pin=pin, state=state, en=levels[en], rst=levels[rst], clamp=levels[clamp], g4=levels[g4], g2=levels[g2],
+            ac_en=drives["en"], ac_rst=drives["rst"], ac_clamp=drives["clamp"], ac_g4=drives["g4"],
+            ac_g2=drives["g2"], ac_vin=drives["vin"], ac_vout=drives["vout"],
+            sampler="1e-3" if output == "sampler" else "1e12",
             drive="1e-3" if output == "drive" else "1e12", frequency=frequency, source=SOURCES[pin])
     return deck + DECK_END
 
@@ -198,7 +216,7 @@ def pin_capacitances(points, min_phase=MIN_PHASE_DEG):
 def figures(capacitances):
     """Figures by name: each state of a control pin, and the larger of its two states under the pin's name."""
     result = {}
-    for pin in ("en", "rst", "clamp"):
+    for pin in CONTROLS:
         high, low = capacitances[(pin, "high")], capacitances[(pin, "low")]
         result[f"{pin}_high_ff"], result[f"{pin}_low_ff"] = high, low
         result[f"{pin}_ff"] = max(high, low)

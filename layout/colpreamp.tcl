@@ -146,8 +146,19 @@ drop {*}[pin_span preamp_clamp clamp $clamp_x] $leaf_y clamp
 drop {*}[pin_span preamp_clamp vref $clamp_x] $leaf_y vref
 drop {*}$core_lane_vref $core_y vref
 drop [expr {$core_lane_rst - 0.2}] [expr {$core_lane_rst + 0.2}] $core_y rst
-drop {*}$core_lane_g4 $core_y g4
-drop {*}$core_lane_g2 $core_y g2
+
+# g4 and g2 leave the core over the bias mirror, so they step right on metal4 under the core's edge and drop
+# beside the vref lane
+foreach {net lane x dy} [list g4 $core_lane_g4 [expr {[lindex $core_lane_vref 1] + 0.7}] 0.4 \
+                             g2 $core_lane_g2 [expr {[lindex $core_lane_vref 1] + 1.5}] 1.25] {
+    set y [expr {$core_y - $dy}]
+    set pin_x [expr {([lindex $lane 0] + [lindex $lane 1]) / 2.0}]
+    rect m3 [lindex $lane 0] $y-0.25 [lindex $lane 1] $core_y
+    via3 $pin_x $y
+    rect m4 $pin_x-0.25 $y-0.25 $x+0.25 $y+0.25
+    via3 $x $y
+    drop [expr {$x - 0.2}] [expr {$x + 0.2}] $y+0.25 $net
+}
 
 # ---------------------------------------------------------------------------
 # supplies: metal5 straps, the leaves' pins down to them, and metal4 feeds from the core's supply pins down to

@@ -91,10 +91,10 @@ drc off
 # capacitor, whose plates take metal3 to metal5 across nearly the whole width. No control lane reaches below
 # the switch band.
 set lane_rst   {0.3 0.7};   # rst, top edge to the reset switch and the gain logic, over the op-amp
-set lane_logic {1.1 1.5};   # vdda, top edge to the gain logic and the tie pfets' well
+set lane_logic {2.9 3.3};   # vdda, top edge to the pair, then over the pair at lane_vdda_pair
 set lane_d1    {1.9 2.5};   # d1, pair to the mirror
 set trunk_inn  {3.2 4.2};   # inn, metal4, array to the pair's gate and the reset switch
-set plane_vss  {4.6 23.4};  # vss, the nfets to the top edge
+set plane_vss  {4.6 21.0};  # vss, the nfets to the top edge
 set lane_ring  {11.2 12.2}; # vss, the nfets' ring down over the pair to the switch band's taps
 set lane_amp   {23.9 24.9}; # amp, second stage to the Miller capacitor and the top edge
 set lane_vref  {25.3 25.8}; # vref, top edge to the pair's gate
@@ -102,9 +102,12 @@ set lane_x1    {26.2 26.8}; # x1, pair to the mirror, the second stage, the null
 set lane_tail  {27.2 28.0}; # tail, tail pfet to the pair's sources and well
 set lane_sleep {28.4 28.8}; # sleep, top edge to the sleep switch
 set lane_out   {29.4 29.9}; # out, top edge to the switch band
-set lane_g4    {30.3 30.7}; # g4, top edge to the switch band's g4 track, beside out
-set lane_g2    {31.1 31.5}; # g2, the same beside g4
+set lane_g4    {21.8 22.2}; # g4, top edge to the switch band, then down beside the gain logic at lane_g4_band
+set lane_g2    {22.9 23.3}; # g2, the same beside g4
 set lane_vdda  {1.1 2.4};   # vdda, metal3 pin over the pfets' metal2 supply strap
+set lane_vdda_pair {7.0 7.4}; # vdda, over the pair to the gain logic, clear of rst and the inn trunk
+set lane_g4_band {25.0 25.4}; # g4, band's top to its gate track, right of the gain logic
+set lane_g2_band {25.8 26.2}; # g2, the same beside it
 
 # Beside the array. vin's link passes the mode units' rows on the left, under inn's link, and n4, n2 and out
 # rise past the upper Cin rows on the right, clear of every control lane. n4 keeps to the inner side, next to
@@ -435,8 +438,8 @@ rect m2 [column_strip 1 left]-0.16 $jumper_p-0.16 [column_strip 4 right]+0.16 $j
 
 # vdda from its lane to the logic's well tap, and on down to the tie pfets' well
 set vdda_y [expr {$rail_p + 0.3}]
-via2 [mid $lane_logic] $vdda_y
-rect m2 [mid $lane_logic] $vdda_y-0.2 $logic_x $vdda_y+0.2
+via2 [mid $lane_vdda_pair] $vdda_y
+rect m2 [mid $lane_vdda_pair] $vdda_y-0.2 $logic_x $vdda_y+0.2
 foreach x [list [expr {$logic_x - 0.35}] $tie_tap_x] {via1 $x $vdda_y}
 via2 $tie_tap_x $vdda_y
 rect m3 $tie_tap_x-0.25 $switch_y+$tie_p_w/2.0 $tie_tap_x+0.25 $vdda_y
@@ -444,10 +447,19 @@ rect m3 $tie_tap_x-0.25 $switch_y+$tie_p_w/2.0 $tie_tap_x+0.25 $vdda_y
 # rst from its lane, g4 and g2 from theirs, along their tracks
 rect m2 [mid $lane_rst] $control_y(rst)-0.16 [expr {$column_x(2) - 0.45}] $control_y(rst)+0.16
 via2 [mid $lane_rst] $control_y(rst)
-rect m2 [expr {$column_x(0) - 0.45}] $control_y(g4)-0.16 [mid $lane_g4] $control_y(g4)+0.16
-via2 [mid $lane_g4] $control_y(g4)
-rect m2 [expr {$column_x(4) - 0.45}] $control_y(g2)-0.16 [mid $lane_g2] $control_y(g2)+0.16
-via2 [mid $lane_g2] $control_y(g2)
+rect m2 [expr {$column_x(0) - 0.45}] $control_y(g4)-0.16 [mid $lane_g4_band] $control_y(g4)+0.16
+rect m2 [expr {$column_x(4) - 0.45}] $control_y(g2)-0.16 [mid $lane_g2_band] $control_y(g2)+0.16
+
+# g4 and g2 come down over the pair, left of the op-amp's lanes, and step right over the gain logic
+set jog_g4 [expr {$logic_top + 0.45}]
+set jog_g2 [expr {$logic_top + 1.1}]
+foreach {net lane band jog} [list g4 $lane_g4 $lane_g4_band $jog_g4 g2 $lane_g2 $lane_g2_band $jog_g2] {
+    rect m2 [mid $lane] $jog-0.2 [mid $band] $jog+0.2
+    via2 [mid $lane] $jog
+    via2 [mid $band] $jog
+    rect m3 [lindex $band 0] $control_y($net)-0.25 [lindex $band 1] $jog+0.25
+    via2 [mid $band] $control_y($net)
+}
 rect m2 [column_strip 0 right] $control_y(g4b)-0.16 $tie4n_gate $control_y(g4b)+0.16
 rect m2 [column_strip 5 right] $control_y(g2b)-0.16 $tie2n_gate $control_y(g2b)+0.16
 rect m2 [expr {$fast_inn - 0.45}] $control_y(rst_fast)-0.16 [column_strip 3 right] $control_y(rst_fast)+0.16
@@ -467,7 +479,7 @@ set pair_unit [mos_width pfet $pair_l $pair_nf]
 set pair_dummy [mos_width pfet $pair_l 1]
 set pair_gap 0.4
 set pair_x 3.0
-set pair_well_y [expr {$logic_top + 1.3}]
+set pair_well_y [expr {$logic_top + 1.7}]
 set pair_tap_y [expr {$pair_well_y + 0.7}]
 set row_height [expr {$pair_fw + 1.01}]
 set pair_rows {{D A B D} {D B A D} {D B A D} {D A B D}}
@@ -555,6 +567,13 @@ foreach y [list $pair_tap_y $pair_mid_tap $pair_top_tap] {
 note tail m3 [lindex $lane_tail 0] $pair_tap_y [lindex $lane_tail 1] $pair_tap_y+1
 rect m4 [lindex $trunk_inn 0] $trunk_y1 [lindex $trunk_inn 1] $pair_high_ga+0.25
 
+# vdda from the gain logic up over the pair, and across its top to its lane
+set logic_jog [expr {$pair_well_top + 0.7}]
+rect m3 [lindex $lane_vdda_pair 0] $vdda_y-0.25 [lindex $lane_vdda_pair 1] $logic_jog+0.25
+rect m2 [mid $lane_logic] $logic_jog-0.2 [mid $lane_vdda_pair] $logic_jog+0.2
+via2 [mid $lane_vdda_pair] $logic_jog
+via2 [mid $lane_logic] $logic_jog
+
 # ---------------------------------------------------------------------------
 # nfets in one ring of substrate taps: the mirror rows, then the second stage, the nulling resistor and the
 # sleep switch
@@ -581,7 +600,7 @@ if {$mirror_rows * $mirror_per_row != 2 * $mirror_units || $mirror_rows % 2
 }
 set mirror_x [expr {($ring_x1 + $ring_x2 - $mirror_span) / 2.0}]
 set mirror_y [expr {$nmos_y + 1.25}]
-set vss_taps {6.0 10.0 14.0 18.0 22.0}
+set vss_taps {6.0 10.0 14.0 18.0 20.4}
 for {set row 0} {$row < $mirror_rows} {incr row} {
     set y [expr {$mirror_y + $row * ($mirror_l + 2.285)}]
     set source [expr {$y + 0.145}]
@@ -745,8 +764,8 @@ for {set x [expr {[lindex $plane_vss 0] + 0.5}]} {$x < [lindex $plane_vss 1] - 0
     if {$x < $ncx - 1.6} {via2 $x $nmos_top+0.2}
 }
 # the lanes below the capacitor, from where they start
-foreach {lane y} [list $lane_rst $control_y(rst) $lane_logic $vdda_y $lane_vref $pair_low_gb $lane_tail $pair_tap_y \
-                      $lane_out $track_out $lane_g4 $control_y(g4) $lane_g2 $control_y(g2)] {
+foreach {lane y} [list $lane_rst $control_y(rst) $lane_logic $logic_jog $lane_vref $pair_low_gb $lane_tail $pair_tap_y \
+                      $lane_out $track_out $lane_g4 $jog_g4 $lane_g2 $jog_g2] {
     rect m3 [lindex $lane 0] $y-0.25 [lindex $lane 1] $under_y1+0.25
 }
 rect m3 [lindex $lane_sleep 0] $sleep_gate+0.09 [lindex $lane_sleep 1] $under_y1+0.25
@@ -827,6 +846,7 @@ pin rst m3 [lindex $lane_rst 0] $under_y2-0.25 [lindex $lane_rst 1] $height 10
 pin g4 m3 [lindex $lane_g4 0] $under_y2-0.25 [lindex $lane_g4 1] $height 11
 pin g2 m3 [lindex $lane_g2 0] $under_y2-0.25 [lindex $lane_g2 1] $height 12
 rect m3 [lindex $lane_logic 0] $under_y2-0.25 [lindex $lane_logic 1] $height
+rect m3 [lindex $lane_vdda 1] $height-12.0 [lindex $lane_logic 0] $height
 rect m3 [lindex $lane_tail 0] $under_y2-0.25 [lindex $lane_tail 1] $tail_cy+0.25
 pin vdda m3 [lindex $lane_vdda 0] $height-12.0 [lindex $lane_vdda 1] $height 1
 

@@ -20,7 +20,8 @@ def test_known_capacitances_from_a_log():
     levels, points = pins.read_log(log())
     values = pins.figures(pins.pin_capacitances(points))
     expected = {"en_high_ff": 40, "en_low_ff": 55, "en_ff": 55, "rst_high_ff": 80, "rst_low_ff": 60, "rst_ff": 80,
-                "clamp_high_ff": 12, "clamp_low_ff": 14, "clamp_ff": 14, "vin_ff": 4000, "vout_ff": 3500}
+                "clamp_high_ff": 12, "clamp_low_ff": 14, "clamp_ff": 14, "g4_high_ff": 30, "g4_low_ff": 25,
+                "g4_ff": 30, "g2_high_ff": 35, "g2_low_ff": 45, "g2_ff": 45, "vin_ff": 4000, "vout_ff": 3500}
     assert values.keys() == expected.keys()
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, rel=1e-4), name
@@ -108,6 +109,11 @@ def test_the_deck_drives_one_pin_at_a_time():
     down = blocks[-1]
     assert "alter rsampler resistance=1e12" in down and "alter rdrive resistance=1e-3" in down
     assert "alter ven dc=0" in down
+    for block, (pin, state, *rest) in zip(blocks, pins.MEASUREMENTS):
+        g4_set = "alter vg4 dc=$digital" in block
+        g2_set = "alter vg2 dc=$digital" in block
+        assert g4_set == (pin == "g2" or (pin, state) == ("g4", "high")), (pin, state)
+        assert g2_set == ((pin, state) == ("g2", "high")), (pin, state)
 
 
 def test_a_simulated_capacitor_reads_back(tmp_path):
