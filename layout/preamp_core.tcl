@@ -91,23 +91,23 @@ drc off
 # capacitor, whose plates take metal3 to metal5 across nearly the whole width. No control lane reaches below
 # the switch band.
 set lane_rst   {0.3 0.7};   # rst, top edge to the reset switch and the gain logic, over the op-amp
-set lane_logic {2.9 3.3};   # vdda, top edge to the pair, then over the pair at lane_vdda_pair
+set lane_vdda  {1.1 2.4};   # vdda, metal3 pin over the pfets' metal2 supply strap
 set lane_d1    {1.9 2.5};   # d1, pair to the mirror
+set lane_logic {2.9 3.3};   # vdda for the gain logic, top edge to the pair's top, then across it on metal2
 set trunk_inn  {3.2 4.2};   # inn, metal4, array to the pair's gate and the reset switch
 set plane_vss  {4.6 21.0};  # vss, the nfets to the top edge
+set lane_vdda_pair {7.0 7.4}; # vdda for the gain logic, on down over the pair, clear of rst and the inn trunk
 set lane_ring  {11.2 12.2}; # vss, the nfets' ring down over the pair to the switch band's taps
+set lane_g4    {21.8 22.2}; # g4, top edge to the switch band's top, then across the gain logic on metal2
+set lane_g2    {22.9 23.3}; # g2, the same beside g4
 set lane_amp   {23.9 24.9}; # amp, second stage to the Miller capacitor and the top edge
+set lane_g4_band {25.0 25.4}; # g4, in the switch band only, down from there to its gate track
+set lane_g2_band {25.8 26.2}; # g2, the same beside it
 set lane_vref  {25.3 25.8}; # vref, top edge to the pair's gate
 set lane_x1    {26.2 26.8}; # x1, pair to the mirror, the second stage, the nulling resistor and the sleep switch
 set lane_tail  {27.2 28.0}; # tail, tail pfet to the pair's sources and well
 set lane_sleep {28.4 28.8}; # sleep, top edge to the sleep switch
-set lane_out   {29.4 29.9}; # out, top edge to the switch band
-set lane_g4    {21.8 22.2}; # g4, top edge to the switch band, then down beside the gain logic at lane_g4_band
-set lane_g2    {22.9 23.3}; # g2, the same beside g4
-set lane_vdda  {1.1 2.4};   # vdda, metal3 pin over the pfets' metal2 supply strap
-set lane_vdda_pair {7.0 7.4}; # vdda, over the pair to the gain logic, clear of rst and the inn trunk
-set lane_g4_band {25.0 25.4}; # g4, band's top to its gate track, right of the gain logic
-set lane_g2_band {25.8 26.2}; # g2, the same beside it
+set lane_out   {29.4 29.9}; # out, top edge to the switch band, 2 um from the next column's rst lane
 
 # Beside the array. vin's link passes the mode units' rows on the left, under inn's link, and n4, n2 and out
 # rise past the upper Cin rows on the right, clear of every control lane. n4 keeps to the inner side, next to
@@ -223,7 +223,8 @@ via1 [mid $lane_ring] $band_y+0.3
 via2 [mid $lane_ring] $band_y+0.3
 
 # a single-finger device with its diffusion's bottom at y: its left and right strips, its gate pad's centre and
-# the pad's top. nfets and pfets with the same x line up their strips.
+# the pad's top. nfets and pfets with the same x line up their strips. The offsets are the kit generator's for one
+# finger with a single gate contact.
 proc single {name type x y w l {contact top}} {
     set top [expr {$contact eq "top"}]
     if {$type eq "nfet"} {
@@ -450,7 +451,7 @@ via2 [mid $lane_rst] $control_y(rst)
 rect m2 [expr {$column_x(0) - 0.45}] $control_y(g4)-0.16 [mid $lane_g4_band] $control_y(g4)+0.16
 rect m2 [expr {$column_x(4) - 0.45}] $control_y(g2)-0.16 [mid $lane_g2_band] $control_y(g2)+0.16
 
-# g4 and g2 come down over the pair, left of the op-amp's lanes, and step right over the gain logic
+# g4 and g2 come down over the pair, left of the op-amp's lanes, and step right on metal2 over the gain logic
 set jog_g4 [expr {$logic_top + 0.45}]
 set jog_g2 [expr {$logic_top + 1.1}]
 foreach {net lane band jog} [list g4 $lane_g4 $lane_g4_band $jog_g4 g2 $lane_g2 $lane_g2_band $jog_g2] {
