@@ -76,14 +76,18 @@ rsampler vout sampler 1e-3
 vvout drive 0 dc {{vref}} ac 0
 rdrive drive vout 1e12
 
-* With reset open the summing node has no DC path but the switch's off conductance. 10 GOhm to the output
-* sets it where a reset leaves it, and is 30 times Cf's impedance at the measuring frequency.
+* With reset open the summing node has no DC path but the switches' off conductance. 10 GOhm to the output
+* sets it where a reset leaves it, and is 30 times Cf's impedance at the measuring frequency. The switches'
+* junctions leak a few pA at 85 C, tens of mV across the resistor, so a 1 TH inductor in parallel carries the DC
+* and is open at the measuring frequency.
 rtie xdut.inn vout 10G
+ltie xdut.inn vout 1T
 .option gmin=1e-15
 
-* Powered down, the summing node hangs on the tie and the switches' leakage alone, and the operating point search
-* fails to find it from zero; starting it at vref, where a reset leaves it, converges without a transient start.
-.nodeset v(xdut.inn)={{vref}}
+* Powered down, the op-amp's internal nodes and the gain logic's series node hang on leakage alone, and the
+* operating point search ends in a transient start at the slow corner. 1e-15 S from every node to ground finds
+* the point directly, and is 1e-7 of a 50 fF pin's susceptance at the measuring frequency.
+.option rshunt=1e15
 
 .control
 op

@@ -95,19 +95,19 @@ set lane_vdda  {1.1 2.4};   # vdda, metal3 pin over the pfets' metal2 supply str
 set lane_d1    {1.9 2.5};   # d1, pair to the mirror
 set lane_logic {2.9 3.3};   # vdda for the gain logic, top edge to the pair's top, then across it on metal2
 set trunk_inn  {3.2 4.2};   # inn, metal4, array to the pair's gate and the reset switch
-set plane_vss  {4.6 21.0};  # vss, the nfets to the top edge
+set plane_vss  {4.6 18.0};  # vss, the nfets to the top edge
 set lane_vdda_pair {7.0 7.4}; # vdda for the gain logic, on down over the pair, clear of rst and the inn trunk
 set lane_ring  {11.2 12.2}; # vss, the nfets' ring down over the pair to the switch band's taps
-set lane_g4    {21.8 22.2}; # g4, top edge to the switch band's top, then across the gain logic on metal2
-set lane_g2    {22.9 23.3}; # g2, the same beside g4
+set lane_g4    {19.0 19.4}; # g4, top edge to the pair's top, then across the op-amp's lanes on metal2
+set lane_g2    {20.2 20.6}; # g2, the same beside g4
 set lane_amp   {23.9 24.9}; # amp, second stage to the Miller capacitor and the top edge
-set lane_g4_band {25.0 25.4}; # g4, in the switch band only, down from there to its gate track
-set lane_g2_band {25.8 26.2}; # g2, the same beside it
 set lane_vref  {25.3 25.8}; # vref, top edge to the pair's gate
 set lane_x1    {26.2 26.8}; # x1, pair to the mirror, the second stage, the nulling resistor and the sleep switch
 set lane_tail  {27.2 28.0}; # tail, tail pfet to the pair's sources and well
 set lane_sleep {28.4 28.8}; # sleep, top edge to the sleep switch
 set lane_out   {29.4 29.9}; # out, top edge to the switch band, 2 um from the next column's rst lane
+set lane_g4_pair {30.3 30.7}; # g4, on down over the pair, off its summing-node gates, to its gate track
+set lane_g2_pair {31.1 31.5}; # g2, the same beside it
 
 # Beside the array. vin's link passes the mode units' rows on the left, under inn's link, and n4, n2 and out
 # rise past the upper Cin rows on the right, clear of every control lane. n4 keeps to the inner side, next to
@@ -448,19 +448,10 @@ rect m3 $tie_tap_x-0.25 $switch_y+$tie_p_w/2.0 $tie_tap_x+0.25 $vdda_y
 # rst from its lane, g4 and g2 from theirs, along their tracks
 rect m2 [mid $lane_rst] $control_y(rst)-0.16 [expr {$column_x(2) - 0.45}] $control_y(rst)+0.16
 via2 [mid $lane_rst] $control_y(rst)
-rect m2 [expr {$column_x(0) - 0.45}] $control_y(g4)-0.16 [mid $lane_g4_band] $control_y(g4)+0.16
-rect m2 [expr {$column_x(4) - 0.45}] $control_y(g2)-0.16 [mid $lane_g2_band] $control_y(g2)+0.16
-
-# g4 and g2 come down over the pair, left of the op-amp's lanes, and step right on metal2 over the gain logic
-set jog_g4 [expr {$logic_top + 0.45}]
-set jog_g2 [expr {$logic_top + 1.1}]
-foreach {net lane band jog} [list g4 $lane_g4 $lane_g4_band $jog_g4 g2 $lane_g2 $lane_g2_band $jog_g2] {
-    rect m2 [mid $lane] $jog-0.2 [mid $band] $jog+0.2
-    via2 [mid $lane] $jog
-    via2 [mid $band] $jog
-    rect m3 [lindex $band 0] $control_y($net)-0.25 [lindex $band 1] $jog+0.25
-    via2 [mid $band] $control_y($net)
-}
+rect m2 [expr {$column_x(0) - 0.45}] $control_y(g4)-0.16 [mid $lane_g4_pair] $control_y(g4)+0.16
+rect m2 [expr {$column_x(4) - 0.45}] $control_y(g2)-0.16 [mid $lane_g2_pair] $control_y(g2)+0.16
+via2 [mid $lane_g4_pair] $control_y(g4)
+via2 [mid $lane_g2_pair] $control_y(g2)
 rect m2 [column_strip 0 right] $control_y(g4b)-0.16 $tie4n_gate $control_y(g4b)+0.16
 rect m2 [column_strip 5 right] $control_y(g2b)-0.16 $tie2n_gate $control_y(g2b)+0.16
 rect m2 [expr {$fast_inn - 0.45}] $control_y(rst_fast)-0.16 [column_strip 3 right] $control_y(rst_fast)+0.16
@@ -480,7 +471,7 @@ set pair_unit [mos_width pfet $pair_l $pair_nf]
 set pair_dummy [mos_width pfet $pair_l 1]
 set pair_gap 0.4
 set pair_x 3.0
-set pair_well_y [expr {$logic_top + 1.7}]
+set pair_well_y [expr {$logic_top + 1.3}]
 set pair_tap_y [expr {$pair_well_y + 0.7}]
 set row_height [expr {$pair_fw + 1.01}]
 set pair_rows {{D A B D} {D B A D} {D B A D} {D A B D}}
@@ -575,6 +566,17 @@ rect m2 [mid $lane_logic] $logic_jog-0.2 [mid $lane_vdda_pair] $logic_jog+0.2
 via2 [mid $lane_vdda_pair] $logic_jog
 via2 [mid $lane_logic] $logic_jog
 
+# g4 and g2 step right across the op-amp's lanes here, since over the pair's middle they would run along its
+# summing-node gates
+set jog_g4 [expr {$pair_well_top + 0.55}]
+set jog_g2 [expr {$pair_well_top + 1.25}]
+foreach {net lane pair jog} [list g4 $lane_g4 $lane_g4_pair $jog_g4 g2 $lane_g2 $lane_g2_pair $jog_g2] {
+    rect m2 [mid $lane] $jog-0.2 [mid $pair] $jog+0.2
+    via2 [mid $lane] $jog
+    via2 [mid $pair] $jog
+    rect m3 [lindex $pair 0] $control_y($net)-0.25 [lindex $pair 1] $jog+0.25
+}
+
 # ---------------------------------------------------------------------------
 # nfets in one ring of substrate taps: the mirror rows, then the second stage, the nulling resistor and the
 # sleep switch
@@ -582,7 +584,7 @@ set ring_x1 0.6
 set ring_x2 31.4
 set ring_left [expr {$ring_x1 + 0.3}]
 set ring_right [expr {$ring_x2 - 0.3}]
-set nmos_y [expr {$pair_well_top + 1.4}]
+set nmos_y [expr {$pair_well_top + 1.9}]
 
 # mirror rows: single-finger units turned so that L runs vertically, three a row between dummies, d1 and x1
 # alternating along a row and from row to row
@@ -601,7 +603,7 @@ if {$mirror_rows * $mirror_per_row != 2 * $mirror_units || $mirror_rows % 2
 }
 set mirror_x [expr {($ring_x1 + $ring_x2 - $mirror_span) / 2.0}]
 set mirror_y [expr {$nmos_y + 1.25}]
-set vss_taps {6.0 10.0 14.0 18.0 20.4}
+set vss_taps {6.0 10.0 14.0 17.4}
 for {set row 0} {$row < $mirror_rows} {incr row} {
     set y [expr {$mirror_y + $row * ($mirror_l + 2.285)}]
     set source [expr {$y + 0.145}]
@@ -714,7 +716,7 @@ ring p $ring_x1 $nmos_y $ring_x2 $nmos_top 0.6
 # vss plane over the nfets, narrowed by the nulling resistor's contact in the second stage's row, and the tap
 # line down to the reset switch
 rect m3 [lindex $plane_vss 0] $mirror_y [lindex $plane_vss 1] $mirror_top
-rect m3 [lindex $plane_vss 0] $mirror_top [expr {$ncx - 1.2}] $nmos_top+0.5
+rect m3 [lindex $plane_vss 0] $mirror_top [expr {min([lindex $plane_vss 1], $ncx - 1.2)}] $nmos_top+0.5
 rect m3 [lindex $lane_ring 0] $band_y+0.3 [lindex $lane_ring 1] $mirror_y
 
 # lanes from the pair into the nfets
