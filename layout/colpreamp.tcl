@@ -69,8 +69,8 @@ foreach name {vdda vss vin vref amp out rst sleep g4 g2} {need_layer preamp_core
 need_layer preamp_core vbp metal2
 
 # ---------------------------------------------------------------------------
-# floorplan, bottom up: the supply and reference pins on the bottom edge, the control rails under the supply
-# straps, the clamp and the bias mirror side by side, and the core turned upside down so that its MIM array and
+# floorplan, bottom up: the supply and reference pins on the bottom edge, the control rails under and beside the
+# supply straps, the clamp and the bias mirror side by side, and the core turned upside down so that its MIM array and
 # vin face the top edge
 load colpreamp
 snap internal

@@ -120,11 +120,11 @@ set lane_n2    {31.2 31.5};   # n2, metal4 over out, the gain-2 units' row to th
 set lane_feed  {31.15 31.65}; # out, metal3, the lower middle row to the switch band
 
 # ---------------------------------------------------------------------------
-# Feedback capacitors: six rows of two equal units. Cf and the three mode units fill the two middle rows,
-# Cf and the gain-4 unit on one diagonal and the two gain-2 units on the other, so that Cf + Cf4 and all four
-# share the centroid of the eight Cin units and a linear gradient leaves the gain of 4 and of 2 as exact as
-# that of 8, whose single Cf sits half a unit off it. The middle rows' bottom plates are all on out, so each
-# row pair keeps one metal3 plate.
+# Feedback capacitors: six rows of two equal units. Cf and the three mode units fill the two middle rows, Cf and
+# the gain-4 unit on one diagonal and the two gain-2 units on the other, so that Cf + Cf4 and all four units share
+# the centroid of the eight Cin units and a linear gradient leaves the gains of 4 and 2 exact. Cf alone sits half
+# a unit off it, as near as a single unit can. The middle rows' bottom plates are all on out, so each row pair
+# keeps one metal3 plate.
 set array_x 1.95
 set array_y 1.0
 set cell_w [expr {$unit_w + 1.86}]
@@ -181,7 +181,8 @@ rect m4 {*}[lrange $link_inn 0 0] $link_low-0.3 [lindex $plate(xcf) 0]+1.0 $link
 rect m4 {*}[lrange $link_inn 0 0] $link_low-0.3 [lindex $link_inn 1] $link_high+0.3
 rect m4 {*}[lrange $link_inn 0 0] $link_high-0.3 [lindex $plate(xcin5) 0]+1.0 $link_high+0.3
 
-# the guard beside the gain-2 unit, tied to vin's bridge in the upper pair under inn's stub
+# The link passes the upper gain-2 unit, whose plate is on out in gain 8 and so across Cf, so a vin guard runs
+# between them, tied to vin's bridge in the upper pair below inn's stub.
 set guard_top [expr {[row_y 4] + 1.5}]
 rect m4 [lindex $link_guard 0] [row_y 3]-0.5 [lindex $link_guard 1] $guard_top
 via3 [mid $link_guard] $guard_top-0.4
