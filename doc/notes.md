@@ -528,3 +528,38 @@ pole above, not from Cp.
 
 The model's block deck stopped at fast on a false operating point, the output 20.6 mV from the summing node, for
 the same junction leakage across its 10 GOhm tie as the AC benches. It has the same 1 TH inductor beside the tie.
+
+## Off capacitance across Cf in each mode
+
+A deselected group's top plate is tied to `out`, so whatever couples it to the summing node lies across Cf and
+lowers the gain by that capacitance over Cf (1 fF is 0.2 % at gain 8). Magic's extraction of the drawn core
+(capacitance only) gives 0.83 fF from `inn` to n4, 1.73 fF to n2 and 4.9 fF from n4 to n2, beside the 23.45 fF
+from `inn` to `out` that one unit's own fringe has in both the old and the new core. Over that fringe, about
+0.8 fF lies across Cf at gain 8 (0.16 %), 7.3 fF at gain 4 (0.73 %, n2 against n4 and `inn`) and 4.6 fF at gain
+2 (0.23 %). The gain 4 step at tt reads 0.7939 V with the leaves extracted, 0.76 % low, as the estimate says.
+
+The first drawing ran n4's lane beside n2 and `out`, 6.2 fF across Cf at gain 4 from n4 alone. The middle rows
+were swapped so that n4 takes the inner lane, with a `vin` guard on metal4 beside it, which leaves 4.9 fF.
+n4 and n2 still run 45 to 70 um from the middle rows up to the switch band, since the switches cannot sit inside
+the array. They are kept off every control line, with 0.08 to 0.12 fF to `g4`, `g2` and their complements.
+
+## Drawing the switch band
+
+- A Tcl helper of the core script named `switch` replaced Tcl's own command and broke the kit's device
+  generators without an error (wrong devices, missing lanes). It is named `single` now.
+- The band's vss via sat under 1.34 um from the top units' capm (capm.11), so the band starts 1.2 um above the
+  array.
+- Lanes 0.3 um apart collided through their 0.5 um via pads, so lanes are 0.4 um apart.
+- In the gain logic the nfet and pfet gate contacts came 0.1 um apart (poly.2), so the pfet row is raised.
+- The logic's vdda lane beside `rst` raised the `rst` pin to 99.6 fF against its 100 fF row. It has a lane of
+  its own now, and `rst` reads 87.2 fF.
+- The `g4` and `g2` lanes first ran over the middle of the pair along the `inn` gate fingers (0.7 fF to `inn`),
+  and at the core's edge they would face the next column's `rst`. They now run down the pair's right edge only,
+  0.04 fF to `inn`. In the four-column array the `g2` lane still passes 0.8 um from the next column's `rst` lane
+  over the pair's height, about 3.6 fF more on `rst` a column, which the single macro's pin bench does not see.
+
+## Pin bench with the gain selects
+
+At slow the pin bench's powered-down operating point fell into a transient start, and at fast the select
+switches' junction leakage moved `inn` 20.6 mV from the output across the 10 GOhm tie. The bench has the same
+1 TH inductor beside the tie as the AC benches, and `rshunt=1e15`.
