@@ -41,6 +41,17 @@ def logic_figures(text):
     return checks, failures
 
 
+def logic_misses(text):
+    """Listed misses of the logic bench: checks that the model is known to fail, each printed with its reason."""
+    misses = figure(text, "misses")
+    lines = re.findall(r"^MISS .*$", text, re.M)
+    if len(lines) != misses:
+        raise BenchError(f"the logic bench counts {misses} listed misses but prints {len(lines)} MISS lines")
+    if any("(listed: " not in line for line in lines):
+        raise BenchError("a MISS line of the logic bench gives no reason")
+    return lines
+
+
 def run(command, log, environment=None):
     """Runs a tool, keeps its output in log, and returns its standard output."""
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
@@ -97,11 +108,13 @@ def main(argv=None):
         output = simulate(folder, "logic", "logic_tb", [rtl, args.model, args.bench],
                           plusargs=[f"+colpreamp_params={params}"])
         for line in output.splitlines():
-            if line.startswith("FAIL "):
+            if line.startswith("FAIL ") or line.startswith("MISS "):
                 print(line, file=sys.stderr)
         checks, failures = logic_figures(output)
+        misses = logic_misses(output)
         print(f"checks = {checks}")
         print(f"failures = {failures}")
+        print(f"listed_misses = {len(misses)}")
     except BenchError as error:
         errors.append(f"logic bench: {error}")
 

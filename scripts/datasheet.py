@@ -320,6 +320,8 @@ ELECTRICAL = [
     ("1/f corner of the channel's own noise (kHz)", "preamp", "noise.corner_khz", "extracted, .noise", CORNERS),
     ("Model settling against transistors (%)", "preamp", "model.settle_error_pct", "model and extracted", CORNERS),
     ("Sequencer bench around the model, failed checks", "preamp", "logic.failures", "model and RTL", ("tt",)),
+    ("Sequencer bench around the model, listed misses of the model", "preamp", "logic.listed_misses", "model and RTL",
+     ("tt",)),
     ("Unknown sequencer outputs after reset", "preamp", "logic.unknown_outputs", "RTL and gate netlist", ("tt",)),
     ("Sequencer routing and DRC violations", "preamp", "flow.violations", "routed block", ("tt",)),
     ("Whole macro: read step (V)", "colpreamp", "read.step_v", "macro", CORNERS),

@@ -66,6 +66,8 @@ def test_clean_sequencer(tmp_path, capsys):
     assert status == 0, err
     assert found["failures"] == 0
     assert found["checks"] > 500
+    # listed misses are printed with their count, whatever it is
+    assert "listed_misses" in found
     assert found["unknown_outputs_rtl"] == 0
     assert found["unknown_outputs_gates"] == 0
     assert found["unknown_outputs"] == 0
@@ -174,3 +176,25 @@ def test_command_line_exit_status(tmp_path):
                              "--bench", str(CASES / "logic_tb_fatal.sv")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "failures" not in result.stdout
+
+
+# Listed misses
+
+def test_listed_misses_are_read_with_their_reasons():
+    text = ("checks = 9\nfailures = 0\nMISS 41001000: output at the reset level (listed: the model lacks a pull)\n"
+            "MISS 52000000: second (listed: another reason)\nmisses = 2\n")
+    lines = logic_bench.logic_misses(text)
+    assert len(lines) == 2 and "another reason" in lines[1]
+    assert logic_bench.logic_misses("checks = 9\nfailures = 0\nmisses = 0\n") == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MISS 1: a (listed: r)\nmisses = 2\n", "prints 1 MISS lines"),
+    ("MISS 1: a (listed: r)\nMISS 2: b (listed: r)\nmisses = 1\n", "prints 2 MISS lines"),
+    ("MISS 1: a check with no reason\nmisses = 1\n", "no reason"),
+    ("MISS 1: a (listed: r)\n", "did not run to its end"),
+    ("misses = one\n", "not a count"),
+])
+def test_garbled_or_inconsistent_misses_fail(text, message):
+    with pytest.raises(logic_bench.BenchError, match=message):
+        logic_bench.logic_misses(text)

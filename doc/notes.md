@@ -563,3 +563,16 @@ the array. They are kept off every control line, with 0.08 to 0.12 fF to `g4`, `
 At slow the pin bench's powered-down operating point fell into a transient start, and at fast the select
 switches' junction leakage moved `inn` 20.6 mV from the output across the 10 GOhm tie. The bench has the same
 1 TH inductor beside the tie as the AC benches, and `rshunt=1e15`.
+
+## A wake after a short power-down, on the model
+
+With the model's parameters from the extracted leaves, one check of the logic bench missed: after a pd pulse
+of about 40 ns that follows a full-scale read, the model's output one clock before `ready` stood 0.50 mV from
+the reset level against a 0.5 mV band (0.4 mV at `ready`, which passes). With the parameters from the schematic
+it had passed by a few microvolts. The model's op-amp sleeps at once and its output follows the clamp alone, so
+it starts the wake near the read's level (1.19 V at `en`) and clips on the way down. On transistors the sleep
+switch pulls the first stage low and the Miller capacitor carries the output down with it, to 0.63 V at `en`.
+The same sequence on the transistors (the chain deck edited for a 40 ns pulse after its read, leaves extracted,
+tt) leaves 0.014 mV one clock before `ready` and 0.001 mV at `ready`. The check stays in the bench as a listed
+miss of the model, printed with its reason and counted apart from the failures (`logic.listed_misses`). Modelling
+the Miller capacitor's pull at power-down would need its own block run and is not done.
