@@ -257,3 +257,13 @@ Rows marked open stay open until the part named in them is built.
      - 7.7 pF as drawn, 6.8 pF at cap low.
      - Row noise_wide at every corner: 35.4 uV at fast in ``make signoff``, and ``make miller``'s sweep on the
        schematic, which gives 40.2 uV at 6 pF.
+   * - One reset switch cannot serve every gain mode. At gain 2 (Cf 2 pF) the W 0.42 um, L 8 um switch,
+       saturated with 0.8 V across it, keeps 12 % of a full-scale read after the 1.5 us row reset at slow,
+       while a switch short enough to drain it (L 3.4 um or less) leaves 41 to 43 degrees of reset margin at
+       gain 8 at fast.
+     - High
+     - The L 8 um switch stays for gain 8, and a second switch of L 3 um in parallel has ``rst`` and (``g4`` or
+       ``g2``) on its gate, from an OAI21 and an inverter in the core, so it is off and carries no channel
+       charge at gain 8. With its gate held low on the schematic, gain 2 at slow keeps 97.8 mV (12.2 %).
+     - Rows reset_residue (every mode, every corner) and mode_phase_margin_reset (gains 4 and 2) in
+       ``signoff/preamp.toml``, on the extracted leaves, with phase_margin_reset for gain 8.

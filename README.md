@@ -1,8 +1,8 @@
 # dufcolumnpreamp: low-noise column preamplifier on SKY130
 
 This is a hard macro for the readout chip of an infrared and visible image sensor. One channel sits at the foot
-of each pixel column and amplifies the column line by a gain of 8 with a capacitive-feedback amplifier (4 pF in,
-0.5 pF feedback, a two-stage Miller op-amp with a pfet_01v8 input pair). It adds less noise than the pixel
+of each pixel column and amplifies the column line by a gain of 8, 4 or 2 with a capacitive-feedback amplifier
+(4 pF in, 0.5, 1 or 2 pF feedback, a two-stage Miller op-amp with a pfet_01v8 input pair). It adds less noise than the pixel
 itself, powers down between frames, and wakes into a settled reset state under a small SystemVerilog sequencer.
 Correlated double sampling downstream removes the reset kT/C and the amplifier's offset.
 
@@ -199,19 +199,23 @@ whose edges set their count at about 1350 points a microsecond. Why their counts
 
 ## Layout of the core
 
-The core (op-amp, the nine 0.5 pF MIM units and the reset switch) is drawn by `layout/preamp_core.tcl`, a Magic
-script that places the kit's device generators and paints the wiring. It is 32.0 um wide, so channels sit side by
-side at a 32 um column pitch, and the script prints its height. From the vin edge, the nine MIM units (12.2 by
-20 um) stand in two columns of five rows with Cf alone in the middle row, on the centroid of the eight Cin
-units. The reset switch follows, then the input pair in four rows (ABBA down and across, each row ending in a
+The core (op-amp, the twelve 0.5 pF MIM units of the feedback network and its switches) is drawn by
+`layout/preamp_core.tcl`, a Magic script that places the kit's device generators and paints the wiring. It is
+32.0 um wide, so channels sit side by side at a 32 um column pitch, and the script prints its height. From the
+vin edge, the twelve MIM units (12.2 by 20 um) stand in two columns of six rows. Cf and the gain-4 unit sit on
+one diagonal of the two middle rows and the two gain-2 units on the other, so that Cf with the gain-4 unit and
+all four feedback units share the centroid of the eight Cin units. The switch band follows: the two reset
+switches, the select switches, the ties of the unused top plates to `out`, and the gain logic (two inverters, an
+OAI21 and an inverter for the second reset switch's gate), with `g4` and `g2` in lanes of their own that reach it
+down the pair's edge, never over the array. Then come the input pair in four rows (ABBA down and across, each row ending in a
 dummy finger) in its own n-well on the common source, then the mirror's 24 units (W 8 um, L 16 um) in eight rows
 of three, interdigitated from row to row between narrow dummies, with the second stage, the nulling resistor and
 the sleep switch in one ring of substrate taps. The Miller capacitor comes next, a cap_mim_m3_2 over a
 cap_mim_m3_1 on one footprint with the metal4 between them as the shared plate (cz) and the outer plates on the
 op-amp's output, and the tail and the second-stage source close the stack in two rows of one n-well on `vdda`.
 Every net that crosses the core runs in a lane of its own, on metal3 over the devices and on metal2 under the
-Miller capacitor, and the script names the lane of each. `vdda`, `vss`, `rst`, `sleep`, `vbp`, `vref`, `amp` and
-`out` all arrive at the op-amp's edge, and `vss` leaves the nfets by a metal3 plane over them and a metal2 plane
+Miller capacitor, and the script names the lane of each. `vdda`, `vss`, `rst`, `g4`, `g2`, `sleep`, `vbp`,
+`vref`, `amp` and `out` all arrive at the op-amp's edge, and `vss` leaves the nfets by a metal3 plane over them and a metal2 plane
 under the Miller capacitor.
 `make layout` writes `build/layout/preamp_core.gds` and `make layout-png` draws the pictures below.
 
@@ -231,10 +235,10 @@ size and pin rectangles from its GDS and paints only straight wires, vias and la
 nothing by hand. The core is turned upside down, so its MIM array and `vin` face the top edge, and its op-amp
 edge faces the clamp and the bias mirror, which sit side by side below it. `vbp` and `sleep` run from the mirror
 to the core on short metal2 jogs, `amp` joins `out` on another, and `out`'s lane runs down to the `vout` pin
-with the clamp joined on the way. `rst` reaches the reset switch in metal3 over the op-amp, and no control line
-crosses the MIM array.
+with the clamp joined on the way. `rst`, `g4` and `g2` reach the switch band in metal3 over the op-amp, and no
+control line crosses the MIM array.
 
-Along the bottom, the four control rails cross the whole width on metal2 under two metal5 straps, one of `vss`
+Along the bottom, the reference rail and the five control rails (`en`, `rst`, `clamp`, `g4`, `g2`) cross the whole width on metal2 under two metal5 straps, one of `vss`
 and one of `vdda`, so columns abut with nothing drawn between them. `vdda`, `vss` and `vref` also each have a
 metal4 pin at the bottom edge of every column, which runs up to its own strap or rail, so that a chip can feed a
 bank from buses below it at every column (see the datasheet's "Feeding a row"). The feeds of `vdda` and `vss`
