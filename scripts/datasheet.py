@@ -593,12 +593,23 @@ MODE_FIGURES = [
 ]
 
 
+# Figures that fall to a simulator's numerical floor are written as under a bound, not to three digits.
+FLOORS = {"residue.residue_mv": 0.001}
+
+
+def floored(key, value):
+    floor = FLOORS.get(key)
+    if floor is not None and abs(value) < floor:
+        return f"under {floor:g}"
+    return number(value)
+
+
 def gain_modes(reports):
     rows = []
     for label, name, key, source, modes in MODE_FIGURES:
         report = reports[name]
         for mode in modes:
-            values = [number(report.mode_figure(key, corner, mode)) for corner in CORNERS]
+            values = [floored(key, report.mode_figure(key, corner, mode)) for corner in CORNERS]
             rows.append([label, str(mode), report.mode_limit(key, mode), *values, source])
     return table(["Figure", "Gain", "Limit", "tt", "slow", "fast", "Source"], rows)
 

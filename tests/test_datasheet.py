@@ -348,3 +348,9 @@ def test_mode_ranges_refer_the_pedestal_by_each_modes_gain():
     assert lines[2] == "| 8 | 130 | 130 | 130 | 2.00 | 2.00 | 2.00 |"
     assert lines[3] == "| 4 | 280 | 280 | 280 | 3.00 | 3.00 | 3.00 |"
     assert lines[4] == "| 2 | 560 | 560 | 560 | 1.00 | 1.00 | 1.00 |"
+
+
+def test_a_residue_at_the_numerical_floor_is_written_as_under_it():
+    assert datasheet.floored("residue.residue_mv", 6.79e-9) == "under 0.001"
+    assert datasheet.floored("residue.residue_mv", 0.00342) == "0.00342"
+    assert datasheet.floored("read.step_v", 6.79e-9) == "0.00000000679"

@@ -37,14 +37,19 @@ five end SIGNOFF PASS in the clean run recorded under Using the repository.
 
 Every binding row of the specification is met at tt, slow and fast, with the core, the bias mirror and the
 clamp drawn and extracted (capacitance only) and the sequencer on the kit's cell netlists of its routed block.
-The whole macro, extracted flat, meets the read rows and the project's own rows for its wiring. The main figures,
+The whole macro, extracted flat, meets the read rows and the project's own rows for its wiring. Gains 4 and 2
+meet their own rows at every corner: step, settling, phase margin in amplify and reset, the residue of a row
+reset, noise in both bands and input range, and the whole macro's read rows at gain 2. The main figures,
 from the sign-off of the clean CI run recorded under Using the repository, are:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.0 | 14.9 | 19.6 |
-| Input-referred noise, 1 kHz to 100 MHz, the sampler's band (uVrms) | 40 or less (own) | 29.4 | 24.6 | 35.4 |
-| Read settling to 0.1 % for a 100 mV fall (us) | 2 or less; 1.5 or less (own) | 0.79 | 0.83 | 0.75 |
+| Input-referred noise, 1 kHz to 1 MHz (uVrms) | 40 or less | 17.0 | 14.9 | 19.7 |
+| Input-referred noise, 1 kHz to 100 MHz, the sampler's band (uVrms) | 40 or less (own) | 29.3 | 24.6 | 35.4 |
+| Read settling to 0.1 % for a 100 mV fall (us) | 2 or less; 1.5 or less (own) | 0.80 | 0.84 | 0.75 |
+| Gain 2: noise, 1 kHz to 100 MHz (uVrms) | 160 or less (own) | 64.5 | 53.1 | 78.8 |
+| Gain 2: input range, pedestal included (mV) | 400 or more (own) | 650 | 564 | 723 |
+| Gain 4: phase margin in reset (deg) | 45 or more (own) | 61.5 | 72.8 | 52.7 |
 | Active current, both supplies and the reference (uA) | 500 or less at tt | 370 | | |
 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the macro's size and pitch from its LEF, the pins,
@@ -78,12 +83,13 @@ node and the clamp from transfer functions and node voltages. The three modes' i
 together, the op-amp's part scaled by (Cin + Cf + Cp) / Cin. The bench writes the parameter file, runs the model's
 read in Icarus with its noise off and the transistor read itself, both in the mode of the run (gain 8, or
 SIGNOFF_GMODE), and prints `settle_error_pct`. Rows `model_settle` and `mode_model_settle` hold it to 10 % in
-every mode. On the schematics it is 2.5, 2.4 and 3.3 % at tt, slow and fast at gain 8, and 0.8 to 2.1 % at
-gains 4 and 2. The summing node's capacitance depends on frequency, since the tail bootstraps the input pair's
+every mode. With the leaves extracted it is 4.1, 3.7 and 5.2 % at tt, slow and fast at gain 8, and 1.0 to
+2.9 % at gains 4 and 2 (`make model-params`). The summing node's capacitance depends on frequency, since the tail bootstraps the input pair's
 gate capacitance at low frequency: 0.09 pF at 10 kHz, where the gain from `vref` is measured, and 0.32 pF at
 1 MHz near the loop's crossover, where the bench reads it (schematic, tt). `make model-params` copies the
 parameter files into `model/params`, where the logic bench and the long runs read them, and marks each with the
-view it came from (`MODEL_VIEW=schematic` while the drawn core is older than its schematic).
+view it came from (`MODEL_VIEW=schematic` while the drawn core is older than its schematic); the committed files
+come from the extracted leaves.
 
 ## Logic bench
 
@@ -97,8 +103,13 @@ parameter file can be regenerated without touching it. The reset test (`rtl/logi
 sequencer with every flop and input unknown, asserts pd once and counts the samples in which an output is X or Z
 through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
 the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out
-of 875 and 0 unknown outputs (0 on the RTL, 0 on the netlist), and each of the model's five reads, all at gain 8,
-a step of 0.7924 V settled to 0.1 % in 839 ns, with the model's parameters at tt.
+of 904 and 0 unknown outputs (0 on the RTL, 0 on the netlist), with the model's parameters at tt. The five reads
+at gain 8 step by 0.7971 V and settle to 0.1 % in 734 ns, the read at gain 4 by 0.3993 V in 561 ns and the read at
+gain 2 by 0.1998 V in 488 ns (a 100 mV fall in every mode). One check is a listed miss of the model, printed
+with its reason and counted apart: after a power-down pulse of about 40 ns that follows a full-scale read, the
+model's output one clock before `ready` is 0.50 mV from the reset level against a 0.5 mV band, since its op-amp
+sleeps at once without the Miller capacitor's pull on the output. The transistors, in the chain deck edited for
+that pulse, stand 0.014 mV from it (`doc/notes.md`).
 
 ## Sequencer flow
 

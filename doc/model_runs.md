@@ -17,16 +17,16 @@ fails when the two differ by more than 15 %. The model adds the part of the nois
 the pixel source, where the line and the loop roll it off towards 1 MHz as they roll off a signal, and the op-amp's
 own part at its input, where only the loop rolls it off, while .noise refers the output noise back through the
 signal's roll-off. Referred by the gain at DC, the model should therefore read below .noise, but here it reads from
-5.0 % below to 1.1 % above it.
+5.4 % below to 0.9 % above it.
 
 | Corner | Gain mode | Seed | Parameters (SHA-256) | Run time (s) | Measured gain | Model (uVrms) | .noise (uVrms) | Ratio | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 11 | 7dd1797d | 334 | 7.9713 | 16.08 | 16.93 | 0.950 | met |
-| slow | 8 | 12 | ded010bc | 344 | 7.9746 | 14.42 | 14.91 | 0.967 | met |
-| fast | 8 | 13 | 5445da3a | 300 | 7.9628 | 18.81 | 19.55 | 0.962 | met |
-| tt | 2 | 11 | 7dd1797d | 306 | 1.9976 | 18.52 | 18.71 | 0.990 | met |
-| slow | 2 | 12 | ded010bc | 314 | 1.9983 | 16.56 | 16.38 | 1.011 | met |
-| fast | 2 | 13 | 5445da3a | 310 | 1.9965 | 21.69 | 21.72 | 0.999 | met |
+| tt | 8 | 11 | bf83c376 | 322 | 7.8809 | 16.14 | 17.06 | 0.946 | met |
+| slow | 8 | 12 | cfa0255f | 321 | 7.9073 | 14.46 | 15.00 | 0.964 | met |
+| fast | 8 | 13 | 476f6c37 | 315 | 7.8478 | 18.91 | 19.73 | 0.959 | met |
+| tt | 2 | 11 | bf83c376 | 321 | 1.9885 | 18.62 | 18.85 | 0.988 | met |
+| slow | 2 | 12 | cfa0255f | 303 | 1.9908 | 16.63 | 16.49 | 1.009 | met |
+| fast | 2 | 13 | 476f6c37 | 297 | 1.9853 | 21.84 | 21.90 | 0.997 | met |
 
 The run's mean density over the claimed spectrum in each decade of the band shows whether the model's generators
 give the spectrum they claim. The claimed spectrum is white_v2_hz + flicker_v2/f with the op-amp's amp_white_v2_hz
@@ -35,17 +35,17 @@ frequency bins of a run, so its ratio scatters by about 20 % from one seed to an
 
 | Corner | Gain mode | 1 kHz to 10 kHz | 10 kHz to 100 kHz | 100 kHz to 1 MHz |
 |---|---|---|---|---|
-| tt | 8 | 1.01 | 1.11 | 0.87 |
-| slow | 8 | 1.49 | 1.05 | 0.90 |
-| fast | 8 | 0.76 | 1.07 | 0.92 |
+| tt | 8 | 1.02 | 1.11 | 0.86 |
+| slow | 8 | 1.50 | 1.05 | 0.89 |
+| fast | 8 | 0.77 | 1.07 | 0.91 |
 | tt | 2 | 1.07 | 1.11 | 0.94 |
-| slow | 2 | 1.51 | 1.04 | 0.98 |
+| slow | 2 | 1.51 | 1.04 | 0.97 |
 | fast | 2 | 0.79 | 1.07 | 0.99 |
 
 The parameter files read at the run were marked: "Channel model parameters at fast, written by model/model_bench.py
-from block runs of gains 8, 4 and 2; blocks: schematic"; "Channel model parameters at slow, written by
-model/model_bench.py from block runs of gains 8, 4 and 2; blocks: schematic"; "Channel model parameters at tt,
-written by model/model_bench.py from block runs of gains 8, 4 and 2; blocks: schematic".
+from block runs of gains 8, 4 and 2; blocks: extracted"; "Channel model parameters at slow, written by
+model/model_bench.py from block runs of gains 8, 4 and 2; blocks: extracted"; "Channel model parameters at tt,
+written by model/model_bench.py from block runs of gains 8, 4 and 2; blocks: extracted".
 
 ![Histogram of the model's noise](plots/model_noise_histogram.png)
 
@@ -62,11 +62,11 @@ tolerance, interpolated between two reads.
 
 | Corner | Gain mode | Parameters (SHA-256) | Run time (s) | Reads | Reset level (V) | Highest output (V) | out_high_v (V) | Small-signal gain | Within 0.1 % (mV) | Within 2 % (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 7dd1797d | 45 | 60 | 0.4475 | 1.6665 | 1.66647 | 7.96081 | 1 to 18.9 | 1 to 153.0 |
-| slow | 8 | ded010bc | 44 | 60 | 0.4485 | 1.4944 | 1.49443 | 7.97201 | 1 to 112.1 | 1 to 132.0 |
-| fast | 8 | 5445da3a | 48 | 60 | 0.4455 | 1.8385 | 1.83846 | 7.93904 | 1 to 8.0 | 1 to 173.7 |
-| tt | 2 | 7dd1797d | 49 | 60 | 0.4475 | 1.6665 | 1.66647 | 1.99681 | 1 to 558.3 | 1 to 622.9 |
-| slow | 2 | ded010bc | 50 | 60 | 0.4485 | 1.4944 | 1.49443 | 1.99776 | 1 to 478.3 | 1 to 534.2 |
-| fast | 2 | 5445da3a | 48 | 60 | 0.4455 | 1.8385 | 1.83846 | 1.99504 | 1 to 192.6 | 1 to 710.2 |
+| tt | 8 | bf83c376 | 45 | 60 | 0.4475 | 1.6665 | 1.66647 | 7.87036 | 1 to 19.1 | 1 to 154.7 |
+| slow | 8 | cfa0255f | 43 | 60 | 0.4485 | 1.4945 | 1.49449 | 7.90455 | 1 to 113.1 | 1 to 133.1 |
+| fast | 8 | 476f6c37 | 45 | 60 | 0.4455 | 1.8384 | 1.83842 | 7.82427 | 1 to 8.1 | 1 to 176.3 |
+| tt | 2 | bf83c376 | 45 | 60 | 0.4475 | 1.6665 | 1.66647 | 1.98768 | 1 to 560.8 | 1 to 625.8 |
+| slow | 2 | cfa0255f | 45 | 60 | 0.4485 | 1.4945 | 1.49449 | 1.99027 | 1 to 480.1 | 1 to 536.3 |
+| fast | 2 | 476f6c37 | 46 | 60 | 0.4455 | 1.8384 | 1.83842 | 1.98377 | 1 to 190.7 | 1 to 714.1 |
 
 ![Gain error of the model](plots/model_linearity.png)
