@@ -393,7 +393,9 @@ against 1.5 us are the project's rows for the sampler behind the channel (see "T
 active current row of the specification holds at tt only. The offset and the gain mismatch are taken at tt with 30 fixed-seed mismatch
 samples. The logic rows have no process corner, and the flow's slacks are those of the kit's Liberty at ss,
 -40 C, 1.60 V and at ff, -40 C, 1.95 V. The sleep current is at the resolution of the transient average, which
-reads between -0.1 and 0.1 nA with no current at all, except at fast, where the hot junctions leak. The
+reads between -0.1 and 0.1 nA with no current at all, except at fast, where the hot junctions and the gain
+logic's minimum-length devices leak (46.9 nA, against 7.1 nA before the gain modes; 30 uA for a row of 640
+columns asleep). The
 sequencer's flow keeps the kit's delay cells out of its hold repair, because the ss model of their long
 pfet_01v8_hvt leaks tens to hundreds of nanoamperes with no gate drive.
 

@@ -576,3 +576,12 @@ The same sequence on the transistors (the chain deck edited for a 40 ns pulse af
 tt) leaves 0.014 mV one clock before `ready` and 0.001 mV at `ready`. The check stays in the bench as a listed
 miss of the model, printed with its reason and counted apart from the failures (`logic.listed_misses`). Modelling
 the Miller capacitor's pull at power-down would need its own block run and is not done.
+
+## Sleep current at fast with the gain logic
+
+The sleep row at fast reads 46.9 nA with the gain modes, against 7.1 nA before (`make signoff`, leaves
+extracted), and 25.3 nA at the crossing fast_hot_low. The rise is at 85 C only; tt and slow stay under 1 nA. The
+new devices that stay biased asleep are the two inverters, the OAI21 and its inverter, all of L 0.15 um on vdda,
+and the junctions of the switch band; the share of each has not been traced. The row is met with 150 nA to
+spare, so the gain logic keeps its minimum length for now. Longer devices there would cut the leak at the cost
+of a taller switch band.
