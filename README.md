@@ -148,11 +148,11 @@ make test
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds everything from source (the
 layouts, the macro and its LEF, and the sequencer's flow), runs the tests, prints `signoff/pending` and runs
 `signoff run` on each configuration in `signoff/`. A clean run of `.ci/run` on a fresh clone with an empty
-HOME took 928 s on 8 cores, against the 30 minutes that CI aims at: the flow 87 s, the 341 tests 80 s, the
-whole macro's rows 310 s and its two faults 22 s, the channel's rows 248 s and its two faults 94 s, and the
-three leaves under a minute together. Every configuration ended SIGNOFF PASS, and the committed datasheet matched
-what `make datasheet` wrote from that sign-off. The clone had no locked limits beside it, so the sign-off's lock
-item was not applicable there. It passed in `make signoff` in the working tree.
+HOME took 1074 s on 8 cores, against the 30 minutes that CI aims at: the 434 tests 136 s, the whole macro's rows
+304 s and its two faults 17 s, the channel's rows in every gain mode 309 s and its four faults 167 s, and the
+three leaves under a minute together; the flow took about 90 s of the build. Every configuration ended SIGNOFF
+PASS, and the committed datasheet matched what `make datasheet` wrote from that sign-off. The clone had no locked
+limits beside it, so the sign-off's lock item was not applicable there. It passed in `make signoff` in the working tree.
 `make sizing` and `make polarity` run the input-pair sizing sweep and the comparison of the two pair
 polarities, which write `doc/plots/sizing.png` and `doc/plots/polarity.png`. `make miller` sweeps the Miller
 capacitor at the fast corner: it runs the read, noise, loop and wake benches through `signoff sim
