@@ -88,25 +88,12 @@ def test_planted_late_clamp_is_caught(tmp_path, capsys):
     assert found["unknown_outputs"] == 0
 
 
-@pytest.mark.parametrize("original, mutant, message", [
-    ("RowLast = 4'd14", "RowLast = 4'd13", "0.2 us row reset: rst high for 14 clocks, at least 15"),
-    ("row_rst && row_seen;", "row_rst;", "30 ns glitch across an edge: rst never moves"),
-])
-def test_short_or_unfiltered_row_reset_is_caught(tmp_path, capsys, original, mutant, message):
-    tools_present()
-    changed = tmp_path / "wake_sequencer.sv"
-    text = RTL.read_text()
-    assert original in text
-    changed.write_text(text.replace(original, mutant))
-    status, found, _, err = run_runner(tmp_path, capsys, "--rtl", str(changed))
-    assert found["failures"] > 0
-    assert message in err
-
-
 MODE_LOAD = "assign mode_load = en && rst && !rst_release && gsel != 2'b10;"
 
 
 @pytest.mark.parametrize("original, mutant, message", [
+    ("RowLast = 4'd14", "RowLast = 4'd13", "0.2 us row reset: rst high for 14 clocks, at least 15"),
+    ("row_rst && row_seen;", "row_rst;", "30 ns glitch across an edge: rst never moves"),
     (MODE_LOAD, "assign mode_load = en && rst && gsel != 2'b10;",
      "gain 8 set just before the release: 1 mode changes, none wanted"),
     (MODE_LOAD, "assign mode_load = en && !rst_release && gsel != 2'b10;", "gain 4: gsel waits for the reset"),
@@ -115,7 +102,7 @@ MODE_LOAD = "assign mode_load = en && rst && !rst_release && gsel != 2'b10;"
     ("g4 <= gsel[0] || g2;\n            g2 <= gsel[1] && g4;", "g4 <= gsel[1];\n            g2 <= gsel[0];",
      "gain 4 after the wake: the model sees g4=0 g2=1"),
 ])
-def test_gain_mode_faults_are_caught(tmp_path, capsys, original, mutant, message):
+def test_sequencer_faults_are_caught(tmp_path, capsys, original, mutant, message):
     tools_present()
     changed = tmp_path / "wake_sequencer.sv"
     text = RTL.read_text()

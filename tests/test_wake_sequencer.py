@@ -70,21 +70,6 @@ def test_bench_catches_an_early_clamp(tmp_path):
     assert "FAIL" in result.stdout
 
 
-@pytest.mark.parametrize("original, mutant", [
-    ("RowLast = 4'd14", "RowLast = 4'd13"),
-    ("row_rst && row_seen;", "row_rst;"),
-])
-def test_bench_catches_a_short_or_unfiltered_row_reset(tmp_path, original, mutant):
-    changed = tmp_path / "wake_sequencer.sv"
-    text = RTL.read_text()
-    assert original in text
-    changed.write_text(text.replace(original, mutant))
-    result, passed, failed = run_bench(tmp_path, [changed])
-    assert failed > 0
-    assert result.returncode != 0
-    assert "FAIL" in result.stdout
-
-
 def test_bench_without_the_design_fails(tmp_path):
     program = tmp_path / "bench.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(BENCH)],
@@ -97,13 +82,15 @@ MODE_LOAD = "assign mode_load = en && rst && !rst_release && gsel != 2'b10;"
 
 
 @pytest.mark.parametrize("original, mutant, message", [
+    ("RowLast = 4'd14", "RowLast = 4'd13", "FAIL"),
+    ("row_rst && row_seen;", "row_rst;", "FAIL"),
     (MODE_LOAD, "assign mode_load = en && rst && gsel != 2'b10;",
      "change before the edge that ends the reset: 1 mode changes, 0 wanted"),
     (MODE_LOAD, "assign mode_load = rst && !rst_release && gsel != 2'b10;", "second wake: g4 on the edge after en"),
     (MODE_LOAD, "assign mode_load = en && rst && !rst_release;", "g2 high without g4"),
     ("g4 <= gsel[0] || g2;", "g4 <= gsel[0];", "gain 8 from gain 2, through gain 4: 1 mode changes, 2 wanted"),
 ])
-def test_bench_catches_a_gain_mode_fault(tmp_path, original, mutant, message):
+def test_bench_catches_a_sequencer_fault(tmp_path, original, mutant, message):
     changed = tmp_path / "wake_sequencer.sv"
     text = RTL.read_text()
     assert original in text

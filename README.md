@@ -103,9 +103,9 @@ parameter file can be regenerated without touching it. The reset test (`rtl/logi
 sequencer with every flop and input unknown, asserts pd once and counts the samples in which an output is X or Z
 through a wake, a row reset and a read. It runs on the RTL and on the Yosys netlist of kit cells, because only
 the netlist propagates X as the silicon would. `signoff sim signoff/preamp.toml logic` gives 0 failed checks out
-of 904 and 0 unknown outputs (0 on the RTL, 0 on the netlist), with the model's parameters at tt. The five reads
-at gain 8 step by 0.7971 V and settle to 0.1 % in 734 ns, the read at gain 4 by 0.3993 V in 561 ns and the read at
-gain 2 by 0.1998 V in 488 ns (a 100 mV fall in every mode). One check is a listed miss of the model, printed
+of 904 and 0 unknown outputs (0 on the RTL, 0 on the netlist), with the model's parameters at tt from the
+extracted leaves (`make signoff`). The five reads at gain 8 step by 0.7881 V and settle to 0.1 % in 762 ns, the
+read at gain 4 by 0.3946 V in 584 ns and the read at gain 2 by 0.1989 V in 509 ns (a 100 mV fall in every mode). One check is a listed miss of the model, printed
 with its reason and counted apart: after a power-down pulse of about 40 ns that follows a full-scale read, the
 model's output one clock before `ready` is 0.50 mV from the reset level against a 0.5 mV band, since its op-amp
 sleeps at once without the Miller capacitor's pull on the output. The transistors, in the chain deck edited for

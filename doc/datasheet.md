@@ -261,7 +261,8 @@ summing node, and the noise gain of gain 8 is the same as without the mode units
 
 The reset switch of gain 8 is weak on purpose, for the reset loop's margin. At gains 4 and 2 a second switch of
 L 3 um closes with `rst` as well, because the weak switch alone, saturated with 0.8 V across it, would leave
-about 12 % of a full-scale read on 2 pF after the 1.5 us row reset at slow. The residue row judges what a row
+about 12 % of a full-scale read on 2 pF after the 1.5 us row reset at slow (97.8 mV in the residue bench on the
+schematic with the second switch's gate tied low). The residue row judges what a row
 reset leaves of a full-scale read with the pixel held at its fallen level. The second switch's gate charge lands
 on the summing node at the release, so each mode has its own pedestal.
 

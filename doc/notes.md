@@ -467,14 +467,14 @@ the half-way check and then ln(2 x deviation / 2 mV) time constants more, from t
 The first schematic of the gain modes put the L 3 um reset switch in series with two enables on `g4` and `g2`,
 on the summing node's side. In gain 8 the node between them floats with both enables off, and in the noise and
 loop benches at fast the operating point failed its own check: the output stood 40 to 50 mV from the summing
-node. The switch's gate is now `rst` and (`g4` or `g2`), from an OAI21 and an inverter in the core, and the
+node (`signoff sim signoff/preamp.toml noise --corner fast --schematic`). The switch's gate is now `rst` and (`g4` or `g2`), from an OAI21 and an inverter in the core, and the
 switch runs straight from `inn` to `out`, so no node of the network floats in any mode.
 
 ## Junction leakage on the summing node against the bench's tie
 
 With the select switches the summing node carries about 1.1 um2 of n+ junction against 0.12 um2 before, and at
 fast it leaks a few pA. Across the benches' 10 GOhm tie from `inn` to the output that is 20 to 30 mV, and the
-noise and loop benches stopped on their false-operating-point check. The leak is real but small in a read (3 pA
+noise and loop benches stopped on their false-operating-point check (the same runs, on the schematic). The leak is real but small in a read (3 pA
 for 2 us on 0.5 pF is 12 uV at the output). The AC benches now carry the DC by a 1 TH inductor beside the
 resistor, noiseless and open above a hertz, so the operating point is the reset level again.
 
