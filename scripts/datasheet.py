@@ -451,7 +451,8 @@ def supply(reports, lef, sheet):
 
     # currents of one column
     add("`vdda` current a column, awake", None, channel.figure("active.analog_ua", "tt"), None, "uA")
-    add("`vddd` current a column's sequencer, awake", None, channel.figure("active.digital_ua", "tt"), None, "uA")
+    add("`vddd` current a column's sequencer, awake, on the kit's cell netlists without cell or routing "
+        "capacitance (schematic, a lower bound)", None, channel.figure("active.digital_ua", "tt"), None, "uA")
     add("Both supplies a column, asleep with the clock running", *spread(channel, "sleep.sleep_na"), "nA")
     add("`ibias`, sunk by the chip", None, 10.0, None, "uA")
     add("`ibias` pin voltage with 10 uA sunk", *spread(channel, "noise.v(ibias)"), "V")

@@ -65,7 +65,7 @@ The sequencer's own pins are:
 |---|---|---|
 | `vddd` | supply | digital supply, 1.62 to 1.98 V |
 | `clk` | input | 10 MHz clock |
-| `pd` | input | power-down, asynchronous, high asleep |
+| `pd` | input | power-down, asynchronous, high asleep. Hold `pd` high while the supplies come up, because the sequencer's flops have no other reset. |
 | `row_rst` | input | row reset request, high resets the amplifier once ready |
 | `gsel[1:0]` | input | gain mode, taken only in a row reset (see "Gain modes") |
 | `en`, `rst`, `clamp`, `g4`, `g2` | output | the channel's controls |
@@ -96,7 +96,7 @@ column.
 | `vddd`, the sequencer's supply and the controls' high level | 1.62 | 1.80 | 1.98 | V |
 | `vref`, reset reference |  | 0.450 |  | V |
 | `vdda` current a column, awake |  | 358 |  | uA |
-| `vddd` current a column's sequencer, awake |  | 2.78 |  | uA |
+| `vddd` current a column's sequencer, awake, on the kit's cell netlists without cell or routing capacitance (schematic, a lower bound) |  | 2.78 |  | uA |
 | Both supplies a column, asleep with the clock running | 0.340 | 0.743 | 46.9 | nA |
 | `ibias`, sunk by the chip |  | 10.0 |  | uA |
 | `ibias` pin voltage with 10 uA sunk | 0.415 | 0.673 | 0.944 | V |
