@@ -74,7 +74,10 @@ The sequencer's own pins are:
 ## What the chip supplies
 
 The table gives what one column draws and, for rows of 256 and 640 columns, what the chip's `vref` driver and
-control buffers must carry. Typ is the tt corner and Min and Max the extremes over tt, slow and fast. The
+control buffers must carry. Typ is the tt corner and Min and Max the extremes over tt, slow and fast. The currents and the `ibias` voltage come from the channel's
+sign-off (the active, sleep and noise benches of `signoff/preamp.toml`, on the leaves extracted with capacitance
+only and the sequencer on the kit's cell netlists). The `vref` events and the control loads come from the whole
+macro's (the wake, chain and pins benches of `signoff/colpreamp.toml`, extracted flat). The
 figures of a row are those of one column times the number of columns, because every column of a row wakes,
 powers down and leaves its reset on the same clock edge. That is an upper bound, since the line's own resistance
 spreads the peaks of a real row.
